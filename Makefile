@@ -5,8 +5,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CELL_BENCHES := cccfa fdnr rxlock idac5 bias vcm outbuf
+CROSSINGS := ss_3v6_m40,ff_3v0_85,ss_bcs_3v0_m40,ff_wcs_3v0_85
 
-.PHONY: sim trim mc cells test meas-test signoff pending datasheet clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_DIR ?= build/layout
+
+.PHONY: sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules
 
 # AC, step and 2 kHz transient of the whole filter at one corner
 sim:
@@ -35,16 +40,53 @@ datasheet:
 	$(MAKE) sim CORNER=tt_3v3_27
 	$(PYTHON) docs/plot_response.py build/sim/tt_3v3_27/spec/ac/tt_3v3_27/ac.dat docs/response_tt.png
 
+# Each block's bench and the whole filter's ac at the crossings outside the signed-off corners
+# (benches/crossings.toml); each bench's table is left in build/crossings/BENCH/spec/table.md
+crossings:
+	mkdir -p build
+	for bench in $(CELL_BENCHES) ac; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) \
+	    > build/crossings-$$bench.log 2>&1 || echo "crossings: $$bench failed, see build/crossings-$$bench.log"; \
+	done
+
+# Drawn fdnr4: Magic script, then nSD and EXTBlock on rhigh
+fdnr-layout:
+	mkdir -p build
+	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/fdnr4.tcl > build/fdnr-layout.log 2>&1 || (cat build/fdnr-layout.log; exit 1)
+	@grep "bounding box" build/fdnr-layout.log
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $(LAYOUT_DIR)/fdnr4_magic.gds build/gds/fdnr4.gds
+
+# Magic's DRC, then the kit's KLayout deck and netgen's match through signoff
+lvs:
+	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/drc_magic.tcl > build/fdnr-drc-magic.log 2>&1
+	@grep "^DRC:" build/fdnr-drc-magic.log || true
+	@grep -q "^magic_drc_errors = 0$$" build/fdnr-drc-magic.log || (grep magic_drc_errors build/fdnr-drc-magic.log; exit 1)
+	$(SIGNOFF) run signoff/fdnr.toml --only drc,lvs
+
+# C-only extraction, written to build/extracted/fdnr4.spice
+pex:
+	$(SIGNOFF) extract signoff/fdnr.toml fdnr4
+
+# The project's own measure of LU.b and the wide-metal spacing rules on the drawn cell
+layout-rules:
+	$(PYTHON) layout/rules.py build/gds/fdnr4.gds --cell fdnr4
+
+# The layout picture of the datasheet (needs the GDS)
+fdnr-picture:
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/fdnr4.gds docs/fdnr_layout.png
+
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run signoff/fdnr.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
 	@cat signoff/pending
 
-test: meas-test signoff pending
+test: meas-test fdnr-layout layout-rules signoff pending
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Figures of the filter benches from the records their decks write (wrdata files in $SIGNOFF_DIR).
 
-python3 benches/figures.py ac|yield|tran|step|startup|thd [--dir DIR]
+python3 benches/figures.py ac|yield|drift|tran|step|startup|thd|noise [--dir DIR]
 """
 
 import argparse
@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas.response import attenuation_at, dc_gain, deviation, find_zeros, passband_edge  # noqa: E402
+from meas.noise import contributors, read_summary  # noqa: E402
 from meas.thd import harmonics, thd_dbc  # noqa: E402
 from meas.transient import largest_difference, settle_time  # noqa: E402
 from meas.wrdata import MeasError, read_wrdata  # noqa: E402
@@ -72,6 +73,17 @@ def ac(folder):
     ]
 
 
+def drift(folder):
+    """The edge against the ladder at both temperature ends, each ladder scaled at its own temperature."""
+    errors = []
+    for name in ("ac_cold.dat", "ac_hot.dat"):
+        f, filt, ladder = record(folder / name)
+        ladder_zeros, ladder_edge = ladder_reference(f, ladder)
+        errors.append(100.0 * (filter_edge(f, filt, ladder_zeros) / ladder_edge - 1.0))
+    cold, hot = errors
+    return [("edge_err_cold_pct", cold), ("edge_err_hot_pct", hot), ("edge_drift_pct", hot - cold)]
+
+
 def yield_(folder):
     """A sample whose own edge can't be found (its response never falls 1 dB before the zero) still has a deviation
     from the ladder, which is what the row judges; its edge error is then left out."""
@@ -111,7 +123,7 @@ def step(folder):
     t, out = read_wrdata(folder / "step.dat", "tran", 0)
     _, lad = read_wrdata(folder / "step.dat", "tran", 1)
     _, src = read_wrdata(folder / "step.dat", "tran", 2)
-    start = float(os.environ.get("STEP_AT", "1e-3"))
+    start = float(os.environ.get("STEP_AT", "6e-3"))
     before = t < start
     if np.count_nonzero(before) < 2:
         raise MeasError("no record before the step")
@@ -131,7 +143,15 @@ def startup(folder):
     return [("settle_ms", settled * 1e3), ("out_final_v", final)]
 
 
-BENCHES = {"ac": ac, "yield": yield_, "tran": tran, "thd": thd, "step": step, "startup": startup}
+def noise(folder):
+    """The five largest contributors to the output noise; their device paths go to standard error."""
+    ranked = contributors(read_summary(folder / "noise_summary.txt"))[:5]
+    for rank, (device, value) in enumerate(ranked, start=1):
+        print(f"noise contributor {rank}: {device}, {value * 1e6:.1f} uVrms", file=sys.stderr)
+    return [(f"noise_top{rank}_uvrms", value * 1e6) for rank, (_, value) in enumerate(ranked, start=1)]
+
+
+BENCHES = {"ac": ac, "yield": yield_, "tran": tran, "thd": thd, "step": step, "startup": startup, "noise": noise, "drift": drift}
 
 
 def main(argv=None):

@@ -11,8 +11,10 @@ ac lin 1 100k 100k
 .include common/corner.inc
 op
 .include common/lock.inc
-noise v(out) vsrc dec 20 1 20k
+* The last argument asks for the summary with every device's share, printed for the post script
+noise v(out) vsrc dec 20 1 20k 1
 * the integrated plot is the current one after noise
+print all > noise_summary.txt
 let out_noise_uvrms = onoise_total*1e6
 echo "out_noise_uvrms = $&out_noise_uvrms"
 .endc

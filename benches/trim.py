@@ -1,4 +1,4 @@
-"""Trim search at one corner, on the circuit without mismatch: the code whose passband edge lies 0.3 to 1.2 % above
+"""Trim search at one corner, on the circuit without mismatch: the code whose passband edge lies 0.6 to 1.0 % above
 the corner-scaled ladder's, nearest to 0.75 %. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so the
 search bisects and then looks at the neighbours. Run by signoff as a command bench; writes trim.json in
 $SIGNOFF_DIR for benches/trim_collect.py and prints the chosen code's figures.
@@ -19,8 +19,8 @@ from figures import filter_edge, ladder_reference, record  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
 
 CODES = range(32)
-WINDOW_PCT = (0.3, 1.2)
-TARGET_PCT = 0.75
+WINDOW_PCT = (0.6, 1.0)
+TARGET_PCT = 0.8
 
 # The header comes after dut.inc, whose default .params it must override: the last .param wins.
 DECK = """* trim search at {corner}

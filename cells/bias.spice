@@ -1,6 +1,6 @@
 .subckt bias iref vgl ibma ibmb ib1_2 ib2_2 ibw1_2 ibw2_2 ib1_4 ib2_4 ibw1_4 ibw2_4 ibvcm ibout ibea ibt ibdac vdd vss
 
-* Every output is a cascoded PMOS source, n-wells at vdd. Two groups run from iref (fixed)
+* Every output is a cascoded PMOS source, n-wells at vdd. One group runs from iref (fixed)
 * and one from the lock's gate vgl (tracking). No loop here is self-biased: the fixed group
 * hangs on iref and the tracking group on vgl, which the lock drives down from any dead state.
 
@@ -8,8 +8,6 @@
 * 2 um fingers throughout: a 1 um finger carries 14 % less than its width says
 xmr iref iref vss vss sg13_hv_nmos w=10u l=10u ng=5      ; 5 uA, Vov 0.3 V
 xmnf gf iref vss vss sg13_hv_nmos w=2u l=10u             ; 1 uA to the plain reference
-xmnp1 gp iref np1 vss sg13_hv_nmos w=2u l=10u            ; 0.5 uA to the precision reference
-xmnp2 np1 iref vss vss sg13_hv_nmos w=2u l=10u
 xmnc1 vcf iref nc1 vss sg13_hv_nmos w=2u l=10u           ; 0.5 uA to the fixed cascode bias
 xmnc2 nc1 iref vss vss sg13_hv_nmos w=2u l=10u
 
@@ -34,39 +32,6 @@ xmo4 ao4 gf vdd vdd sg13_hv_pmos w=22u l=10u ng=4        ; ibout, 4 uA
 xmo4c ibout vcf ao4 vdd sg13_hv_pmos w=22u l=2u ng=4
 xmo5 ao5 gf vdd vdd sg13_hv_pmos w=5.5u l=10u            ; ibea, 1 uA
 xmo5c ibea vcf ao5 vdd sg13_hv_pmos w=5.5u l=2u
-
-* PRECISION REFERENCE
-* ibdac and ibt set the lock's I_dac/I_test, so they are 80 um long (eight segments, Vov 0.3 V)
-xmpp1 ap1 gp vdd vdd sg13_hv_pmos w=29u l=10u ng=3       ; 0.5 uA
-xmpp2 ap2 gp ap1 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp3 ap3 gp ap2 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp4 ap4 gp ap3 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp5 ap5 gp ap4 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp6 ap6 gp ap5 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp7 ap7 gp ap6 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmpp8 ap gp ap7 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmppc gp vcf ap vdd sg13_hv_pmos w=3u l=2u
-
-* PRECISION OUTPUTS
-xmd1 ad1 gp vdd vdd sg13_hv_pmos w=29u l=10u ng=3        ; ibdac, 0.5 uA
-xmd2 ad2 gp ad1 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd3 ad3 gp ad2 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd4 ad4 gp ad3 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd5 ad5 gp ad4 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd6 ad6 gp ad5 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd7 ad7 gp ad6 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmd8 ad gp ad7 vdd sg13_hv_pmos w=29u l=10u ng=3
-xmdc ibdac vcf ad vdd sg13_hv_pmos w=3u l=2u
-* ibt = 0.164 uA: W ratio 9.54/29 sets Rx = R_lock I_dac/I_test to 100 kOhm at mid code
-xmt1 at1 gp vdd vdd sg13_hv_pmos w=9.54u l=10u
-xmt2 at2 gp at1 vdd sg13_hv_pmos w=9.54u l=10u
-xmt3 at3 gp at2 vdd sg13_hv_pmos w=9.54u l=10u
-xmt4 at4 gp at3 vdd sg13_hv_pmos w=9.54u l=10u
-xmt5 at5 gp at4 vdd sg13_hv_pmos w=9.54u l=10u
-xmt6 at6 gp at5 vdd sg13_hv_pmos w=9.54u l=10u
-xmt7 at7 gp at6 vdd sg13_hv_pmos w=9.54u l=10u
-xmt8 at gp at7 vdd sg13_hv_pmos w=9.54u l=10u
-xmtc ibt vcf at vdd sg13_hv_pmos w=1u l=2u
 
 * TRACKING CASCODE BIAS
 * Half a unit from vgl, turned around into a long PMOS diode: Vsg about |Vt| + 0.75 V.
@@ -107,6 +72,30 @@ xmk5c ib2_4 vcl ak52 vdd sg13_hv_pmos w=16.2u l=10u ng=2
 xmk6a ak61 vgl vdd vdd sg13_hv_pmos w=20.25u l=10u ng=3  ; ibw1_4, 2.25
 xmk6b ak62 vgl ak61 vdd sg13_hv_pmos w=20.25u l=10u ng=3
 xmk6c ibw1_4 vcl ak62 vdd sg13_hv_pmos w=20.25u l=10u ng=3
+
+* LOCK CURRENTS
+* ibt (one unit) and ibdac (half a unit) set the lock's I_dac/I_test, so they keep the unit's W/L at 1620 and
+* 3240 um2. Their gates add about 15 pF to vgl, which the lock's compensation counts on.
+xmlta alt vgl mlt1 vdd sg13_hv_pmos w=27u l=10u ng=3          ; ibt, 1.0
+xmltb mlt1 vgl mlt2 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmltc mlt2 vgl mlt3 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmltd mlt3 vgl mlt4 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmlte mlt4 vgl mlt5 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmltf mlt5 vgl vdd vdd sg13_hv_pmos w=27u l=10u ng=3
+xmltz ibt vcl alt vdd sg13_hv_pmos w=27u l=10u ng=3
+xmlda ald vgl mld1 vdd sg13_hv_pmos w=27u l=10u ng=3          ; ibdac, 0.5
+xmldb mld1 vgl mld2 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldc mld2 vgl mld3 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldd mld3 vgl mld4 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmlde mld4 vgl mld5 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldf mld5 vgl mld6 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldg mld6 vgl mld7 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldh mld7 vgl mld8 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldi mld8 vgl mld9 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldj mld9 vgl mld10 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldk mld10 vgl mld11 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldl mld11 vgl vdd vdd sg13_hv_pmos w=27u l=10u ng=3
+xmldz ibdac vcl ald vdd sg13_hv_pmos w=27u l=10u ng=3
 
 * WIRE LOADS
 xcw1 iref vss cparasitic c=10f

@@ -1,18 +1,18 @@
 .subckt fdnr2 a vcm ib1 ib2 ibw1 ibw2 vdd vss
 
 * CONVEYORS
-* Only Z1's mirror offset reaches the port at DC, so cell 2 keeps short,
-* fast Z mirrors (lz=4) and its loop lag stays small.
-xcell1 y1 a z1 w1 ib1 ibw1 vdd vss cccfa k=2.68 kw=2.25
-xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=4
+* Z1 mirror at full length, sets the port offset
+xcell1 y1 a z1 w1 ib1 ibw1 vdd vss cccfa k=2.68 kw=2.25 lz=40
+* Z2 mirror for 1.5 % D sigma, shorter for less lag
+xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
 
 * INTEGRATING CAPACITORS WITH LEAD RESISTORS
-* C1 and C2 carry the measured gain product alpha1 alpha2 beta1 gamma1 gamma2
-* (0.54 at tt). Rc sets a lead of 2 Rc C that cancels the loop lag.
-xrc1 z1 t1 vss rhigh w=2u l=4.28u b=0
-xc1 t1 vss cap_cmim w=164.9u l=164.9u
-xrc2 z2 t2 vss rhigh w=2u l=4.28u b=0
-xc2 t2 vss cap_cmim w=164.9u l=164.9u
+* C1 and C2 carry the measured gain product, so D sits on its design value at
+* tt. Rc puts the residual lag near -30 ns at ss, -40 C.
+xrc1 z1 t1 vss rhigh w=2u l=7.66u b=0
+xc1 t1 vss cap_cmim w=165.39u l=165.39u
+xrc2 z2 t2 vss rhigh w=2u l=7.66u b=0
+xc2 t2 vss cap_cmim w=165.39u l=165.39u
 
 * WIRE LOADS
 xwa a vss cparasitic c=40f

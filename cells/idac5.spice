@@ -1,11 +1,13 @@
 .subckt idac5 out ib code4 code3 code2 code1 code0 vdd vss
 
-* The fixed part carries 92 % of the output and sets the lock's ratio, so it is mirrored
+* The lock averages I_dac with an equal fixed source current, so the bits carry twice the weight
+* that the Rx step needs: 1 % of I_dac a step, +-15.5 % over the range.
+* The fixed part carries 86 % of the output and sets the lock's ratio, so it is mirrored
 * from the input at Vov about 0.3 V with L = 100 um (ten 10 um segments): sigma near 0.1 %
 * a device. The five bits need only LSB accuracy and run from their own low-density diode.
 
 * INPUT DIODE
-xmd1 ib ib d1 vss sg13_hv_nmos w=10u l=10u             ; 0.5 uA, Vov 0.3 V
+xmd1 ib ib d1 vss sg13_hv_nmos w=10u l=10u             ; half a unit, Vov 0.25 V at 0.35 uA
 xmd2 d1 ib d2 vss sg13_hv_nmos w=10u l=10u
 xmd3 d2 ib d3 vss sg13_hv_nmos w=10u l=10u
 xmd4 d3 ib d4 vss sg13_hv_nmos w=10u l=10u
@@ -17,32 +19,32 @@ xmd9 d8 ib d9 vss sg13_hv_nmos w=10u l=10u
 xmd10 d9 ib vss vss sg13_hv_nmos w=10u l=10u
 
 * FIXED PART
-* 0.9225 x 1 uA = 1.845 x input; trim takes up its mismatch
-xmf1 fc ib f1 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf2 f1 ib f2 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf3 f2 ib f3 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf4 f3 ib f4 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf5 f4 ib f5 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf6 f5 ib f6 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf7 f6 ib f7 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf8 f7 ib f8 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf9 f8 ib f9 vss sg13_hv_nmos w=18.45u l=10u ng=2
-xmf10 f9 ib vss vss sg13_hv_nmos w=18.45u l=10u ng=2
+* 1.844 x input; trim takes up its mismatch
+xmf1 fc ib f1 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf2 f1 ib f2 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf3 f2 ib f3 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf4 f3 ib f4 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf5 f4 ib f5 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf6 f5 ib f6 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf7 f6 ib f7 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf8 f7 ib f8 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf9 f8 ib f9 vss sg13_hv_nmos w=18.44u l=10u ng=2
+xmf10 f9 ib vss vss sg13_hv_nmos w=18.44u l=10u ng=2
 * Cascode holds the stack's drain at the diode's own Vds, whatever the lock node does
 xmfc out vcn fc vss sg13_hv_nmos w=11.5u l=2u ng=2
 
 * BIT AND CASCODE REFERENCES
-* 0.165 uA each, 0.33 x input through one PMOS turn-around (sets the LSB to 0.5 %)
-xmx1 px ib x1 vss sg13_hv_nmos w=3.3u l=10u
-xmx2 x1 ib x2 vss sg13_hv_nmos w=3.3u l=10u
-xmx3 x2 ib x3 vss sg13_hv_nmos w=3.3u l=10u
-xmx4 x3 ib x4 vss sg13_hv_nmos w=3.3u l=10u
-xmx5 x4 ib x5 vss sg13_hv_nmos w=3.3u l=10u
-xmx6 x5 ib x6 vss sg13_hv_nmos w=3.3u l=10u
-xmx7 x6 ib x7 vss sg13_hv_nmos w=3.3u l=10u
-xmx8 x7 ib x8 vss sg13_hv_nmos w=3.3u l=10u
-xmx9 x8 ib x9 vss sg13_hv_nmos w=3.3u l=10u
-xmx10 x9 ib vss vss sg13_hv_nmos w=3.3u l=10u
+* 0.66 x input each through one PMOS turn-around (sets the LSB to 0.02 x input)
+xmx1 px ib x1 vss sg13_hv_nmos w=6.6u l=10u
+xmx2 x1 ib x2 vss sg13_hv_nmos w=6.6u l=10u
+xmx3 x2 ib x3 vss sg13_hv_nmos w=6.6u l=10u
+xmx4 x3 ib x4 vss sg13_hv_nmos w=6.6u l=10u
+xmx5 x4 ib x5 vss sg13_hv_nmos w=6.6u l=10u
+xmx6 x5 ib x6 vss sg13_hv_nmos w=6.6u l=10u
+xmx7 x6 ib x7 vss sg13_hv_nmos w=6.6u l=10u
+xmx8 x7 ib x8 vss sg13_hv_nmos w=6.6u l=10u
+xmx9 x8 ib x9 vss sg13_hv_nmos w=6.6u l=10u
+xmx10 x9 ib vss vss sg13_hv_nmos w=6.6u l=10u
 xmpx px px vdd vdd sg13_hv_pmos w=2u l=16u              ; PMOS diode, Vov 0.3 V
 xmpb bg px vdd vdd sg13_hv_pmos w=2u l=16u              ; to the bit diode
 xmpc vcn px vdd vdd sg13_hv_pmos w=2u l=16u             ; to the cascode stack
@@ -62,7 +64,7 @@ xmcs9 c8 cb c9 vss sg13_hv_nmos w=3.2u l=10u
 xmcs10 c9 cb vss vss sg13_hv_nmos w=3.2u l=10u
 
 * BIT DIODE
-* 16 fingers of the bit unit (0.5 um, four 10 um segments), 10 nA a finger
+* 16 fingers of the bit unit (0.5 um, four 10 um segments), 0.04 x input a finger
 xmb1 bg bg b1 vss sg13_hv_nmos w=8u l=10u ng=16
 xmb2 b1 bg b2 vss sg13_hv_nmos w=8u l=10u ng=16
 xmb3 b2 bg b3 vss sg13_hv_nmos w=8u l=10u ng=16

@@ -1,188 +1,305 @@
+.subckt rxmaster y x ib vdd vss mm=1
+
+* The translinear input cell of a k = 1 cccfa with W and L both x7 at the same current. Every 3 um device is
+* three 7 um segments and every 2 um device two; the mirror diodes and cascode bias keep the cell's own sizes,
+* since they only set the drains of M2 and M4. Z is not brought out.
+
+* BIAS FROM IB
+xmbna ib ib mbn1 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xmbnb mbn1 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xmbp1a pb ib mbp11 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xmbp1b mbp11 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xmbpa pb pb mbp1 vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+xmbpb mbp1 pb vdd vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+
+* INPUT FOLLOWERS
+xm1a vdd y m11 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xm1b m11 y m12 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xm1c m12 y n1 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xm1sa n1 ib m1s1 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xm1sb m1s1 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
+xm3a vss y m31 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
+xm3b m31 y m32 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
+xm3c m32 y p1 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
+xm3sa p1 pb m3s1 vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+xm3sb m3s1 pb vdd vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+
+* OUTPUT PAIR AT X
+xm2a dp p1 m21 vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
+xm2b m21 p1 m22 vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
+xm2c m22 p1 x vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
+xm4a dn n1 m41 x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
+xm4b m41 n1 m42 x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
+xm4c m42 n1 x x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
+
+* MIRROR INPUTS
+xmpci dp vcp api vdd sg13_hv_pmos w=4u l=1u mm_ok={mm}
+xmpia api dp spi vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
+xmpib spi dp vdd vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
+xmnci dn vcn ani vss sg13_hv_nmos w=2u l=1u mm_ok={mm}
+xmnia ani dn sni vss sg13_hv_nmos w=8u l=16u mm_ok={mm}
+xmnib sni dn vss vss sg13_hv_nmos w=8u l=16u mm_ok={mm}
+
+* CASCODE BIAS AT A QUARTER OF IB
+xmcnsa vcn pb mcns1 vdd sg13_hv_pmos w=14u l=7u ng=2 mm_ok={mm}
+xmcnsb mcns1 pb vdd vdd sg13_hv_pmos w=14u l=7u ng=2 mm_ok={mm}
+xmcna vcn vcn scn1 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
+xmcnb scn1 vcn scn2 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
+xmcnc scn2 vcn scn3 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
+xmcnd scn3 vcn vss vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
+xmcpsa vcp ib mcps1 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xmcpsb mcps1 ib vss vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xmcpa vcp vcp scp vdd sg13_hv_pmos w=0.6u l=8u mm_ok={mm}
+xmcpb scp vcp vdd vdd sg13_hv_pmos w=0.6u l=8u mm_ok={mm}
+.ends rxmaster
+
 .subckt rxlock vcm idac ibea ibt ibma ibmb vgl vdd vss
 
 * TWIN MASTERS
-* Y and Z at vcm; the W buffers are not used, so ibw is tied off and W is left open.
-* Master A takes +I_test into X, master B gives -I_test out of X; their X difference is
-* 2 I_test Rx with the common X-Y shift removed.
-xma vcm xp vcm wa ibma vss vdd vss cccfa k=1
-xmb vcm xm vcm wb ibmb vss vdd vss cccfa k=1
+* Y at vcm. Master A takes +I_test into X and master B gives -I_test out of X, with I_test equal to their IB,
+* so their X difference is 2 IB Rx with the common X-Y shift removed.
+xma vcm xp ibma vdd vss rxmaster
+xmb vcm xm ibmb vdd vss rxmaster
 
-* TEST CURRENTS
-* 0.164 uA from ibt, mirrored 1:1; every device 6-9 um x 80 um (> 500 um2) for the ratio
-xmtd1 ibt ibt td1 vss sg13_hv_nmos w=6u l=10u           ; input diode, Vov 0.19 V
-xmtd2 td1 ibt td2 vss sg13_hv_nmos w=6u l=10u
-xmtd3 td2 ibt td3 vss sg13_hv_nmos w=6u l=10u
-xmtd4 td3 ibt td4 vss sg13_hv_nmos w=6u l=10u
-xmtd5 td4 ibt td5 vss sg13_hv_nmos w=6u l=10u
-xmtd6 td5 ibt td6 vss sg13_hv_nmos w=6u l=10u
-xmtd7 td6 ibt td7 vss sg13_hv_nmos w=6u l=10u
-xmtd8 td7 ibt vss vss sg13_hv_nmos w=6u l=10u
-xmts1 xm ibt ts1 vss sg13_hv_nmos w=6u l=10u            ; -I_test out of master B
-xmts2 ts1 ibt ts2 vss sg13_hv_nmos w=6u l=10u
-xmts3 ts2 ibt ts3 vss sg13_hv_nmos w=6u l=10u
-xmts4 ts3 ibt ts4 vss sg13_hv_nmos w=6u l=10u
-xmts5 ts4 ibt ts5 vss sg13_hv_nmos w=6u l=10u
-xmts6 ts5 ibt ts6 vss sg13_hv_nmos w=6u l=10u
-xmts7 ts6 ibt ts7 vss sg13_hv_nmos w=6u l=10u
-xmts8 ts7 ibt vss vss sg13_hv_nmos w=6u l=10u
-xmtn1 tp ibt tn1 vss sg13_hv_nmos w=6u l=10u            ; turn-around to the PMOS side
-xmtn2 tn1 ibt tn2 vss sg13_hv_nmos w=6u l=10u
-xmtn3 tn2 ibt tn3 vss sg13_hv_nmos w=6u l=10u
-xmtn4 tn3 ibt tn4 vss sg13_hv_nmos w=6u l=10u
-xmtn5 tn4 ibt tn5 vss sg13_hv_nmos w=6u l=10u
-xmtn6 tn5 ibt tn6 vss sg13_hv_nmos w=6u l=10u
-xmtn7 tn6 ibt tn7 vss sg13_hv_nmos w=6u l=10u
-xmtn8 tn7 ibt vss vss sg13_hv_nmos w=6u l=10u
-xmtp1 tp tp tp1 vdd sg13_hv_pmos w=9u l=10u             ; PMOS diode, Vov 0.3 V
-xmtp2 tp1 tp tp2 vdd sg13_hv_pmos w=9u l=10u
-xmtp3 tp2 tp tp3 vdd sg13_hv_pmos w=9u l=10u
-xmtp4 tp3 tp tp4 vdd sg13_hv_pmos w=9u l=10u
-xmtp5 tp4 tp tp5 vdd sg13_hv_pmos w=9u l=10u
-xmtp6 tp5 tp tp6 vdd sg13_hv_pmos w=9u l=10u
-xmtp7 tp6 tp tp7 vdd sg13_hv_pmos w=9u l=10u
-xmtp8 tp7 tp vdd vdd sg13_hv_pmos w=9u l=10u
-xmtq1 xp tp tq1 vdd sg13_hv_pmos w=9u l=10u             ; +I_test into master A
-xmtq2 tq1 tp tq2 vdd sg13_hv_pmos w=9u l=10u
-xmtq3 tq2 tp tq3 vdd sg13_hv_pmos w=9u l=10u
-xmtq4 tq3 tp tq4 vdd sg13_hv_pmos w=9u l=10u
-xmtq5 tq4 tp tq5 vdd sg13_hv_pmos w=9u l=10u
-xmtq6 tq5 tp tq6 vdd sg13_hv_pmos w=9u l=10u
-xmtq7 tq6 tp tq7 vdd sg13_hv_pmos w=9u l=10u
-xmtq8 tq7 tp vdd vdd sg13_hv_pmos w=9u l=10u
+* TEST CURRENTS AND SOURCE CURRENT
+* ibt is one tracking unit. The NMOS diode and the -I_test sink set I_test of master B, and the +I_test
+* source and the source current into s1 share the PMOS diode, so only those four devices set the ratio;
+* the turn-around pair cancels out of it.
+xmtda ibt ibt mtd1 vss sg13_hv_nmos w=13.4u l=10u ng=2        ; input diode, Vov 0.3 V at 0.69 uA
+xmtdb mtd1 ibt mtd2 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdc mtd2 ibt mtd3 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdd mtd3 ibt mtd4 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtde mtd4 ibt mtd5 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdf mtd5 ibt mtd6 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdg mtd6 ibt mtd7 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdh mtd7 ibt mtd8 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdi mtd8 ibt mtd9 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtdj mtd9 ibt vss vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsa xm ibt mts1 vss sg13_hv_nmos w=13.4u l=10u ng=2         ; -I_test out of master B
+xmtsb mts1 ibt mts2 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsc mts2 ibt mts3 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsd mts3 ibt mts4 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtse mts4 ibt mts5 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsf mts5 ibt mts6 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsg mts6 ibt mts7 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsh mts7 ibt mts8 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsi mts8 ibt mts9 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtsj mts9 ibt vss vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtna tp ibt mtn1 vss sg13_hv_nmos w=13.4u l=10u ng=2         ; turn-around
+xmtnb mtn1 ibt mtn2 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtnc mtn2 ibt mtn3 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtnd mtn3 ibt mtn4 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtne mtn4 ibt mtn5 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtnf mtn5 ibt mtn6 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtng mtn6 ibt mtn7 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtnh mtn7 ibt mtn8 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtni mtn8 ibt mtn9 vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtnj mtn9 ibt vss vss sg13_hv_nmos w=13.4u l=10u ng=2
+xmtpa tp tp mtp1 vdd sg13_hv_pmos w=27u l=10u ng=3            ; PMOS diode
+xmtpb mtp1 tp mtp2 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtpc mtp2 tp mtp3 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtpd mtp3 tp mtp4 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtpe mtp4 tp mtp5 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtpf mtp5 tp vdd vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtqa xp tp mtq1 vdd sg13_hv_pmos w=27u l=10u ng=3            ; +I_test into master A
+xmtqb mtq1 tp mtq2 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtqc mtq2 tp mtq3 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtqd mtq3 tp mtq4 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtqe mtq4 tp mtq5 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtqf mtq5 tp vdd vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtra s1 tp mtr1 vdd sg13_hv_pmos w=27u l=10u ng=3            ; I_src into s1
+xmtrb mtr1 tp mtr2 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtrc mtr2 tp mtr3 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtrd mtr3 tp mtr4 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtre mtr4 tp mtr5 vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtrf mtr5 tp vdd vdd sg13_hv_pmos w=27u l=10u ng=3
 
 * LOCK RESISTOR
-* Rs = 4 R_lock between the pair's sources: 4 in series x 6 in parallel of the R1 segment
-* (rhigh 1 x 66.76 um), 65.9 kOhm typ. The DAC pulls I_dac out of the xm side's source,
-* so I_dac/2 flows through Rs and the pair balances at V(xp) - V(xm) = 2 I_dac R_lock.
+* Rs = 2 R_lock between the pair's sources, 8 in series x 4 in parallel of the R1 segment (rhigh 1 x 66.76 um),
+* 197.7 kOhm typ. I_src goes in at s1 and the DAC takes I_dac out at idac, so (I_src + I_dac)/2 flows through Rs
+* and the pair balances at V(xp) - V(xm) = R_lock (I_src + I_dac).
 xra1 s1 ra1 vss rhigh w=1u l=66.76u
 xra2 ra1 ra2 vss rhigh w=1u l=66.76u
 xra3 ra2 ra3 vss rhigh w=1u l=66.76u
-xra4 ra3 idac vss rhigh w=1u l=66.76u
+xra4 ra3 ra4 vss rhigh w=1u l=66.76u
+xra5 ra4 ra5 vss rhigh w=1u l=66.76u
+xra6 ra5 ra6 vss rhigh w=1u l=66.76u
+xra7 ra6 ra7 vss rhigh w=1u l=66.76u
+xra8 ra7 idac vss rhigh w=1u l=66.76u
 xrb1 s1 rb1 vss rhigh w=1u l=66.76u
 xrb2 rb1 rb2 vss rhigh w=1u l=66.76u
 xrb3 rb2 rb3 vss rhigh w=1u l=66.76u
-xrb4 rb3 idac vss rhigh w=1u l=66.76u
+xrb4 rb3 rb4 vss rhigh w=1u l=66.76u
+xrb5 rb4 rb5 vss rhigh w=1u l=66.76u
+xrb6 rb5 rb6 vss rhigh w=1u l=66.76u
+xrb7 rb6 rb7 vss rhigh w=1u l=66.76u
+xrb8 rb7 idac vss rhigh w=1u l=66.76u
 xrc1 s1 rc1 vss rhigh w=1u l=66.76u
 xrc2 rc1 rc2 vss rhigh w=1u l=66.76u
 xrc3 rc2 rc3 vss rhigh w=1u l=66.76u
-xrc4 rc3 idac vss rhigh w=1u l=66.76u
+xrc4 rc3 rc4 vss rhigh w=1u l=66.76u
+xrc5 rc4 rc5 vss rhigh w=1u l=66.76u
+xrc6 rc5 rc6 vss rhigh w=1u l=66.76u
+xrc7 rc6 rc7 vss rhigh w=1u l=66.76u
+xrc8 rc7 idac vss rhigh w=1u l=66.76u
 xrd1 s1 rd1 vss rhigh w=1u l=66.76u
 xrd2 rd1 rd2 vss rhigh w=1u l=66.76u
 xrd3 rd2 rd3 vss rhigh w=1u l=66.76u
-xrd4 rd3 idac vss rhigh w=1u l=66.76u
-xre1 s1 re1 vss rhigh w=1u l=66.76u
-xre2 re1 re2 vss rhigh w=1u l=66.76u
-xre3 re2 re3 vss rhigh w=1u l=66.76u
-xre4 re3 idac vss rhigh w=1u l=66.76u
-xrf1 s1 rf1 vss rhigh w=1u l=66.76u
-xrf2 rf1 rf2 vss rhigh w=1u l=66.76u
-xrf3 rf2 rf3 vss rhigh w=1u l=66.76u
-xrf4 rf3 idac vss rhigh w=1u l=66.76u
+xrd4 rd3 rd4 vss rhigh w=1u l=66.76u
+xrd5 rd4 rd5 vss rhigh w=1u l=66.76u
+xrd6 rd5 rd6 vss rhigh w=1u l=66.76u
+xrd7 rd6 rd7 vss rhigh w=1u l=66.76u
+xrd8 rd7 idac vss rhigh w=1u l=66.76u
 
 * ERROR AMPLIFIER BIAS
 * ibea 1 uA; the tail and fold references share the input diode's L = 100 um density
-xmbd1 ibea ibea bd1 vss sg13_hv_nmos w=19.5u l=10u ng=2 ; input diode, Vov 0.3 V
-xmbd2 bd1 ibea bd2 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd3 bd2 ibea bd3 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd4 bd3 ibea bd4 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd5 bd4 ibea bd5 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd6 bd5 ibea bd6 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd7 bd6 ibea bd7 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd8 bd7 ibea bd8 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd9 bd8 ibea bd9 vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbd10 bd9 ibea vss vss sg13_hv_nmos w=19.5u l=10u ng=2
-xmbt1 ptl ibea bt1 vss sg13_hv_nmos w=3.9u l=10u        ; 1 uA to the tail reference
-xmbt2 bt1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
+xmbda ibea ibea mbd1 vss sg13_hv_nmos w=19.5u l=10u ng=2      ; input diode, Vov 0.3 V
+xmbdb mbd1 ibea mbd2 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdc mbd2 ibea mbd3 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdd mbd3 ibea mbd4 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbde mbd4 ibea mbd5 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdf mbd5 ibea mbd6 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdg mbd6 ibea mbd7 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdh mbd7 ibea mbd8 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdi mbd8 ibea mbd9 vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbdj mbd9 ibea vss vss sg13_hv_nmos w=19.5u l=10u ng=2
+xmbta ptl ibea mbt1 vss sg13_hv_nmos w=3.9u l=10u             ; 1 uA to the tail reference
+xmbtb mbt1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
 xmbn vcpa ibea vss vss sg13_hv_nmos w=0.5u l=10u        ; 0.25 uA to the top cascode bias
-xmptla ptl ptl pta vdd sg13_hv_pmos w=22u l=10u ng=3    ; tail reference diode
-xmptlb pta ptl ptb vdd sg13_hv_pmos w=22u l=10u ng=3
-xmptlc ptb ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
+xmptla ptl ptl mptl1 vdd sg13_hv_pmos w=22u l=10u ng=3        ; tail reference diode
+xmptlb mptl1 ptl mptl2 vdd sg13_hv_pmos w=22u l=10u ng=3
+xmptlc mptl2 ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
 xmpcn vcn ptl vdd vdd sg13_hv_pmos w=1.83u l=10u        ; 0.25 uA to the fold cascode bias
 
 * CASCODE BIAS
 * Fold cascode gate: Vgs of the fold density plus Vgs of the cascode density
 xmcn1 vcn vcn cn1 vss sg13_hv_nmos w=2u l=2u
 xmcn2 cn1 cn1 vss vss sg13_hv_nmos w=0.5u l=10u
-* Top cascode gate: a long PMOS diode, Vsg about |Vt| + 0.8 V, leaves 0.55 V on the top mirror
+* Top cascode gate: a long PMOS diode, Vsg about |Vt| + 0.8 V
 xmcp1 vcpa vcpa cp1 vdd sg13_hv_pmos w=1u l=10u
 xmcp2 cp1 vcpa cp2 vdd sg13_hv_pmos w=1u l=10u
 xmcp3 cp2 vcpa cp3 vdd sg13_hv_pmos w=1u l=10u
 xmcp4 cp3 vcpa vdd vdd sg13_hv_pmos w=1u l=10u
 
 * INPUT PAIR
-* Wells on their own sources; 2400 um2 a side for offset (Avt 4.5 mV um), wide for gm/I:
-* every current mismatch below the pair is referred to the input through 1/gm + Rs/2
-xmt1a s1 ptl t1a vdd sg13_hv_pmos w=22u l=10u ng=3      ; tails 1 uA, 660 um2 each
-xmt1b t1a ptl t1b vdd sg13_hv_pmos w=22u l=10u ng=3
-xmt1c t1b ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
-xmt2a idac ptl t2a vdd sg13_hv_pmos w=22u l=10u ng=3
-xmt2b t2a ptl t2b vdd sg13_hv_pmos w=22u l=10u ng=3
-xmt2c t2b ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
-xm1 d1 xp s1 s1 sg13_hv_pmos w=240u l=10u ng=24
+* At balance each side carries its own tail, whatever I_src and I_dac are: the lock current passes through Rs
+* from source to sink. A current error d at the drains moves the balance by d (1/gm + Rs/2), so tails, fold
+* sinks and top mirror carry 0.3, 0.45 and 0.15 uA, small against I_src + I_dac.
+xmt1a s1 ptl mt11 vdd sg13_hv_pmos w=13.2u l=10u ng=2         ; tails 0.3 uA, 792 um2 each
+xmt1b mt11 ptl mt12 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt1c mt12 ptl mt13 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt1d mt13 ptl mt14 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt1e mt14 ptl mt15 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt1f mt15 ptl vdd vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2a idac ptl mt21 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2b mt21 ptl mt22 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2c mt22 ptl mt23 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2d mt23 ptl mt24 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2e mt24 ptl mt25 vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xmt2f mt25 ptl vdd vdd sg13_hv_pmos w=13.2u l=10u ng=2
+xm1 d1 xp s1 s1 sg13_hv_pmos w=240u l=10u ng=24          ; 2400 um2 a side, wells on their sources
 xm2 d2 xm idac idac sg13_hv_pmos w=240u l=10u ng=24
 
 * FOLDING SINKS
-* 0.85 uA each: 0.45 uA of the pair plus 0.4 uA into the cascodes; L = 100 um. Their
-* mismatch reaches the input through 1/gm + Rs/2, so they carry no more than they must.
-xmf1a d1 ibea f1a vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1b f1a ibea f1b vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1c f1b ibea f1c vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1d f1c ibea f1d vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1e f1d ibea f1e vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1f f1e ibea f1f vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1g f1f ibea f1g vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1h f1g ibea f1h vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1i f1h ibea f1i vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf1j f1i ibea vss vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2a d2 ibea f2a vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2b f2a ibea f2b vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2c f2b ibea f2c vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2d f2c ibea f2d vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2e f2d ibea f2e vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2f f2e ibea f2f vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2g f2f ibea f2g vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2h f2g ibea f2h vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2i f2h ibea f2i vss sg13_hv_nmos w=16.6u l=10u ng=2
-xmf2j f2i ibea vss vss sg13_hv_nmos w=16.6u l=10u ng=2
+* 0.45 uA each at the input diode's density, L = 200 um
+xmf1a d1 ibea mf11 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1b mf11 ibea mf12 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1c mf12 ibea mf13 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1d mf13 ibea mf14 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1e mf14 ibea mf15 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1f mf15 ibea mf16 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1g mf16 ibea mf17 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1h mf17 ibea mf18 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1i mf18 ibea mf19 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1j mf19 ibea mf110 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1k mf110 ibea mf111 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1l mf111 ibea mf112 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1m mf112 ibea mf113 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1n mf113 ibea mf114 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1o mf114 ibea mf115 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1p mf115 ibea mf116 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1q mf116 ibea mf117 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1r mf117 ibea mf118 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1s mf118 ibea mf119 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf1t mf119 ibea vss vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2a d2 ibea mf21 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2b mf21 ibea mf22 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2c mf22 ibea mf23 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2d mf23 ibea mf24 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2e mf24 ibea mf25 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2f mf25 ibea mf26 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2g mf26 ibea mf27 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2h mf27 ibea mf28 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2i mf28 ibea mf29 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2j mf29 ibea mf210 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2k mf210 ibea mf211 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2l mf211 ibea mf212 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2m mf212 ibea mf213 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2n mf213 ibea mf214 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2o mf214 ibea mf215 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2p mf215 ibea mf216 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2q mf216 ibea mf217 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2r mf217 ibea mf218 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2s mf218 ibea mf219 vss sg13_hv_nmos w=17.56u l=10u ng=2
+xmf2t mf219 ibea vss vss sg13_hv_nmos w=17.56u l=10u ng=2
 xmc1 vgl vcn d1 vss sg13_hv_nmos w=3.2u l=2u              ; fold cascodes
 xmc2 e2 vcn d2 vss sg13_hv_nmos w=3.2u l=2u
 
+* FOLD CLAMP
+* When IB runs far above lock, I_src outgrows I_dac and both pair sides can exceed their fold sinks: both
+* cascodes turn off, vgl floats and the operating point may rest there. The pair's excess then lifts d1 to
+* near s1, this PMOS hands it to vgl and IB falls. In lock d1 sits a volt below vcpa and vgl 0.4 V above it,
+* so the device is off either way round.
+xmkc vgl vcpa d1 vdd sg13_hv_pmos w=1u l=2u
+
 * TOP MIRROR
-* Diode on the xm side, output on the xp side: a rise of V(xp) - V(xm) pulls vgl down.
-* 0.4 uA, Vov 0.35 V, eight 10 um segments for matching
-xmp2 p2 e2 vdd vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2b p2b e2 p2 vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2c p2c e2 p2b vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2d p2d e2 p2c vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2e p2e e2 p2d vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2f p2f e2 p2e vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2g p2g e2 p2f vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp2h p2h e2 p2g vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1 p1 e2 vdd vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1b p1b e2 p1 vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1c p1c e2 p1b vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1d p1d e2 p1c vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1e p1e e2 p1d vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1f p1f e2 p1e vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1g p1g e2 p1f vdd sg13_hv_pmos w=17u l=10u ng=2
-xmp1h p1h e2 p1g vdd sg13_hv_pmos w=17u l=10u ng=2
+* Diode on the xm side, output on the xp side: a rise of V(xp) - V(xm) pulls vgl down. 0.15 uA, Vov 0.3 V
+xmp2a p2h e2 tm21 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2b tm21 e2 tm22 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2c tm22 e2 tm23 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2d tm23 e2 tm24 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2e tm24 e2 tm25 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2f tm25 e2 tm26 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2g tm26 e2 tm27 vdd sg13_hv_pmos w=8.7u l=10u
+xmp2h tm27 e2 vdd vdd sg13_hv_pmos w=8.7u l=10u
+xmp1a p1h e2 tm11 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1b tm11 e2 tm12 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1c tm12 e2 tm13 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1d tm13 e2 tm14 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1e tm14 e2 tm15 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1f tm15 e2 tm16 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1g tm16 e2 tm17 vdd sg13_hv_pmos w=8.7u l=10u
+xmp1h tm17 e2 vdd vdd sg13_hv_pmos w=8.7u l=10u
 xmpc2 e2 vcpa p2h vdd sg13_hv_pmos w=6.4u l=2u
 xmpc1 vgl vcpa p1h vdd sg13_hv_pmos w=6.4u l=2u
 
 * COMPENSATION
-* vgl is the dominant pole, loaded by the bias cell's tracking gates (about 7 pF for the
-* ratios of 11.7 units). This 4 pF more holds the unity-gain frequency near 40 kHz for a
-* low-IB sample at ss, -40 C, below the X-node poles (Rx with the pair's gates); retune it
-* if the tracking widths change. Tied to vdd, since vgl is a PMOS gate voltage.
+* vgl is the dominant pole, loaded by the tracking gates of the bias cell. Tied to vdd, since vgl is a PMOS gate
+* voltage.
 xcc vgl vdd cap_cmim w=51.6u l=51.6u
 
 * START-UP
-* With no IB the masters leave X floating up to vdd, the pair turns off and vgl can rest
-* anywhere. This device pulls vgl down once xp is about a Vt above vcm; locked, it sees
-* V(xp) - V(vcm) < 0.2 V and stays off. It is kept weak (under 1 uA): a strong pull drives
-* vgl so far down that the masters' Rx hardly moves with IB and the loop recovers slowly.
-xmsu1 vgl xp su1 vss sg13_hv_nmos w=0.5u l=10u
-xmsu2 su1 xp vcm vss sg13_hv_nmos w=0.5u l=10u
+* IB = 0 is a resting state of the loop: the masters, I_test, I_src and I_dac all vanish with it. A unit from vgl
+* is compared with 0.09 uA from ibea; below that, su falls and the PMOS pulls vgl down through a 1 uA limiter,
+* which is more than the amplifier can source. Locked, su sits at vdd and the PMOS is off.
+xmspa su vgl msp1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
+xmspb msp1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
+xmsna su ibea msn1 vss sg13_hv_nmos w=0.5u l=10u              ; threshold, about 0.09 uA
+xmsnb msn1 ibea msn2 vss sg13_hv_nmos w=0.5u l=10u
+xmsnc msn2 ibea vss vss sg13_hv_nmos w=0.5u l=10u
+xmsd pd su vgl vdd sg13_hv_pmos w=0.5u l=2u             ; pull-down, source at vgl
+xmsla pd ibea msl1 vss sg13_hv_nmos w=3.9u l=10u              ; limiter, 1 uA
+xmslb msl1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
+
+* IB LIMIT
+* At ff, 3.0 V, 85 C the masters run out of headroom near 11 uA, their Rx stops falling with IB and the loop has
+* a second balance there, which a fast supply step reaches. A unit from vgl is compared with 3 uA from ibea;
+* above it, ov rises and the follower lifts vgl until IB is back under 3 uA, twice the most that lock needs.
+xmopa ov vgl mop1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
+xmopb mop1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
+xmona ov ibea mon1 vss sg13_hv_nmos w=11.7u l=10u             ; threshold, 3 uA
+xmonb mon1 ibea vss vss sg13_hv_nmos w=11.7u l=10u
+xmof vdd ov vgl vss sg13_hv_nmos w=0.5u l=2u              ; follower, off while ov is low
 
 * WIRE LOADS
 xcw1 xp vss cparasitic c=10f
@@ -190,4 +307,5 @@ xcw2 xm vss cparasitic c=10f
 xcw3 vgl vss cparasitic c=20f
 xcw4 s1 vss cparasitic c=10f
 xcw5 idac vss cparasitic c=10f
+xcw6 tp vss cparasitic c=10f
 .ends rxlock

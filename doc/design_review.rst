@@ -134,3 +134,104 @@ Second review
      - outbuf bench with a transmission gate and 2 pF at 0 V and at vdd; project rows acquisition_low and
        acquisition_high
      - 149 to 182 ns from 0 V, 47 to 64 ns from vdd, over the corners and 3.0 V, 85 C
+
+Review of plan v3
+-----------------
+
+Figures are from the clean-clone sign-off run of commit 8d72f2f (``.ci/run``), or from the run that a row names.
+"Schematic" marks runs on the schematic cells, "extracted" runs with fdnr4 taken from its layout. The yield row,
+which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85 C in that run (limit 95, open).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covered by
+     - figure seen
+   * - R1
+     - the plan-v2 amplifier balances at most 66 mV against a twin difference of 140 to 190 mV
+     - fatal
+     - amplifier redesigned: at balance the pair carries only its tails and the lock current runs through
+       Rs = 2 R_lock = 197.7 kOhm; tails 0.3 uA at 792 um2, fold sinks 0.45 uA at L = 200 um
+     - rxlock and lockrx benches; project row loop_stability_mismatch (stab, 20 samples, ss_3v0_m40)
+     - twin difference 132 to 196 mV over the corners and both temperature ends; lock error sigma 0.114 % over 20
+       samples at tt (schematic); phase margin 62.9 to 64.2 deg over 20 samples at ss_3v0_m40
+   * - R2
+     - a trim target at +0.3 % leaves no room for negative drift; 1 % of edge drift or 37 ns of lag alone costs
+       7 to 28 points of yield
+     - major
+     - trim window +0.6 to +1.0 %; project rows edge_drift and fdnr2/fdnr4_loop_lag
+     - trim search (make trim); drift bench; fdnr bench at ss, 3.0 V, -40 and 85 C
+     - codes 11, 3 and 15 at +0.735, +0.739 and +0.685 % (fdnr4 extracted); edge drift -2.31 % (limit +-0.3 %, open;
+       -2.43 % before fdnr4's Rc went to 8.6 um); lag -35.6 / -14.2 ns (fdnr2, schematic) and
+       -57.5 / +7.8 ns (fdnr4 extracted, Rc 8.6 um; open) at -40 / 85 C
+   * - R3
+     - a fixed I_test makes I_test/IB swing from 2.4 to 0.5 over temperature; IB = 0 is a resting state
+     - major
+     - I_test, the source current and I_dac all come from the tracking line; start-up path from iref and an IB
+       limit of 3 uA against the second balance at ff, 3.0 V, 85 C
+     - rxlock bench; startup row; lockrx rows lock_tracking and lock_gate_margin (every corner); fault
+       short_test_mirror
+     - Rx law error 0.04 to 0.08 %; start-up 164 to 196 us in the cell bench, settle 6.73 ms (ss) and 2.51 ms
+       (ff) in the filter; lock_tracking -2.81 to -1.84 % at the three corners (limit -5 to 0 %)
+   * - R4
+     - the gain product drifts about 4 % from -40 to 85 C at ss, 3.0 V
+     - major
+     - still open: the followers' sources are in saturation at vcm at both ends; the drift is the NMOS body
+       effect (gmb/gm 0.256 to 0.276 on M1). An NMOS with its bulk on its source in an isolated p-well is the fix
+       left
+     - project rows fdnr2_gain_drift and fdnr4_gain_drift (fdnr bench, ss, 3.0 V)
+     - -3.65 % (fdnr2, schematic) and -3.66 % (fdnr4 extracted), limit +-0.6 %
+   * - R5
+     - masters of 40 times the area carry 40 times the current
+     - major
+     - each master is its own k = 1 input cell with W and L x7 as 7 um segments, at the k = 1 current
+     - rxlock bench supply; lockrx row lock_common_mismatch
+     - lock, bias and DAC draw 31.7 uA at tt (32.4 before); common Rx 1.18 % sigma over 20 samples at tt (limit
+       1.0 %, open)
+   * - arm
+     - one arm's own mismatch: D within 1.5 % and Req within 2.5 % sigma
+     - major
+     - every loop, follower, bias and W-buffer device is two unit devices in series (four times the area);
+       Z mirrors longer (fdnr2 cell 1 lz = 40, both cells 2 lz = 16); Rc retuned
+     - project rows fdnr2/fdnr4_d_mismatch and _req_mismatch (fdnr_mismatch bench, 20 samples, tt)
+     - D 1.10 / 1.27 %, Req 1.67 / 2.22 % sigma over 20 samples (fdnr2 schematic / fdnr4 extracted)
+   * - window
+     - the 4-sigma port offset must fit a window where Rx and D move 2 % or less
+     - major
+     - still open: longer Z1 mirrors bring the cell's port offset to 40 / 35 mV sigma, but D moves far more than
+       2 % over +-0.25 V at ss; the port servo is not built
+     - project rows fdnr2/fdnr4_window_req and _window_d (fdnr bench); port offset rows on the offset bench
+     - worst at ff, 85 C, 3.0 V: D moves 80.5 % (fdnr2) and 68.9 % (fdnr4), Req 12.2 and 12.2 %, and no corner is
+       within 2 %; port offset 76.4 / 76.1 mV sigma at na / nb over 100 samples (limit 62.5 mV)
+   * - layout
+     - the drawn fdnr4 must pass DRC in Magic and KLayout and match the schematic in netgen
+     - major
+     - layout/fdnr4.tcl from the kit's generators: common-centroid Z mirrors and translinear stacks with dummies,
+       6 x 6 MIM units a capacitor, a guard ring on every MOS; layout/rules.py measures LU.b and the wide-metal
+       spacing rules
+     - signoff/fdnr.toml (drc, lvs, pex, rows arm_d and arm_req, fault fdnr4_mirror_swap); make layout-rules
+     - 0 errors in Magic and KLayout, 124 devices match, 227,994 um2; D +2.21 / +4.02 / +1.05 % and Req +0.20 /
+       +0.07 / +1.24 % at tt / ss / ff (extracted, Rc 8.6 um, ``signoff run signoff/fdnr.toml``); LU.b and wide-metal
+       spacing 0 violations
+   * - noise
+     - the noise bench must name its largest contributors
+     - minor (stretch row)
+     - the bench prints the five largest from ngspice's noise summary
+     - noise bench (noise_top1 to noise_top5)
+     - at tt: the Z1 mirror devices of fdnr2's first cell, 268, 268, 219 and 219 uVrms, then a device of fdnr4 at
+       198 uVrms, of 696 uVrms in all (fdnr4 extracted)
+   * - op
+     - the lock has no Newton operating point, so every run starts from 1 ms of transient, and the filter's bleeder
+       network has not settled by then
+     - major
+     - the step comes 6 ms in, after the bleeder network settles; the other benches still start from the 1 ms point
+       (open: a converging Newton point for the lock is the fix)
+     - step row (every corner); signoff's note on every bench that its operating point came from the transient
+       fallback
+     - step error 20.9 % at tt with the step 1 ms in (clean-clone run of 511e569); 1.83 / 2.69 / 2.12 % at tt / ss
+       / ff with the step 6 ms in (fdnr4 extracted)

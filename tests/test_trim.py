@@ -39,8 +39,10 @@ def test_search_at_the_end_of_the_range():
 
 
 def test_choose_prefers_the_window():
-    assert choose({3: 0.2, 4: 1.1}) == (4, True)
-    assert choose({4: 1.1, 3: 0.2}) == (4, True)
+    assert choose({3: 0.55, 4: 0.98}) == (4, True)
+    assert choose({4: 0.98, 3: 0.55}) == (4, True)
+    assert choose({3: 0.62, 4: 1.02}) == (3, True)
+    assert choose({4: 1.02, 3: 0.62}) == (3, True)
     assert choose({3: 1.5, 4: -0.1}) == (3, False)
     assert choose({4: -0.1, 3: 1.5}) == (3, False)
 

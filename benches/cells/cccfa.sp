@@ -6,6 +6,7 @@ cccfa cell bench
 
 .param vcm={0.45*vdd}
 .param window=0.4
+.param portwindow=0.25
 .param ibunit=0.7u
 .param kdut=1
 .param kwdut=1
@@ -74,6 +75,8 @@ vctl ctl 0 1
 xrx vdd ctl fix_rx lvl={vcm}
 xrxlo vdd ctl fix_rx lvl={vcm-window}
 xrxhi vdd ctl fix_rx lvl={vcm+window}
+xrxplo vdd ctl fix_rx lvl={vcm-portwindow}
+xrxphi vdd ctl fix_rx lvl={vcm+portwindow}
 xbeta vdd ctl fix_beta lvl={vcm}
 xgamma vdd ctl fix_gamma lvl={vcm}
 xrz vdd ctl fix_rz lvl={vcm}
@@ -140,6 +143,8 @@ ac dec 20 10 1g
 let rxv = mag(v(xrx.x))
 let rxlo = mag(v(xrxlo.x))
 let rxhi = mag(v(xrxhi.x))
+let rxplo = mag(v(xrxplo.x))
+let rxphi = mag(v(xrxphi.x))
 let alphav = mag(i(v.xrx.vz))
 let alphasigned = -real(i(v.xrx.vz))
 let betav = mag(v(xbeta.x))
@@ -151,6 +156,8 @@ let rwv = mag(v(xrw.w))
 meas ac rx_ohm find rxv at=1k
 meas ac rx_lo_ohm find rxlo at=1k
 meas ac rx_hi_ohm find rxhi at=1k
+meas ac rx_port_lo_ohm find rxplo at=1k
+meas ac rx_port_hi_ohm find rxphi at=1k
 * Positive alpha: Z sinks when X sinks, the sense the FDNR wiring assumes
 meas ac alpha find alphasigned at=1k
 meas ac beta find betav at=1k
@@ -167,6 +174,14 @@ if rx_lo_err > rx_hi_err
   let rx_window_err_pct = 100*rx_lo_err
 end
 echo "rx_window_err_pct = $&rx_window_err_pct"
+* The same at the ends of the FDNR port window (vcm +- 0.25 V)
+let rx_port_lo_err = abs(rx_port_lo_ohm/rx_ohm - 1)
+let rx_port_hi_err = abs(rx_port_hi_ohm/rx_ohm - 1)
+let rx_port_window_err_pct = 100*rx_port_hi_err
+if rx_port_lo_err > rx_port_hi_err
+  let rx_port_window_err_pct = 100*rx_port_lo_err
+end
+echo "rx_port_window_err_pct = $&rx_port_window_err_pct"
 let alpha3 = abs(alpha)/sqrt(2)
 let beta3 = beta/sqrt(2)
 let gamma3 = gamma/sqrt(2)

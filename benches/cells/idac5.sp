@@ -6,8 +6,8 @@ idac5 cell bench: transfer over all 32 codes
 * SUPPLY AND INPUT
 vdd vdd 0 {vdd}
 vss vss 0 0
-* 0.5 uA x iref_scale, as the bias block delivers it
-iin vdd ib {0.5u*iref_scale}
+* half a tracking unit, 0.35 uA at tt as the bias block delivers it
+iin vdd ib {0.35u*iref_scale}
 
 * CODE LEVELS, 1 kOhm driver each
 vc4 c4s 0 {b4*vdd}

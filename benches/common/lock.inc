@@ -10,7 +10,8 @@ end
 if lock_gate_v > supply - 0.2
   echo "Error: the Rx lock amplifier is railed high"
 end
-* Lock error: the masters' Rx against R_lock I_dac / I_test. Both are voltages over the same 2 I_test: the twin
-* X difference, and the drop that I_dac / 2 makes across the lock resistor between the amplifier's sources.
+* Lock error: the masters' Rx against R_lock (I_src + I_dac) / (2 I_test). Both are voltages over the same
+* 2 I_test: the twin X difference, and the drop that (I_src + I_dac) / 2 makes across the lock resistor between the
+* amplifier's sources.
 let lock_err_pct = 100*((v(xdut.xlock.xp) - v(xdut.xlock.xm))/(v(xdut.xlock.s1) - v(xdut.idac)) - 1)
 echo "lock_err_pct = $&lock_err_pct"

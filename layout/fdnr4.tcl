@@ -1,0 +1,647 @@
+# SIZES
+# Mirrors cells/fdnr4.spice and cells/cccfa.spice. Widths, lengths and finger
+# counts are Tcl expressions in the cell parameters k, kw and lz, as in the
+# subcircuit; a device of ng fingers is drawn as ng devices of w/ng.
+
+set cccfa_params {
+    xcell1 {k 0.9603 kw 2.25 lz 32}
+    xcell2 {k 1.8 kw 0.5 lz 16}
+}
+
+set cccfa_devices {
+    mbna   n ib    ib  sbn   vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    mbnb   n sbn   ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    mbp1a  n pb    ib  sbp1  vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    mbp1b  n sbp1  ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    mbpa   p pb    pb  sbp   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
+    mbpb   p sbp   pb  vdd   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
+    m1a    n vdd   y   s1    vss {$k*1*2}      3          {2*ceil($k*1/8)}
+    m1b    n s1    y   n1    vss {$k*1*2}      3          {2*ceil($k*1/8)}
+    m1sa   n n1    ib  s1s   vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    m1sb   n s1s   ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
+    m3a    p vss   y   s3    p1  {$k*0.5*2}    3          {2*ceil($k*0.5/8)}
+    m3b    p s3    y   p1    p1  {$k*0.5*2}    3          {2*ceil($k*0.5/8)}
+    m3sa   p p1    pb  s3s   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
+    m3sb   p s3s   pb  vdd   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
+    m2a    n dp    p1  s2    vss {$k*0.7*2}    3          {2*ceil($k*0.7/8)}
+    m2b    n s2    p1  x     vss {$k*0.7*2}    3          {2*ceil($k*0.7/8)}
+    m4a    p dn    n1  s4    x   {$k*1.5*2}    3          {2*ceil($k*1.5/8)}
+    m4b    p s4    n1  x     x   {$k*1.5*2}    3          {2*ceil($k*1.5/8)}
+    mpci   p dp    vcp api   vdd {$k*4}        1          {ceil($k*4/8)}
+    mpia   p api   dp  spi   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mpib   p spi   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mpoa   p cp    dp  spo   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mpob   p spo   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mpc    p z     vcp cp    vdd {$k*4}        1          {ceil($k*4/8)}
+    mnci   n dn    vcn ani   vss {$k*2}        1          {ceil($k*2/8)}
+    mnia   n ani   dn  sni1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnib   n sni1  dn  sni2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnic   n sni2  dn  sni3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnid   n sni3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnoa   n cn    dn  sno1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnob   n sno1  dn  sno2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnoc   n sno2  dn  sno3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnod   n sno3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnc    n z     vcn cn    vss {$k*2}        1          {ceil($k*2/8)}
+    mcns   p vcn   pb  vdd   vdd {$k*2}        2          {ceil($k*2/8)}
+    mcna   n vcn   vcn scn1  vss {$k*0.6}      10         {ceil($k*0.6/8)}
+    mcnb   n scn1  vcn scn2  vss {$k*0.6}      10         {ceil($k*0.6/8)}
+    mcnc   n scn2  vcn scn3  vss {$k*0.6}      10         {ceil($k*0.6/8)}
+    mcnd   n scn3  vcn vss   vss {$k*0.6}      10         {ceil($k*0.6/8)}
+    mcps   n vcp   ib  vss   vss {$k*1}        2          {ceil($k*1/8)}
+    mcpa   p vcp   vcp scp   vdd {$k*0.6}      8          {ceil($k*0.6/8)}
+    mcpb   p scp   vcp vdd   vdd {$k*0.6}      8          {ceil($k*0.6/8)}
+    mwbna  n ibw   ibw swbn  vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mwbnb  n swbn  ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mwbp1a n pbw   ibw swbp1 vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mwbp1b n swbp1 ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mwbpa  p pbw   pbw swbp  vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
+    mwbpb  p swbp  pbw vdd   vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
+    mw1a   n vdd   z   sw1   vss {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw1b   n sw1   z   n1w   vss {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw1sa  n n1w   ibw sw1s  vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mw1sb  n sw1s  ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
+    mw3a   p vss   z   sw3   p1w {$kw*0.5*2}   3          {2*ceil($kw*0.5/8)}
+    mw3b   p sw3   z   p1w   p1w {$kw*0.5*2}   3          {2*ceil($kw*0.5/8)}
+    mw3sa  p p1w   pbw sw3s  vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
+    mw3sb  p sw3s  pbw vdd   vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
+    mw2a   n vdd   p1w sw2   vss {$kw*0.7*2}   3          {2*ceil($kw*0.7/8)}
+    mw2b   n sw2   p1w w     vss {$kw*0.7*2}   3          {2*ceil($kw*0.7/8)}
+    mw4a   p vss   n1w sw4   w   {$kw*1.5*2}   3          {2*ceil($kw*1.5/8)}
+    mw4b   p sw4   n1w w     w   {$kw*1.5*2}   3          {2*ceil($kw*1.5/8)}
+}
+
+# Ports of the two instances: y x z w ib ibw vdd vss
+set cccfa_ports {y x z w ib ibw vdd vss}
+set cccfa_nets {
+    xcell1 {y1 a z1 w1 ib1 ibw1 vdd vss}
+    xcell2 {vcm w1 z2 y1 ib2 ibw2 vdd vss}
+}
+
+# Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
+# schematic w and l, units a side)
+set resistors {
+    xrc1 z1 t1 vss 2 8.6
+    xrc2 z2 t2 vss 2 8.6
+}
+set capacitors {
+    xc1 t1 vss 157.18 157.18 6
+    xc2 t2 vss 157.18 157.18 6
+}
+
+set ports {a vcm ib1 ib2 ibw1 ibw2 vdd vss}
+
+# PLACEMENT
+# Row order of each cccfa, NMOS in the lower row and PMOS in the upper one.
+# A name in brackets is a dummy of that device's size, tied off to vss or vdd.
+# The series halves of the Z mirrors and of the translinear devices sit in
+# common-centroid order between dummies (input, output, output, input, and
+# for the four-device NMOS mirror the same pattern twice over).
+set nmos_order {
+    [m1a] m1a m2a m2b m1b [m1b]
+    mbna mbnb mbp1a mbp1b m1sa m1sb mcps
+    [mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid]
+    mnci mnc
+    mcna mcnb mcnc mcnd
+    mwbna mwbnb mwbp1a mwbp1b mw1sa mw1sb
+    [mw1a] mw1a mw2a mw2b mw1b [mw1b]
+}
+set pmos_order {
+    mbpa mbpb m3sa m3sb
+    [m3a] m3a m4a m4b m3b [m3b]
+    mcns mcpa mcpb
+    [mpia] mpia mpoa mpob mpib [mpib]
+    mpci mpc
+    mwbpa mwbpb mw3sa mw3sb
+    [mw3a] mw3a mw4a mw4b mw3b [mw3b]
+}
+
+# GRID AND RULES (um)
+set grid 0.005
+set gap_n 1.2          ;# guard ring to guard ring in the NMOS row
+set gap_p 2.4          ;# between PMOS wells, which sit on different nets
+set track_pitch 0.8
+set track_width 0.3
+set strap_width 0.2
+set via_size 0.2
+set row_margin 3.0     ;# device rows to the nearest track
+set mim_margin 8.0     ;# rows and channel to a MIM array
+
+set outdir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set outdir $env(LAYOUT_DIR)}
+file mkdir $outdir
+cd $outdir
+file delete {*}[glob -nocomplain *.mag]
+
+# HELPERS
+proc snap {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Rectangle of the given size centred on a point
+proc paint_at {layer x y width height} {
+    paint_box $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
+        [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
+}
+
+# Reads a generated cell: bounding box of its shapes, the FIXED_BBOX that
+# getcell aligns to, every label and every rectangle of the given layers.
+proc read_mag {name layers} {
+    set file [open $name.mag]
+    set scale 0.01
+    set layer ""
+    set info [dict create rects {} labels {}]
+    set xs {}
+    set ys {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer == "checkpaint"} continue
+            set r [list [expr {$x1*$scale}] [expr {$y1*$scale}] [expr {$x2*$scale}] [expr {$y2*$scale}]]
+            lappend xs [lindex $r 0] [lindex $r 2]
+            lappend ys [lindex $r 1] [lindex $r 3]
+            if {[lsearch $layers $layer] >= 0} {dict lappend info rects [list $layer {*}$r]}
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> lt x y text]} {
+            dict lappend info labels [list $text [expr {$x*$scale}] [expr {$y*$scale}]]
+        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict set info fixed [list [expr {$x1*$scale}] [expr {$y1*$scale}] [expr {$x2*$scale}] [expr {$y2*$scale}]]
+        }
+    }
+    close $file
+    dict set info bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    if {![dict exists $info fixed]} {dict set info fixed [dict get $info bbox]}
+    return $info
+}
+
+proc label_point {info text} {
+    foreach label [dict get $info labels] {
+        if {[lindex $label 0] == $text} {return [lrange $label 1 2]}
+    }
+    error "no label $text"
+}
+
+# Centre of the leftmost rectangle of a layer (the left side of a guard ring)
+proc leftmost {info layer} {
+    set best ""
+    foreach rect [dict get $info rects] {
+        if {[lindex $rect 0] != $layer} continue
+        if {$best == "" || [lindex $rect 1] < [lindex $best 1]} {set best $rect}
+    }
+    return [list [expr {([lindex $best 1] + [lindex $best 3]) / 2.0}] \
+                 [expr {([lindex $best 2] + [lindex $best 4]) / 2.0}]]
+}
+
+# DEVICE CELLS
+# One generated cell for each kind and size; the pins are the points where
+# a strap meets the device: drain, gate (top contact in the NMOS row, bottom
+# in the PMOS row), source and the left side of the guard ring.
+set devcells [dict create]
+
+proc device_cell {kind w l} {
+    global devcells
+    set name [string map {. p} "${kind}_w[format %.3f $w]_l[format %.3f $l]"]
+    if {[dict exists $devcells $name]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    if {$kind == "n"} {
+        set type sg13_hv_nmos
+        set tap hvpsubdiffcont
+    } else {
+        set type sg13_hv_pmos
+        set tap hvnsubdiffcont
+    }
+    set params [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf 1 m 1 guard 1]]
+    sg13g2::${type}_draw $params
+    save $name
+    set info [read_mag $name [list $tap]]
+
+    # A narrow device's contact columns hold too little Metal1 for M1.d:
+    # widen each one 0.1 um outward, where the gate contact is far
+    foreach terminal {D S} {
+        lassign [label_point $info $terminal] lx ly
+        set side [expr {$lx < 0 ? -1 : 1}]
+        paint_box metal1 [expr {$lx + 0.05 * $side}] [expr {$ly - 0.15}] [expr {$lx + 0.25 * $side}] [expr {$ly + 0.15}]
+    }
+    save $name
+    set info [read_mag $name [list $tap]]
+    lassign [label_point $info G] gx gy
+    if {$kind == "p"} {set gy [expr {-abs($gy)}]}
+    lassign [label_point $info D] dx dy
+    lassign [label_point $info S] sx sy
+    set out_d [expr {$dx < $sx ? -1 : 1}]
+    lassign [leftmost $info $tap] bx by
+    dict set info pins [list D [list $dx $dy $out_d] G [list $gx $gy 0] \
+                             S [list $sx $sy [expr {-$out_d}]] B [list $bx $by 0]]
+    dict set devcells $name $info
+    return $name
+}
+
+proc resistor_cell {w l} {
+    global devcells
+    set name [string map {. p} "rhigh_w[format %.3f $w]_l[format %.3f $l]"]
+    if {[dict exists $devcells $name]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    # No guard ring of its own: its pSD would merge with the ring's and fail
+    # Rhi.b once nSD is added. The NMOS rings beside it tie the substrate.
+    set params [dict merge [sg13g2::rhigh_defaults] [list w $w l $l m 1 nx 1 bar 0 guard 0]]
+    sg13g2::rhigh_draw $params
+    save $name
+    set info [read_mag $name {}]
+    lassign [label_point $info R1] x1 y1
+    lassign [label_point $info R2] x2 y2
+    set offset [expr {$w / 2.0 - 0.3}]
+    dict set info pins [list P [list [expr {$x1 + $offset}] $y1 0] \
+                             N [list [expr {$x2 - $offset}] $y2 0]]
+    dict set devcells $name $info
+    return $name
+}
+
+# NETLIST OF THE DRAWN DEVICES
+# Each entry: instance name, cell, {pin net ...}
+set placed_n {}
+set placed_p {}
+
+proc expand_cell {inst} {
+    global cccfa_params cccfa_devices cccfa_ports cccfa_nets nmos_order pmos_order
+    set params [dict get $cccfa_params $inst]
+    set k [dict get $params k]
+    set kw [dict get $params kw]
+    set lz [dict get $params lz]
+    set netmap [dict create]
+    foreach port $cccfa_ports net [dict get $cccfa_nets $inst] {dict set netmap $port $net}
+    set devices [dict create]
+    foreach {name kind d g s b w l ng} $cccfa_devices {
+        set nets {}
+        foreach net [list $d $g $s $b] {
+            if {[dict exists $netmap $net]} {
+                lappend nets [dict get $netmap $net]
+            } else {
+                lappend nets "${inst}_$net"
+            }
+        }
+        set ng [expr int($ng)]
+        dict set devices $name [list $kind [expr [subst $w]] [expr [subst $l]] $ng $nets]
+    }
+    set rows {}
+    set placed [dict create]
+    foreach order [list $nmos_order $pmos_order] {
+        set row {}
+        foreach item $order {
+            if {[regexp {^\[(\S+)\]$} $item -> ref]} {
+                lassign [dict get $devices $ref] kind w l ng
+                set tie [expr {$kind == "n" ? "vss" : "vdd"}]
+                set cell [device_cell $kind [expr {$w / $ng}] $l]
+                lappend row [list "${inst}_dummy_$ref" $cell [list D $tie G $tie S $tie B $tie]]
+                continue
+            }
+            lassign [dict get $devices $item] kind w l ng nets
+            lassign $nets d g s b
+            set cell [device_cell $kind [expr {$w / $ng}] $l]
+            for {set finger 0} {$finger < $ng} {incr finger} {
+                lappend row [list "${inst}_${item}_$finger" $cell [list D $d G $g S $s B $b]]
+            }
+            dict set placed $item 1
+        }
+        lappend rows $row
+    }
+    foreach name [dict keys $devices] {
+        if {![dict exists $placed $name]} {error "$inst: $name is not placed"}
+    }
+    return $rows
+}
+
+set res_devices [dict create]
+foreach {name plus minus bulk w l} $resistors {
+    dict set res_devices $name [list $name [resistor_cell $w $l] [list P $plus N $minus]]
+}
+set row_n [list [dict get $res_devices xrc2]]
+set row_p {}
+foreach inst [dict keys $cccfa_params] {
+    lassign [expand_cell $inst] nrow prow
+    lappend row_n {*}$nrow
+    lappend row_p {*}$prow
+}
+lappend row_n [dict get $res_devices xrc1]
+
+# Generated MIM array of units x units equal squares of total area w l.
+# The generator joins the bottom plates within each column, and a Metal5 bar
+# 0.6 um above the plates (M5.f) joins the columns. The top plates are joined
+# on TopMetal2, one via on each plate and a strap along each row into a bar
+# on either side. TopMetal1 is not used between plates: Magic's MIM.e check
+# flags the generator's own TopMetal1 connectors.
+proc mim_cell {w l units} {
+    global devcells
+    set unit [expr {floor(sqrt($w * $l / ($units * $units)) / 0.005 + 0.5) * 0.005}]
+    set cell [string map {. p} "cmim_[format %.3f $unit]_x$units"]
+    if {[dict exists $devcells $cell]} {return $cell}
+    load $cell -silent
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w $unit l $unit nx $units ny $units tconnect 0 bconnect 1]]
+    save $cell
+    set info [read_mag $cell {metal5 mimcapcontact}]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+
+    set m5_top -1e9
+    set m5_left 1e9
+    set m5_right -1e9
+    foreach rect [dict get $info rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer == "metal5" && $x2 - $x1 > 5.0} {
+            set m5_top [expr {max($m5_top, $y2)}]
+            set m5_left [expr {min($m5_left, $x1)}]
+            set m5_right [expr {max($m5_right, $x2)}]
+        }
+    }
+    set tab_x {}
+    set bar_y1 [expr {$m5_top + 0.9}]
+    foreach rect [dict get $info rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer == "metal5" && $y2 > $m5_top} {
+            lappend tab_x $x1 $x2
+            paint_box metal5 $x1 [expr {$y2 - 0.1}] $x2 $bar_y1
+        }
+    }
+    if {$tab_x != {}} {
+        paint_box metal5 [tcl::mathfunc::min {*}$tab_x] $bar_y1 [tcl::mathfunc::max {*}$tab_x] [expr {$bar_y1 + 1.0}]
+    }
+
+    set rows {}
+    foreach rect [dict get $info rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer != "mimcapcontact"} continue
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        paint_at via6 $x $y 2.0 2.0
+        if {[lsearch $rows $y] < 0} {lappend rows $y}
+    }
+    set left [expr {$bx1 - 3.0}]
+    set right [expr {$bx2 + 3.0}]
+    foreach y $rows {
+        paint_box metal7 [expr {$left - 1.5}] [expr {$y - 1.5}] [expr {$right + 1.5}] [expr {$y + 1.5}]
+    }
+    set low [expr {[tcl::mathfunc::min {*}$rows] - 1.5}]
+    set high [expr {[tcl::mathfunc::max {*}$rows] + 1.5}]
+    paint_box metal7 [expr {$left - 1.5}] $low [expr {$left + 1.5}] $high
+    paint_box metal7 [expr {$right - 1.5}] $low [expr {$right + 1.5}] $high
+    save $cell
+
+    set info [read_mag $cell {}]
+    dict set info sides [list $left $right $low $high]
+    dict set info plate [list $m5_left $m5_right]
+    dict set devcells $cell $info
+    return $cell
+}
+
+foreach {name top bottom w l units} $capacitors {
+    mim_cell $w $l $units
+}
+
+# TOP CELL
+file delete -force fdnr4.mag
+load fdnr4 -silent
+box values 0 0 0 0
+
+# Places a row with its bottom (NMOS) or top (PMOS) edge on y_edge and
+# returns its straps: {net x y_pin}
+proc place_row {row x0 y_edge align gap} {
+    global devcells
+    set straps {}
+    set x $x0
+    foreach device $row {
+        lassign $device inst cell pins
+        set info [dict get $devcells $cell]
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        lassign [dict get $info fixed] fx1 fy1
+        set cx [expr {$x - $bx1}]
+        if {$align == "bottom"} {
+            set cy [expr {$y_edge - $by1}]
+        } else {
+            set cy [expr {$y_edge - $by2}]
+        }
+        box position [snap [expr {$cx + $fx1}]]um [snap [expr {$cy + $fy1}]]um
+        getcell $cell
+        identify $inst
+        foreach {pin net} $pins {
+            lassign [dict get [dict get $info pins] $pin] px py side
+            lappend straps [list $net [snap [expr {$cx + $px}]] [snap [expr {$cy + $py}]] $pin $side]
+        }
+        set x [expr {$x + ($bx2 - $bx1) + $gap}]
+    }
+    return [list $straps [expr {$x - $gap}]]
+}
+
+# Row of NMOS and resistors from y = 0
+lassign [place_row $row_n 0 0 bottom $gap_n] straps_n xend_n
+set row_n_top 0
+foreach device $row_n {
+    lassign [dict get [dict get $devcells [lindex $device 1]] bbox] bx1 by1 bx2 by2
+    set row_n_top [expr {max($row_n_top, $by2 - $by1)}]
+}
+
+# Tracks: one per net, in order of first use
+set nets {}
+foreach strap $straps_n {
+    if {[lsearch $nets [lindex $strap 0]] < 0} {lappend nets [lindex $strap 0]}
+}
+foreach device $row_p {
+    foreach {pin net} [lindex $device 2] {
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+}
+foreach {name top bottom w l units} $capacitors {
+    foreach net [list $top $bottom] {
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+}
+foreach port $ports {
+    if {[lsearch $nets $port] < 0} {lappend nets $port}
+}
+set track_y [dict create]
+set y [expr {$row_n_top + $row_margin}]
+foreach net $nets {
+    dict set track_y $net [snap $y]
+    set y [expr {$y + $track_pitch}]
+}
+set channel_top [expr {$y - $track_pitch + $row_margin}]
+
+# Row of PMOS above the channel
+set row_p_height 0
+foreach device $row_p {
+    lassign [dict get [dict get $devcells [lindex $device 1]] bbox] bx1 by1 bx2 by2
+    set row_p_height [expr {max($row_p_height, $by2 - $by1)}]
+}
+lassign [place_row $row_p 0 [expr {$channel_top + $row_p_height}] top $gap_p] straps_p xend_p
+
+# STRAPS
+# NMOS row: via1 on a bulk ring, via2 on the pin, metal3 up to the track.
+# PMOS row: via1 to via4 stacked on the pin, metal5 down to the track.
+set track_x [dict create]
+proc note_x {net x} {
+    global track_x
+    dict lappend track_x $net $x
+}
+
+set hw [expr {$strap_width / 2.0}]
+set via $via_size
+
+# The drain and source straps leave 0.45 um outside their contact column on
+# a Metal2 pad of minimum area, because a pad along the column would come
+# within 0.2 um of the gate contact's Metal2. The bulk strap leaves 0.5 um
+# outside the left side of the guard ring.
+proc pin_via {x y pin side} {
+    global via
+    switch $pin {
+        B {
+            set xs [expr {$x - 0.5}]
+            paint_box metal1 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.08}] [expr {$y + 0.2}]
+            paint_at metal2 $xs $y 0.2 0.8
+            paint_at via1 $xs $y $via $via
+        }
+        G - P - N {
+            set xs $x
+        }
+        default {
+            set xs [expr {$x + 0.45 * $side}]
+            paint_box metal2 [expr {min($x - 0.1 * $side, $x + 0.65 * $side)}] [expr {$y - 0.1}] \
+                [expr {max($x - 0.1 * $side, $x + 0.65 * $side)}] [expr {$y + 0.1}]
+        }
+    }
+    paint_at via2 $xs $y $via $via
+    return $xs
+}
+
+foreach strap $straps_n {
+    lassign $strap net x y pin side
+    set ty [dict get $track_y $net]
+    set x [pin_via $x $y $pin $side]
+    paint_box metal3 [expr {$x - $hw}] [expr {$y - 0.15}] [expr {$x + $hw}] [expr {$ty + 0.15}]
+    paint_at via3 $x $ty $via $via
+    note_x $net $x
+}
+foreach strap $straps_p {
+    lassign $strap net x y pin side
+    set ty [dict get $track_y $net]
+    set x [pin_via $x $y $pin $side]
+    paint_at metal3 $x $y 0.2 0.8
+    paint_at metal4 $x $y 0.2 0.8
+    paint_at via3 $x $y $via $via
+    paint_at via4 $x $y $via $via
+    paint_box metal5 [expr {$x - $hw}] [expr {$ty - 0.15}] [expr {$x + $hw}] [expr {$y + 0.15}]
+    paint_at via4 $x $ty $via $via
+    note_x $net $x
+}
+
+# MIM ARRAYS
+# C1 sits right of the rows and C2 left of them. The top plate is reached
+# from the TopMetal2 bar on the side facing the rows, the bottom plate
+# through a Metal5 stub into the nearest unit.
+set rows_left -1.0
+set rows_right [expr {max($xend_n, $xend_p) + 1.0}]
+
+proc mim_array {name top bottom w l units side} {
+    global track_y track_x rows_left rows_right mim_margin devcells
+    set cell [mim_cell $w $l $units]
+    set info [dict get $devcells $cell]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    lassign [dict get $info fixed] fx1 fy1
+    lassign [dict get $info sides] left right low high
+    lassign [dict get $info plate] plate_left plate_right
+    set span [expr {$bx2 - $bx1}]
+    set ty_top [dict get $track_y $top]
+    set ty_bottom [dict get $track_y $bottom]
+
+    if {$side == "right"} {
+        set land_top [expr {$rows_right + 3.0}]
+        set land_bottom [expr {$rows_right + 5.0}]
+        set x0 [expr {$rows_right + $mim_margin}]
+        set cx [expr {$x0 - $bx1}]
+        set bar_x [expr {$cx + $left}]
+    } else {
+        set land_top [expr {$rows_left - 3.0}]
+        set land_bottom [expr {$rows_left - 5.0}]
+        set x0 [expr {$rows_left - $mim_margin - $span}]
+        set cx [expr {$x0 - $bx1}]
+        set bar_x [expr {$cx + $right}]
+    }
+    dict lappend track_x $top $land_top
+    dict lappend track_x $bottom $land_bottom
+
+    set cy [expr {-$by1}]
+    box position [snap [expr {$cx + $fx1}]]um [snap [expr {$cy + $fy1}]]um
+    getcell $cell
+    identify $name
+
+    # Top plate: TopMetal2 from the side bar to the landing, then down the stack
+    paint_box metal7 [expr {$bar_x - 1.5}] [expr {min($ty_top - 1.5, $cy + $low)}] \
+        [expr {$bar_x + 1.5}] [expr {$cy + $low + 3.0}]
+    paint_box metal7 [expr {min($land_top, $bar_x) - 1.5}] [expr {$ty_top - 1.5}] \
+        [expr {max($land_top, $bar_x) + 1.5}] [expr {$ty_top + 1.5}]
+    paint_at metal6 $land_top $ty_top 2.4 2.4
+    paint_at via6 $land_top $ty_top 2.0 2.0
+    paint_at metal5 $land_top $ty_top 1.2 1.2
+    paint_at via5 $land_top $ty_top 0.8 0.8
+    paint_at via4 $land_top $ty_top 0.2 0.2
+
+    # Bottom plate: Metal5 stub from the landing into the nearest unit
+    if {$side == "right"} {
+        set edge [expr {$cx + $plate_left + 2.0}]
+    } else {
+        set edge [expr {$cx + $plate_right - 2.0}]
+    }
+    paint_box metal5 [expr {$land_bottom - 0.5 * ($side == "right" ? 1 : -1)}] [expr {$ty_bottom - 0.5}] \
+        $edge [expr {$ty_bottom + 0.5}]
+    paint_at via4 $land_bottom $ty_bottom 0.2 0.2
+}
+
+foreach {name top bottom w l units} $capacitors side {right left} {
+    mim_array $name $top $bottom $w $l $units $side
+}
+
+# TRACKS
+set hw_track [expr {$track_width / 2.0}]
+foreach net $nets {
+    set ty [dict get $track_y $net]
+    set xs [dict get $track_x $net]
+    set xa [tcl::mathfunc::min {*}$xs]
+    set xb [tcl::mathfunc::max {*}$xs]
+    paint_box metal4 [expr {$xa - 0.15}] [expr {$ty - $hw_track}] [expr {$xb + 0.15}] [expr {$ty + $hw_track}]
+    dict set track_x $net [list $xa $xb]
+}
+
+# LABELS
+# Ports on their tracks at the left end, in the subcircuit's order; the
+# fdnr's own inner nets are labelled for probes.
+set index 1
+foreach port $ports {
+    set ty [dict get $track_y $port]
+    set xa [lindex [dict get $track_x $port] 0]
+    box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
+    label $port c metal4
+    port make $index
+    incr index
+}
+foreach net {y1 z1 w1 z2 t1 t2} {
+    set ty [dict get $track_y $net]
+    set xa [lindex [dict get $track_x $net] 0]
+    box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
+    label $net c metal4
+}
+
+# OUTPUT
+select top cell
+puts "fdnr4 bounding box (um): [box values]"
+save fdnr4
+gds write fdnr4_magic.gds
+quit -noprompt

@@ -25,16 +25,20 @@ rhigh by a twin-master loop, and a 5-bit code trims the lock ratio once per corn
 | command | what it does |
 |---|---|
 | `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default |
-| `make test` | the measurement tests, then `signoff run signoff/venladder.toml` whole, then prints signoff/pending |
+| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
+| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
+| `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
 | `make trim` | the trim search at every corner; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C |
 | `make cells` | the cell benches at the typical and slow corners |
+| `make crossings` | every cell bench and the filter's ac at the crossings outside the three corners (benches/crossings.toml) |
 | `make datasheet` | `make sim` at the typical corner, then the datasheet's response picture (needs matplotlib) |
 
 `bash .ci/run` installs what the tests need and runs `make test`.
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice, Python 3 with NumPy and pytest, and
-the ihp-sg13g2 kit under `$PDK_ROOT`. signoff is the project's sign-off: its last line is the verdict, and only
+the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, netgen and KLayout, and KLayout's Python module for layout/rules.py
+(`.ci/run` installs it from PyPI). signoff is the project's sign-off: its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
 
 signoff's configuration kind "models" does not check that the corners are there, that the blocks are transistors, or
@@ -43,31 +47,59 @@ command that runs one), at the corner that signoff passes, and prints the figure
 
 ## Results
 
-Schematic figures of the whole transistor-level filter on the committed trim codes, from `signoff run
-signoff/venladder.toml` (make test) in a clean clone, benches named in the last column (worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless the row names one corner).
-The datasheet (docs/datasheet.md) gives every corner.
+Figures of the whole transistor-level filter on the committed trim codes (11, 3 and 15), from the clean-clone
+`.ci/run` of commit 8d72f2f (`signoff run signoff/venladder.toml`, make test; SIGNOFF OPEN, 77.6 minutes on 8 cores,
+against the 30 minutes that CI aims at). Every cell is its schematic except fdnr4, which is extracted from its drawn
+layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet
+(docs/datasheet.md) gives every corner.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
 | passband edge at tt | 19.4 to 20.6 kHz | 20.14 kHz | met | ac |
-| edge against the corner-scaled ladder | +-3 % | +0.74 % (ff) | met | ac |
-| magnitude against the ladder | 0.5 dB | 0.324 dB (ff) | met | ac |
-| attenuation at the zeros | 35 dB | 59.5 dB (ss, lower zero) | met | ac |
-| yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.11 of 100 samples at each end | not met | yield |
-| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -66.2 dBc (ss) | met | thd |
-| supply current at tt | 200 uA | 126.6 uA | met | supply |
-| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.315 dB | met | tran |
-| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.323 dB (ff) | met | tran |
-| lock loop phase margin | 45 deg | 70.1 deg (ss) | met | stab |
-| step response against the ladder | 5 % | 2.47 % (ss) | met | step |
-| start-up | 10 ms | 6.17 ms (ss) | met | startup |
-| output offset, 3 sigma (stretch) | 15 mV | 286 mV (100 samples) | not met | offset |
-| output noise (stretch) | 150 uVrms | 1029 uVrms (ff) | not met | noise |
+| edge against the corner-scaled ladder | +-3 % | +0.74 % (ss) | met | ac |
+| magnitude against the ladder | 0.5 dB | 0.316 dB (ff) | met | ac |
+| attenuation at the zeros | 35 dB | 57.2 dB (ss, lower zero) | met | ac |
+| yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.93 at -40 C, 0.81 at 85 C (100 samples each) | not met | yield |
+| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -66.4 dBc (ss) | met | thd |
+| supply current at tt | 200 uA | 125.4 uA | met | supply |
+| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.304 dB | met | tran |
+| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.316 dB (ff) | met | tran |
+| lock loop phase margin | 45 deg | 63.7 deg (ss) | met | stab |
+| step response against the ladder | 5 % | 2.69 % (ss) | met | step |
+| start-up | 10 ms | 6.73 ms (ss) | met | startup |
+| output offset, 3 sigma (stretch) | 15 mV | -231 / +219 mV (100 samples, tt) | not met | offset |
+| output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
 | model edge against the transistors | +-2 % | no model yet | open | model |
 
-The project adds rows of its own: the committed code keeps the edge 0.3 to 1.2 % above the ladder (met), the
-ADC acquisition within 200 ns (met, 167 ns worst), the CC-CFA's Rx within 5 % over the port window at 3.0 V (not met,
-26.7 %), and the lock amplifier's mismatch within 0.4 % sigma (not met, 0.72 % over 20 samples; the twin masters' own mismatch is larger still and is one of the two causes of the yield row's miss). Every unmet figure stands in signoff/pending.
+The project adds rows of its own, from the same run:
+
+| row | limit | worst figure | status |
+|---|---|---|---|
+| trim window, edge above the ladder on the committed code | +0.6 to +1.0 % | +0.68 % (ff) | met |
+| ADC acquisition from 0 V / from vdd | 200 ns | 167 / 53 ns | met |
+| CC-CFA Rx over the port window, 3.0 V | 5 % | 25.6 % (ff, 85 C) | not met |
+| lock amplifier mismatch | 0.4 % sigma | 0.094 % | met |
+| common Rx of the lock under mismatch | 1.0 % sigma | 1.18 % | not met |
+| lock tracking, slave against R_lock | -5 to 0 % | -2.81 to -1.84 % | met |
+| lock gate margin | 0.2 V | 0.99 V | met |
+| lock phase margin on 20 mismatch samples (ss, -40 C) | 45 deg | 63.0 deg | met |
+| edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | -2.31 % | not met |
+| arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.10 / 1.27 % | met |
+| arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.67 / 2.22 % | met |
+| gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | -3.65 / -3.66 % | not met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -35.6 / -14.2 ns | met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -57.5 / +7.8 ns | not met |
+| Req over the port window, fdnr2 / fdnr4 | 2 % | 12.2 / 12.2 % (ff, 85 C) | not met |
+| D over the port window, fdnr2 / fdnr4 | 2 % | 80.5 / 68.9 % (ff, 85 C) | not met |
+| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 76.4 / 76.1 mV | not met |
+
+The drawn fdnr4 (signoff/fdnr.toml) ends SIGNOFF PASS in the same run: DRC, LVS, extraction, the arm's D and Req on
+its extraction and its layout fault. Every unmet figure stands in signoff/pending with its cause.
+
+`make crossings` (the four crossings outside the signed-off corners, no row gating) was run on commit a45cdc0; its
+misses are recorded in the design notes, section Crossings: the edge at +3.52 % at ss_3v6_m40 on the code trimmed
+at 3.0 V, the cell's follower gain at 0.41 at ss with low-resistance passives hot, and fdnr4's lag at up to +107 ns
+where rhigh is low.
 
 ## Files
 
@@ -77,7 +109,8 @@ ADC acquisition within 200 ns (met, 167 ns worst), the CC-CFA's Rx within 5 % ov
 | benches/ | the filter benches (decks), their shared parts in benches/common, the figure script and the trim search |
 | benches/cells/ | cell benches, which no row of the specification uses |
 | meas/ | passband edge, zero finder, deviation, THD and settling measurements; tests in tests/ |
+| layout/ | the fdnr4 layout script, its GDS finishing and picture scripts, and rules.py (LU.b, wide-metal spacing) |
 | trim/ | codes.inc, written by `make trim` |
-| signoff/ | venladder.toml, the locked venladder.limits.toml, and pending |
+| signoff/ | venladder.toml (the filter, kind models), fdnr.toml (the drawn fdnr4, kind analog), the locked venladder.limits.toml, and pending |
 | doc/ | design_review.rst, the review of the plan and the cases that came from it |
 | docs/ | datasheet, design notes |

@@ -9,8 +9,8 @@ filter node, and the output follower adds a designed DC shift of about 0.7 V.
 
 ![Response at tt_3v3_27](response_tt.png)
 
-The response at tt_3v3_27 on code 13 against the reference ladder, from the schematic run of `make sim`; the picture
-is drawn by docs/plot_response.py (`make datasheet`).
+The response at tt_3v3_27 on code 11 against the reference ladder, from `make sim` (schematic, with fdnr4 extracted
+from its drawn layout); the picture is drawn by docs/plot_response.py (`make datasheet`).
 
 ## Pins
 
@@ -21,51 +21,56 @@ is drawn by docs/plot_response.py (`make datasheet`).
 | out | output | filter node + about 0.7 V | drives the ADC's 2 pF sampling capacitor and 0.1 pF of wire |
 | iref | input | 5 uA into the pin | the microcontroller's reference current; 10 MOhm // 1 pF source |
 | code4..code0 | input | 0 or vdd | trim code, code4 the MSB; set once per part |
-| vcm | output | 0.45 vdd | reference for the ADC driver; 12 to 16 kOhm output impedance at 1 kHz |
+| vcm | output | 0.45 vdd | reference for the ADC driver; 12 to 16 kOhm output impedance at 1 kHz (vcm cell bench, `make cells`, schematic; 11.4 and 12.8 kOhm at two crossings in `make crossings`) |
 
 The ADC's sampling capacitor may be connected to out while precharged to 0 V or to vdd. The output is back within
-0.5 mV of its level within 200 ns (measured 149 to 182 ns from 0 V, 47 to 64 ns from vdd), so the ADC's acquisition
+0.5 mV of its level within 200 ns (158 to 167 ns from 0 V, 47 to 53 ns from vdd over the three corners in the clean-clone run of 8d72f2f, fdnr4 extracted), so the ADC's acquisition
 time must be at least 200 ns.
 
 ## Trim
 
 The X resistance of every CC-CFA is locked to the rhigh unit of the series resistors, so Rx / R holds over
 temperature and supply. The 5-bit code sets the lock ratio I_dac / I_test in steps of 0.5 % over +-7.75 %. The code is
-chosen once per part at its own supply and temperature so that the passband edge lies 0.3 to 1.2 % above the
+chosen once per part at its own supply and temperature so that the passband edge lies 0.6 to 1.0 % above the
 RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc.
 
 | corner | code | edge against the corner-scaled ladder |
 |---|---|---|
-| tt_3v3_27 | 13 | +0.72 % |
-| ss_3v0_m40 | 9 | +0.69 % |
-| ff_3v6_85 | 19 | +0.74 % |
+| tt_3v3_27 | 11 | +0.735 % |
+| ss_3v0_m40 | 3 | +0.739 % |
+| ff_3v6_85 | 15 | +0.685 % |
+
+The codes are from `make trim` on the schematic with fdnr4 extracted. The slow corner's code 3 leaves three codes,
+about 1 % of edge, above it.
 
 ## Performance
 
-Schematic figures of the whole transistor-level filter on the committed codes, from `signoff run
-signoff/venladder.toml` (make test) in a clean clone; the start-up row from `signoff sim ... startup` at each corner. The passband row compares DC to 0.8 of the
-corner-scaled ladder's edge (16 kHz at the typical corner); its value over DC to a fixed 16 kHz is printed beside it
-(pass_dev_16k_db).
+Figures of the whole transistor-level filter on the committed codes, from the clean-clone `.ci/run` of commit
+8d72f2f (`signoff run signoff/venladder.toml`): every cell is its schematic except fdnr4, which is extracted from its
+drawn layout (C only). The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical
+corner); its value over DC to a fixed 16 kHz is printed beside it (pass_dev_16k_db).
 
 | row | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|---|
-| passband edge | 20 kHz +-3 % at tt | 20.14 kHz | 12.57 kHz | 34.09 kHz |
-| edge against the corner-scaled ladder | +-3 % | +0.72 % | +0.69 % | +0.74 % |
-| magnitude against the ladder, DC to 0.8 edge | 0.5 dB | 0.318 dB | 0.314 dB | 0.324 dB |
-| attenuation at the lower zero | 35 dB | 63.7 dB | 59.5 dB | 72.4 dB |
-| attenuation at the upper zero | 35 dB | 78.3 dB | 73.1 dB | 81.4 dB |
-| THD, 200 mVpp at 2 kHz, 3.0 V | -45 dBc | -71.2 dBc | -66.2 dBc | -70.3 dBc |
-| 2 kHz gain against the ladder | +-0.5 dB | -0.315 dB | -0.295 dB | -0.323 dB |
-| step response against the ladder, 2 ms | 5 % | 2.31 % | 2.47 % | 1.86 % |
-| start-up from a 10 us ramp to 5 mV | 10 ms | 3.95 ms | 6.17 ms | 2.38 ms |
-| lock loop phase margin | 45 deg | 78.9 deg | 70.1 deg | 84.9 deg |
-| supply current, 3.3 V | 200 uA | 126.6 uA | | |
-| output noise, 1 Hz to 20 kHz (stretch) | 150 uVrms | 813 uVrms | 645 uVrms | 1029 uVrms |
-| yield within 1 dB, one code, -40 and 85 C | 95 of 100 | | 11 of 100 at each end | |
-| output offset, 3 sigma (stretch) | 15 mV | 286 mV (100 samples) | | |
+| passband edge | 20 kHz +-3 % at tt | 20.14 kHz | 12.57 kHz | 34.07 kHz |
+| edge against the corner-scaled ladder | +-3 % | +0.735 % | +0.739 % | +0.685 % |
+| magnitude against the ladder, DC to 0.8 edge | 0.5 dB | 0.312 dB | 0.311 dB | 0.316 dB |
+| attenuation at the lower zero | 35 dB | 64.8 dB | 57.2 dB | 58.7 dB |
+| attenuation at the upper zero | 35 dB | 76.6 dB | 69.2 dB | 74.2 dB |
+| THD, 200 mVpp at 2 kHz, 3.0 V | -45 dBc | -67.1 dBc | -66.4 dBc | -71.9 dBc |
+| 2 kHz gain against the ladder | +-0.5 dB | -0.304 dB | -0.294 dB | -0.316 dB |
+| step response against the ladder, step 6 ms in | 5 % | 1.83 % | 2.69 % | 2.12 % |
+| start-up from a 10 us ramp to 5 mV | 10 ms | 4.21 ms | 6.73 ms | 2.51 ms |
+| lock loop phase margin | 45 deg | 68.7 deg | 63.7 deg | 73.7 deg |
+| ADC acquisition, from 0 V / from vdd | 200 ns | 162 / 51 ns | 167 / 47 ns | 158 / 53 ns |
+| supply current, 3.3 V | 200 uA | 125.4 uA | | |
+| output noise, 1 Hz to 20 kHz (stretch) | 150 uVrms | 696 uVrms | 561 uVrms | 871 uVrms |
+| yield within 1 dB, one code, -40 and 85 C | 95 of 100 | | 93 of 100 at -40 C, 81 of 100 at 85 C | |
+| output offset, 3 sigma (stretch) | 15 mV | -231 / +219 mV (100 samples) | | |
 
-The yield row and both stretch rows are not met; signoff/pending gives the reasons. The vcm follower's loop has
-86 deg of phase margin at every corner.
+The yield row and both stretch rows are not met; signoff/pending gives the reasons. On one code the edge moves by
+-2.31 % from -40 to 85 C at ss, 3.0 V, so the yield row, which holds one code at both ends, misses mostly hot. The vcm follower's loop read 86 deg of phase margin at every corner in the vcm cell bench
+(`make cells`), which was not run again on this design.
 
 ## Changes from the published CC-CFA
 
@@ -73,7 +78,9 @@ The yield row and both stretch rows are not met; signoff/pending gives the reaso
   loop is MOS in strong inversion and Rx = 1 / (gm2 + gm4). Rx then follows the square root of IB and the process,
   so it is locked to rhigh by the twin-master loop and trimmed by the DAC.
 - The MOS loop needs more headroom than the 1.2 V devices give, so every transistor is a 3.3 V device.
-- The NMOS body effect makes the Y-to-X and Z-to-W gains about 0.81, so C1 and C2 are sized for the measured gain
+- The NMOS body effect makes the Y-to-X and Z-to-W gains about 0.81 (cccfa cell bench, schematic: 0.80 to 0.82 at the three corners in the clean-clone run of 8d72f2f;
+  0.41 at one crossing, see the design notes, Crossings), so C1 and C2 are sized for the measured gain
   product rather than from D = C1 C2 Rx2 alone.
 - The W buffer is a second translinear class-AB follower, so W sits at Z's level.
-- Each integrating capacitor has an rhigh lead resistor (about 3 kOhm) that cancels the FDNR loop's lag.
+- Each integrating capacitor has an rhigh lead resistor that cancels the FDNR loop's lag: 7.66 um (about 5.2 kOhm) in
+  fdnr2's schematic, and 8.6 um (about 5.9 kOhm) in the drawn fdnr4, whose wiring adds about 170 ns of lag.

@@ -25,21 +25,74 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   which the operating point converges directly and locks; every bench also voids a run whose lock amplifier sits
   within 0.2 V of a rail.
 
+- **The fdnr cell bench took six minutes a run**, so its 20-sample mismatch rows would have cost about two hours of
+  CI. Cause: every sample ran the three temperature passes, the window ends and the kick transient. Fix: the arms'
+  circuit and their Zin reading are shared includes, and a short bench (fdnr_mismatch) reads D, Req and the port
+  levels once at the corner's temperature; the full bench keeps drift, lag, window and kick.
+- **The fdnr rows still took over 17 minutes a run in CI.** With fdnr4 extracted, the full bench's kick transient
+  of four more arm copies dominated, and it ran at seven corner and temperature points. Fix: the rows read three
+  short decks that share the arms' circuit, the lock emulation and the Zin reading (fdnr_mismatch for D, Req and the
+  lag, fdnr_drift for the two temperature passes, fdnr_window for the window ends); the full bench keeps the kick
+  and serves `make cells` only. Each short deck runs in 2 to 4 minutes.
+- **The port level of the short fdnr bench is not the full bench's.** Without mismatch at tt the short bench reads
+  200 mV (fdnr2) and 249 mV (fdnr4) at the ports, the full bench 0.6 mV; the only difference is the kicked copies.
+  Cause not found: the FDNR's DC loop closes through Z outputs of gigaohms into C1 and C2, so its operating point is
+  ill-conditioned. The port-offset rows therefore read the whole filter's offset bench (na, nb), not the cell bench.
+- **The filter's operating point is not settled after the lock's transient op.** Since the lock has no Newton
+  operating point, every run starts from 1 ms of transient (optran). After 0.3 ms the tt ports sit 170 to 185 mV off
+  their DC division and after 1 ms 75 mV, and the edge moves from +1.51 % to +0.95 %: the bleeder network settles
+  over milliseconds (start-up 6 ms at ss). Not fixed. A longer optran costs run time on every bench, and a
+  converging Newton point for the lock is the real fix.
+- **The step row failed at tt on the plan-v3 lock (20.9 %, limit 5 %).** Cause: the unsettled operating point of the
+  note above. The output drifted -54 mV in the first millisecond of the transient, and the step came 1 ms in, so the
+  drift read as step error. Fix: the step comes 6 ms in and the run lasts 8.2 ms; `signoff sim ... step` then read
+  1.89, 1.94 and 2.39 % at tt, ss and ff (schematic, fdnr4 extracted), commit 30b271f. The other benches still start
+  from the 1 ms optran point.
+
 ## CC-CFA and FDNR
 
 - **alterparam and reset left stale AC results.** A bias changed by `alterparam` and `reset` gave the same DC point
   but a wrong AC answer (D read -70 % instead of +82 % at ss). Fix: every bench changes sources and ideal bench
   elements with `alter`, with no reset.
 - **The Z1 mirrors cannot reach 0.5 V of overdrive.** With the wide-swing cascode mirrors and the X branch at
-  3.0 V, 85 C, only about 0.24 V fits. Fix taken: mirrors 32 um long, two in series, for a Z offset sigma of 0.34 %
-  of IB (fdnr2) instead of 0.86 % at 16 um. The 0.2 % target is not met, so the port offset stays about 64 mV sigma
-  into 10 MOhm, and the yield row fails from it.
+  3.0 V, 85 C, only about 0.24 V fits. Fix taken: long mirrors, 32 um of NMOS, for a Z offset sigma of 0.34 % of IB
+  (fdnr2) instead of 0.86 % at 16 um, and later 40 um for fdnr2 (four devices of 10 um, so the layout keeps to
+  10 um a device). The 0.2 % target is not met. The port offset into 10 MOhm is 40 mV sigma (fdnr2, 40 um) and
+  35 mV (fdnr4, 32 um) over 20 samples at tt, against 62 mV for fdnr2 at 32 um.
 - **Rx leaves the window hot.** At 3.0 V, 85 C the followers' PMOS sources leave saturation at vcm + 0.4 V and Rx
   rises 12.5 % (ss) and 26.7 % (ff). Not fixed: the window is closed at +-0.3 V only, and the row cell_window is open.
-- **D drifts about 4 % between -40 and 85 C at 3.0 V on the slow process.** beta and gamma fall hot from body
-  effect and squeezed follower sources. Not fixed; the yield row sees it.
+- **D moves far more than Rx across the port window.** With the port moved by 0.25 V (four times a 62 mV offset)
+  the fdnr bench gives D changes of 2.8 % at tt, 8.1 % at ss, -40 C and 28 % at ss, 85 C (fdnr2; fdnr4 is close),
+  and Req changes of 2.1 %, 4.2 % and 3.6 %. At the low end the M4 drain sits on the bottom mirror's gate voltage
+  (about 0.8 V cold), so M4 leaves saturation below about 1.05 V; at the top M3's source leaves too little for M3s.
+  Not fixed by sizing. A narrower offset needs a DC servo on the ports, or mirrors with a separately biased gate.
+- **D drifts about 4 % between -40 and 85 C at 3.0 V on the slow process.** The fdnr bench gives a gain product
+  drift of -3.65 % (fdnr2) and -3.68 % (fdnr4) against +-0.6 %. The follower sources are in saturation at vcm at
+  both ends (M1s 0.42 V against a Vdsat of 0.15 V, M3s 0.38 V against 0.16 V, ss, 85 C), so headroom is not the
+  cause there. The cause is the NMOS body effect: gmb/gm of M1 goes from 0.256 to 0.276 and of M2 from 0.204 to 0.213
+  between -40 and 85 C, which alone moves beta from 0.808 to 0.796, and gamma moves the same way in the W buffer.
+  Not fixed. An NMOS with its bulk on its source (isolated p-well) would remove it but is excluded until its
+  extraction and LVS are tried; a change of bias alone does not cancel a body-effect drift.
+- **The drift passes first read -3.0 % instead of -3.65 %.** The 85 C pass started its lock emulation from the
+  -40 C pass's bias while its slope estimate assumed a scale of one, and stopped 1 % away in IB. Fix: every pass
+  sets the lock source back to one before it starts; the 85 C pass now gives the same IB as a run at 85 C.
 - **The four cells draw 54 uA against 30 uA planned.** A 1:4 PMOS bias branch saved 5 uA but moved the follower
   current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA.
+- **The arm's mismatch read the lock master's too.** Over 20 samples D read 6.7 % and Req 5.5 to 8.5 % sigma,
+  because the bench's master and rhigh replica drew their own mismatch and moved IB for both arms. Fix: the bench's
+  master is a copy of the cell with mm_ok=0, and the replicas are mm_ok=0. The arm's own figures then read
+  D 3.1 % and 2.6 %, Req 2.8 % and 3.3 % (fdnr2, fdnr4).
+- **Larger single devices moved Rx against the master.** Scaling W and L of the loop devices by two in single
+  devices met the mismatch budget (D 0.85 % and 0.96 %, Req 1.2 % and 1.9 % sigma) but moved Req by +3.2 % and
+  +7.7 % at tt against the k = 1 master, and unit-width fingers with a single 6 um length moved it by +4.7 % and
+  +8.5 %. The shift follows the device length, not the finger width. Fix: every loop, follower, bias and W-buffer
+  device is two unit devices in series with unit-width fingers. Req then sits at -0.64 % and -0.05 % at tt.
+- **The loop lag grew with the area.** Longer Z mirrors and larger loop devices raised the lag after Rc to 242 ns
+  (fdnr2) and 100 ns (fdnr4) at tt. Fix: Rc from 4.28 to 7.66 um (fdnr2) and from 4.9 to 6.27 um (fdnr4), which
+  leaves -36 and -31 ns at ss, 3.0 V, -40 C and -14 and -17 ns at 85 C. C1 = C2 were then rescaled (165.39 um and
+  157.18 um a side) to bring D back to its design value at tt.
+- **The kick check fails under mismatch.** The kicked and the quiet copies carry their own offsets, so decay_ok
+  reads 0 in most samples. It is a check without mismatch only, and no row uses it.
 
 ## vcm and outbuf
 
@@ -72,12 +125,117 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   20 samples. The capacitor must be retuned when the tracking widths change.
 - **Tracking headroom** at ff, 3.0 V, 85 C needed 0.7 V of Vov on the 6/30 um unit. Fix: a 9/20 um unit.
 - **The twin masters' mismatch is not met.** Two k = 1 cells at 0.69 uA with +-0.166 uA of test current show 9 mV
-  sigma on their X difference, 27 % of 2 I_test Rx, so the locked IB spreads by tens of percent over mismatch. Not
-  fixed: even 100 times the cell's area leaves about 1 mV. A master cell of its own, a larger test voltage, or another
-  way to compare Rx with R_lock is needed.
+  sigma on their X difference, 27 % of 2 I_test Rx, so the locked IB spreads by tens of percent over mismatch. Fix
+  taken: I_test = IB from the tracking line (a 140 to 196 mV twin difference), masters of their own with W and L x7,
+  and an amplifier whose pair runs at its tails while I_src + I_dac pass through Rs.
 - **A yield sample voided the whole row.** One sample at 85 C had a response that never fell 1 dB below DC before the
   zero, so its edge could not be found and the post script stopped with an error. The row judges the deviation from
   the ladder up to the ladder's edge, which that sample has. Fix: the yield figures no longer need the filter's own
   edge; such a sample counts as outside 1 dB and prints edge_found = 0.
 - **Start-up stopped at ss, -40 C** with 'timestep too small' at the iref node, 2 to 50 us into the supply ramp. Fix:
   iref ramps with the supply, and the start-up record runs with `trtol=1`.
+
+- **The plan-v3 lock (I_test = IB from the tracking line) has no Newton operating point.** Gmin and source
+  stepping failed at tt, and ngspice's default transient fallback stopped after 10 us with vgl mid-slew: the ac
+  bench read lock_err_pct -47 % and an edge of 0.03 kHz. Fix: `optran 1 1 1 1u 1m 0` in the [spice] init lines,
+  so the fallback runs 1 ms (the lock starts in 160 to 200 us). The fallback reads every source at t = 0, so the
+  rxlock bench holds its supplies from t = 0 and alters them to a 10 us ramp for its start-up record.
+- **A floating output state of the amplifier.** The 10 us fallback snapshot at tt showed both pair sides carrying
+  more than their 0.45 uA fold sinks (I_src above I_dac at high IB), both cascodes off and vgl held by nothing.
+  Fix: a PMOS from d1 to vgl, gated by vcpa, that hands the excess of side 1 to vgl and lowers IB. It was added
+  together with the optran change, and its effect alone was not simulated.
+- **A second balance at ff, 3.0 V, 85 C.** The rxlock bench's operating point locked at IB = 11.3 uA (vgl 0.90 V,
+  299 uA from the supply), where the masters run out of headroom and their Rx stops falling with IB. The start-up
+  record from a ramp found the right lock. Fix: a unit from vgl against 3 uA from ibea drives a follower that
+  lifts vgl above that current; the same corner then locks at 1.44 uA from the operating point too.
+- **The first DAC fixed part put the tt edge 3.39 % above the ladder** on code 13 (fixed part 1.69 x input, sized
+  for Rx = R_lock at mid code, without the chord and master factors). Fix: 1.844 x input, +0.84 % at tt.
+- **The long masters do not track a k = 1 slave over temperature.** With W and L x7 a k = 1 slave reads 1.6 to
+  4.1 % below R_lock (ibt + I_dac)/(2 ibt) (lockrx bench, no mismatch), and at ss, 3.0 V it moves from -3.57 %
+  at -40 C to -2.21 % at 85 C. On one code that is about 0.9 % of edge drift against the +-0.3 % that the yield
+  budget allows. Not fixed: the long devices change the masters' body-effect and output-conductance share of Rx.
+  A master built from k = 1 cells in parallel, or matched L, would remove it at the cost of mismatch area.
+- **The first circuit fault chosen (the amplifier's inputs swapped) gives no figure.** The loop then has positive
+  feedback between the start-up path and the IB limit, the transient op stops on 'timestep too small' and the run
+  is void, which signoff does not count as a catch. The fault is a +I_test stack with one of its six segments
+  dropped instead (lockrx rx_track_err_pct -13.7 % at tt).
+- **The ff trim code left the trim window.** On the committed code 19 the edge reads -0.34 % against the ladder
+  (window 0.3 to 1.2 %); tt (+0.84 %) and ss (+0.40 %) stay inside. `make trim` must be run again.
+
+- **Yield, attempt 2: 98 of 100 samples at -40 C and 67 of 100 at 85 C** (limit 95 at each), on the plan-v3 lock,
+  the stacked cells and the extracted fdnr4, committed codes 14, 7 and 16 (clean-clone `signoff run` of commit
+  511e569). The 85 C leg fails from two causes. The edge drifts: its mean against the
+  ladder is +0.70 % at -40 C and -1.65 % at 85 C, the gain product's body-effect drift (-3.65 % of D) with the
+  masters' own drift against the slaves. Every one of the 33 samples outside 1 dB at 85 C has its edge 2.0 to 4.6 %
+  below the ladder's, so the drift moves the mean most of the way and the spread (0.9 % sigma of edge, from the
+  common Rx, the arms and the port offsets) does the rest. The ports move together by 72 to 76 mV sigma; 23 of the
+  33 sit 20 to 180 mV below their DC division, where D rises (the window rows). The lock error stays within
+  -0.24 to +0.19 % over all 200 samples. Attempt 1
+  (the plan-v2 lock, commit 012c4e3) gave 11 and 11 of 100.
+- **Yield, attempt 3: 93 of 100 samples at -40 C and 81 of 100 at 85 C** (limit 95 at each), after fdnr4's Rc went
+  to 8.6 um for the extracted lag and the codes were searched again (11, 3 and 15), clean-clone `.ci/run` of commit
+  8d72f2f. The change aimed at the lag row, and it moved the yield: the lag now rises by 65 ns from -40 to 85 C
+  (16 ns before), which lifts the hot edge against the cold one. The edge's mean against the ladder is +0.63 % at
+  -40 C and -1.47 % at 85 C, with 0.94 and 0.84 % sigma. All 26 failing samples fail on the edge: the 7 at -40 C
+  sit 1.6 to 2.8 % above the ladder and the 19 at 85 C sit 1.9 to 4.6 % below it. The cold end shows that the spread
+  alone is too wide: with its mean near the trim target, 7 samples still leave 1 dB. Both causes are left: the
+  drift (edge_drift, fdnr2/4_gain_drift) and the edge spread from mismatch (the common Rx at 1.18 % sigma, the arms'
+  D and the port offsets). Not fixed.
+
+## fdnr4 layout
+
+The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
+row, PMOS in the upper row, one Metal4 track per net between them, Metal3 straps up from the NMOS and Metal5 straps
+down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays of equal units on either side.
+
+- **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
+  less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
+  Metal2. Fix: each column gets 0.1 um more Metal1 on its outer side, and the drain and source straps leave 0.45 um
+  outside the column on a Metal2 pad of minimum area.
+- **Stacked vias failed V3.c1 and V4.c1.** Pads exactly the size of the via give no end overlap. Fix: 0.2 x 0.8 um
+  pads on Metal3 and Metal4 under every PMOS strap.
+- **A bottom gate contact alone moved the guard ring** inside the HV gate-to-tap spacing (pSD.j1). Fix: both gate
+  contacts are kept, and the strap takes the one facing the channel.
+- **One 39 um MIM unit needs slotted TopMetal1** (Slt.c, 30 um). Fix: 6 x 6 units of 26.2 um.
+- **The drawn fdnr4 lags far more than its schematic.** On the extraction the residual loop lag after Rc reads
+  +139 ns at -40 C and +155 ns at 85 C (ss, 3.0 V) against -30.9 and -17.4 ns on the schematic, and D sits 2 to 8 %
+  above design. Cause: every net runs on a track the full length of the row, so the Z and W nodes carry 40 to 100 fF.
+  Fix, in part: Rc from 6.27 to 8.6 um of rhigh in both leads. A trial at 9.6 um read -141 and -55 ns, so one um
+  moves the lag by -84 ns at -40 C and -63 ns at 85 C: rhigh's tempco makes the lead fall faster hot than the
+  wiring's lag does, and no length puts both ends inside -50 to 0 ns. 8.6 um centres them at -57.5 and +7.8 ns
+  (`signoff sim ... fdnr_mismatch --corner ss_3v0_m40`, extracted). The row fdnr4_loop_lag stays open; shorter
+  tracks for z1, z2, w1 and y1, which shrink the lag that Rc has to cancel, are the fix left.
+- **Magic flags the kit's own MIM array** with 72 MIM.e errors on the TopMetal1 connectors that its generator draws
+  between top plates (a bare 6 x 6 array from cap_cmim_draw shows the same 72; the KLayout deck passes it). Fix:
+  the array is drawn with tconnect 0, and the top plates are joined on TopMetal2, one via on each plate.
+- **The bottom plates and the first array did not connect.** The generator joins bottom plates only within a column,
+  and a MIM cell generated after the top cell was opened was never placed. Fix: a Metal5 bar 0.6 um above the plates
+  (M5.f) joins the columns, and every generated cell is made before the top cell.
+- **rhigh failed Rhi.b.** Magic writes rhigh with pSD only, and with the generator's guard ring that pSD merges with
+  the ring's, so an nSD copy cannot equal it. Fix: the resistors have no ring of their own (the NMOS rings beside
+  them tie the substrate), and layout/finish_gds.py copies the resistor's pSD to nSD and EXTBlock.
+- **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
+  (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
+  reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+
+## Crossings (make crossings)
+
+`make crossings` ran every cell bench and the filter's ac, without mismatch, at the four crossings of
+benches/crossings.toml (ss_3v6_m40, ff_3v0_85, ss_bcs_3v0_m40, ff_wcs_3v0_85), on commit a45cdc0: schematic, with
+fdnr4 extracted. These points are outside the signed-off corners, and no row gates on them. The ac bench takes the
+code of the signed-off corner that shares the crossing's iref_scale, and is not trimmed again.
+
+- **The edge leaves +-3 % on a code trimmed at another supply.** At ss_3v6_m40 the slow corner's code 3 (trimmed at
+  3.0 V) puts the edge +3.52 % above the ladder; the other crossings read -1.89 to +1.80 %. Passband deviation
+  stays within 0.43 dB, the zeros at 49.2 dB or more, and the acquisition within 178 ns. Cause: the edge rises about
+  2.8 % from 3.0 to 3.6 V at ss, -40 C on one code. Not fixed: the code is chosen per part at its own supply
+  (datasheet, Trim), and a part that moves supply after trim needs the drift rows met first.
+- **The cell collapses at ss with the low-resistance passives, hot.** The cccfa bench at ss_bcs_3v0_m40, 85 C,
+  3.0 V reads beta 0.41 (0.80 to 0.82 elsewhere) and an X-Y offset of 117 mV: rhigh at 0.656 of typical makes the lock ask
+  for IB = 2.36 uA on the slow process, and the followers' gain falls to half. The cause inside the cell was not
+  looked into; the IB limit (3 uA) is not reached. Not fixed.
+- **The lag grows where rhigh is low.** On the fdnr bench the residual lag reads +79 / +107 ns (fdnr2 / fdnr4) at
+  ff_3v0_85 and +77 / +91 ns at ss_bcs_3v0_m40, against -50 to 0 ns at the signed-off ss points. The likely cause, not checked alone: the lead Rc follows rhigh
+  down while the loop's own lag does not. Not fixed.
+- The lock locked at every crossing (phase margin 63.7 to 78.4 deg, twin difference 127 to 196 mV, start-up 155 to
+  196 us in the cell bench); the DAC stays monotonic (DNL within 0.007 LSB); the vcm loop keeps 86 deg.
