@@ -11,14 +11,31 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_DIR ?= build/layout
 
-.PHONY: sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules
+NODESET_DIR := build/nodeset
+
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules
+
+# The benches' nodesets: the op of benches/opdump.sp (the whole filter) and benches/opdump_stab.sp (the lock-loop
+# top) at the three corners on the current netlists (the drawn fdnr4 extracted), turned by benches/nodeset.py into
+# build/nodeset/filter.inc and stab.inc
+NODESET_DECKS := opdump:filter opdump_stab:stab
+nodeset: fdnr-layout
+	rm -rf $(NODESET_DIR) && mkdir -p $(NODESET_DIR)
+	for deck in $(NODESET_DECKS); do for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $${deck%%:*} --corner $$corner --samples 0 --out $(NODESET_DIR)/$${deck%%:*}/$$corner -j 1 \
+	    > $(NODESET_DIR)/$${deck%%:*}-$$corner.log 2>&1 & \
+	done; done; wait
+	for deck in $(NODESET_DECKS); do \
+	  $(PYTHON) benches/nodeset.py $(NODESET_DIR)/$${deck##*:}.inc \
+	    $(foreach c,$(CORNERS),$(NODESET_DIR)/$${deck%%:*}/$(c)/spec/$${deck%%:*}/$(c)/nodes.txt) || exit 1; \
+	done
 
 # AC, step and 2 kHz transient of the whole filter at one corner
-sim:
+sim: nodeset
 	$(SIGNOFF) sim $(CONFIG) ac step tran --corner $(CORNER) --samples 0 --out build/sim/$(CORNER) -j $(JOBS)
 
 # Trim search at every corner; writes trim/codes.inc
-trim:
+trim: nodeset
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner -j 1 || exit 1; \
 	done
@@ -26,11 +43,11 @@ trim:
 	mv trim/codes.inc.new trim/codes.inc
 
 # Fixed-seed mismatch run, 100 samples at 3.0 V on the slow corner's code, both temperatures
-mc:
+mc: nodeset
 	$(SIGNOFF) sim $(CONFIG) yield --samples 100 --out build/mc -j $(JOBS)
 
 # Cell benches at the typical and slow corners
-cells:
+cells: nodeset
 	for bench in $(CELL_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt_3v3_27,ss_3v0_m40 --out build/cells/$$bench -j $(JOBS) || exit 1; \
 	done
@@ -42,7 +59,7 @@ datasheet:
 
 # Each block's bench and the whole filter's ac at the crossings outside the signed-off corners
 # (benches/crossings.toml); each bench's table is left in build/crossings/BENCH/spec/table.md
-crossings:
+crossings: nodeset
 	mkdir -p build
 	for bench in $(CELL_BENCHES) ac; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) \
@@ -86,7 +103,7 @@ signoff:
 pending:
 	@cat signoff/pending
 
-test: meas-test fdnr-layout layout-rules signoff pending
+test: meas-test fdnr-layout layout-rules nodeset signoff pending
 
 clean:
 	rm -rf build

@@ -1,16 +1,17 @@
 venladder offset: DC offset of the filter node ahead of the output buffer, one mismatch sample a run
 .include common/dut.inc
 .include common/ladder.inc
+.include common/nodeset.inc
 Vsrc src 0 dc {0.45*vdd} ac 1
 Vlad lin 0 dc 0 ac 1
 
 .control
 set num_threads=1
-op
-ac lin 1 100k 100k
-.include common/corner.inc
+.include common/code.inc
 op
 .include common/lock.inc
+ac lin 1 100k 100k
+.include common/scale.inc
 save in vcm out xdut.na xdut.nb xdut.n5
 tran 10u 2m 0 10u
 * DC division of the bleeder path: (Rbs + R1) / Rtot, (Rbs + R1 + R3) / Rtot, one half at n5

@@ -7,9 +7,10 @@ Vlad lin 0 dc 0 ac 1
 
 .control
 set num_threads=1
+.include common/code.inc
 op
 ac lin 1 100k 100k
-.include common/corner.inc
+.include common/scale.inc
 * The lock's fold recovers sharply once its currents arrive; the default truncation-error tolerance then
 * shrinks the step to nothing at ss, -40 C, so it is relaxed for this record.
 option trtol=1

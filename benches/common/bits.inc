@@ -1,5 +1,5 @@
 * CODE PINS
-let supply = op1.v(vdd)
+let supply = @vdd[dc]
 let bit4 = floor(code/16)
 let bit3 = floor(code/8) - 2*bit4
 let bit2 = floor(code/4) - 2*floor(code/8)

@@ -1,3 +1,0 @@
-* CORNER SCALING AND TRIM CODE
-.include scale.inc
-.include code.inc

@@ -1,0 +1,101 @@
+"""Nodesets for the benches, from the operating points that benches/opdump.sp prints at each corner.
+
+    python3 benches/nodeset.py OUT.inc NODES.txt [NODES.txt ...]
+
+Each NODES.txt is one corner's op of one deck: it starts with "iref_scale = K" (the corner's key, as in
+trim/codes.inc) and lists "node = volts".
+Nodes inside the kit's devices are left out: the models' own (n.*, or names with #), cap_cmim's inner node 1
+and rhigh's thermal node dt, which the extracted netlist's names do not reach in every deck. OUT.inc gets one
+.nodeset line a node, for the decks that hold the same circuit as the deck that printed the dumps. A deck sees
+its corner only through its parameters, so every value is chosen by iref_scale, with the boundaries halfway
+between the corners' keys. A nodeset is a starting guess for Newton, nothing more; a dump that cannot be read
+whole, or a node that some corner lacks, stops the script.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+class NodesetError(Exception):
+    pass
+
+
+def device_internal(name):
+    return name.startswith("n.") or "#" in name or name.rsplit(".", 1)[-1] in ("1", "dt")
+
+
+def read_dump(path):
+    """(key, {node: volts}) of one corner's dump; any line that is not 'name = number' is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NodesetError(f"{path}: no such dump")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise NodesetError(f"{path}: empty dump")
+    key = None
+    nodes = {}
+    for line in lines:
+        match = LINE.match(line)
+        if not match:
+            raise NodesetError(f"{path}: unparsed line {line!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise NodesetError(f"{path}: {name} is not a number: {text!r}") from None
+        if name == "iref_scale":
+            key = value
+        elif not device_internal(name):
+            nodes[name] = value
+    if key is None:
+        raise NodesetError(f"{path}: no iref_scale line")
+    if not nodes:
+        raise NodesetError(f"{path}: no nodes")
+    return key, nodes
+
+
+def expression(values):
+    """{node value chosen by iref_scale} from [(key, volts)] sorted by key."""
+    text = f"{values[-1][1]:.5g}"
+    for (key, volts), (next_key, _) in reversed(list(zip(values, values[1:]))):
+        text = f"iref_scale < {(key + next_key) / 2:.4g} ? {volts:.5g} : {text}"
+    return "{" + text + "}"
+
+
+def nodesets(dumps):
+    """{node: expression} over the nodes that every dump holds."""
+    keys = [key for key, _ in dumps]
+    if len(set(keys)) != len(keys):
+        raise NodesetError(f"two dumps share an iref_scale: {keys}")
+    dumps = sorted(dumps, key=lambda dump: dump[0])
+    common = set(dumps[0][1]).intersection(*(nodes for _, nodes in dumps[1:]))
+    missing = set().union(*(nodes for _, nodes in dumps)) - common
+    if missing:
+        raise NodesetError(f"nodes absent from some dumps: {sorted(missing)[:5]}")
+    return {node: expression([(key, nodes[node]) for key, nodes in dumps]) for node in sorted(common)}
+
+
+def write(path, sets, about):
+    lines = [f"* {about}", "* Written by benches/nodeset.py (make nodeset); not edited, not committed."]
+    lines += [f".nodeset v({node})={value}" for node, value in sets.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise NodesetError("usage: nodeset.py OUT.inc NODES.txt [NODES.txt ...]")
+    out = Path(argv[1])
+    sets = nodesets([read_dump(path) for path in argv[2:]])
+    write(out, sets, f"Nodesets by corner, from {', '.join(argv[2:])}.")
+    print(f"nodeset: {len(sets)} nodes from {len(argv) - 2} corners into {out}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except NodesetError as error:
+        print(f"nodeset: {error}", file=sys.stderr)
+        sys.exit(1)
