@@ -36,9 +36,12 @@ sim: nodeset
 
 # Trim search at every corner; writes trim/codes.inc
 trim: nodeset
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner -j 1 || exit 1; \
-	done
+	mkdir -p build
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner -j 1 > build/trim-$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach c,$(CORNERS),build/trim-$(c).log); exit $$status
 	$(PYTHON) benches/trim_collect.py $(foreach c,$(CORNERS),build/trim/$(c)) > trim/codes.inc.new
 	mv trim/codes.inc.new trim/codes.inc
 

@@ -28,15 +28,17 @@ DECK = """* trim search at {corner}
 .include {root}/benches/common/ladder.inc
 .include {header}
 .include {netlist}
+.include {root}/benches/common/nodeset.inc
 Vsrc src 0 dc {{0.45*vdd}} ac 1
 Vlad lin 0 dc 0 ac 1
 .control
 set num_threads=1
-op
-ac lin 1 100k 100k
-.include {root}/benches/common/scale.inc
 let code = {code}
 .include {root}/benches/common/bits.inc
+op
+.include {root}/benches/common/lock.inc
+ac lin 1 100k 100k
+.include {root}/benches/common/scale.inc
 ac dec 100 1 200k
 wrdata ac_{code} v(out) v(lout)
 .endc
@@ -59,6 +61,8 @@ def run(folder, code):
     (folder / f"trim_{code}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasError(f"ngspice exited with {done.returncode} on code {code}; see trim_{code}.log")
+    if "Error" in done.stdout + done.stderr:
+        raise MeasError(f"ngspice reported an error on code {code} (a railed lock voids the code); see trim_{code}.log")
     return edge_error(folder / f"ac_{code}")
 
 
