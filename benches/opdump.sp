@@ -10,8 +10,9 @@ Vlad lin 0 dc 0 ac 1
 set num_threads=1
 .include common/code.inc
 * Where Newton fails, the op is a 20 ms transient: the 10 MOhm bleeders and the lock settle well within
-* it, so the nodesets start every bench near its settled op.
-optran 1 1 1 5u 20m 0
+* it, so the nodesets start every bench near its settled op. Its step is held to 2 us: at tt on code 10 the
+* lock-loop deck's transient stopped on 'timestep too small' at 5 and 10 us and finished at 1, 2 and 3 us.
+optran 1 1 1 2u 20m 0
 set width=256
 echo "iref_scale = $&corner_key" > nodes.txt
 op
