@@ -1,3 +1,11 @@
+* CC-CFA: current-controlled current-feedback amplifier (a second-generation current conveyor with a W buffer)
+* Y is the high-impedance input. X follows Y through the class-AB translinear loop M1-M4, with the small-signal
+* resistance Rx, about 1/(gm2 + gm4), set by IB. Z copies the X current through two wide-swing cascode mirrors, and
+* W buffers Z through a second translinear loop of resistance Rw, set by IBW.
+* k is the cell's size in unit cells: the bias cell feeds it k unit currents and every loop width scales with k, so
+* Rx falls as 1/k at one current density; kw does the same for the W buffer. lz is the Z mirrors' length (um): longer
+* mirrors hold the Z offset, shorter ones the lag. Every loop, follower and bias device is two unit devices in
+* series, as in the lock master, so that Rx tracks the master.
 .subckt cccfa y x z w ib ibw vdd vss k=1 kw=1 lz=32
 
 * BIAS FROM IB
@@ -12,6 +20,7 @@ xmbpa pb pb sbp vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)}
 xmbpb sbp pb vdd vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)}
 
 * INPUT FOLLOWERS
+* M1 (NMOS) and M3 (PMOS) shift Y by one gate-source drop each way and drive the output pair's gates.
 xm1a vdd y s1 vss sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)}
 xm1b s1 y n1 vss sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)}
 xm1sa n1 ib s1s vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)}
@@ -23,6 +32,7 @@ xm3sa p1 pb s3s vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)}
 xm3sb s3s pb vdd vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)}
 
 * OUTPUT PAIR AT X
+* M2 and M4 return X to Y, and their gm sets Rx; their drains feed the Z mirrors.
 xm2a dp p1 s2 vss sg13_hv_nmos w={k*0.7u*2} l=3u ng={2*ceil(k*0.7/8)}
 xm2b s2 p1 x vss sg13_hv_nmos w={k*0.7u*2} l=3u ng={2*ceil(k*0.7/8)}
 xm4a dn n1 s4 x sg13_hv_pmos w={k*1.5u*2} l=3u ng={2*ceil(k*1.5/8)}
@@ -31,6 +41,7 @@ xm4b s4 n1 x x sg13_hv_pmos w={k*1.5u*2} l=3u ng={2*ceil(k*1.5/8)}
 * TOP MIRROR OF M2 TO Z
 * lz is the NMOS mirror length in um over four devices, and the PMOS mirror
 * is half as long over two, both at fixed W/L. lz is 40 at most.
+* wide-swing cascodes, biased by the stacks under CASCODE BIAS
 xmpci dp vcp api vdd sg13_hv_pmos w={k*4u} l=1u ng={ceil(k*4/8)}
 xmpia api dp spi vdd sg13_hv_pmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)}
 xmpib spi dp vdd vdd sg13_hv_pmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)}
@@ -70,6 +81,7 @@ xmwbpa pbw pbw swbp vdd sg13_hv_pmos w={kw*8u*2} l=2u ng={2*ceil(kw*8/8)}
 xmwbpb swbp pbw vdd vdd sg13_hv_pmos w={kw*8u*2} l=2u ng={2*ceil(kw*8/8)}
 
 * W BUFFER
+* The loop of X again, at IBW, driving W; in an FDNR, cell 1's Rw adds to cell 2's Rx in D.
 xmw1a vdd z sw1 vss sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)}
 xmw1b sw1 z n1w vss sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)}
 xmw1sa n1w ibw sw1s vss sg13_hv_nmos w={kw*4u*2} l=2u ng={2*ceil(kw*4/8)}

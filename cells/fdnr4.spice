@@ -1,7 +1,10 @@
+* FDNR4: the grounded lossy FDNR of the ladder's second shunt arm, Z(s) = Req + 1/(s^2 D)
+* As fdnr2, with cell 1 at k = 0.9603 for this arm's Req. Drawn (layout/fdnr4.tcl): its rows run on the
+* extraction, which brings the wire loads, so no estimated loads stand here.
 .subckt fdnr4 a vcm ib1 ib2 ibw1 ibw2 vdd vss
 
 * CONVEYORS
-* Z1 mirror sets the port offset
+* k = 0.9603 brings Rx1 to this arm's Req; the Z1 mirror (32 um) sets the port offset
 xcell1 y1 a z1 w1 ib1 ibw1 vdd vss cccfa k=0.9603 kw=2.25 lz=32
 * Z2 mirror for 1.5 % D sigma, shorter for less lag
 xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
