@@ -138,9 +138,11 @@ Second review
 Review of plan v3
 -----------------
 
-Figures are from the clean-clone sign-off run of commit 8d72f2f (``.ci/run``), or from the run that a row names.
+Figures are from ``make test`` on commit c2d2040 (``signoff run signoff/venladder.toml``), or from the run that a
+row names.
 "Schematic" marks runs on the schematic cells, "extracted" runs with fdnr4 taken from its layout. The yield row,
-which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85 C in that run (limit 95, open).
+which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85 C in that run (limit 95, open), as in the clean-clone run of
+8d72f2f.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +160,15 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - amplifier redesigned: at balance the pair carries only its tails and the lock current runs through
        Rs = 2 R_lock = 197.7 kOhm; tails 0.3 uA at 792 um2, fold sinks 0.45 uA at L = 200 um
      - rxlock and lockrx benches; project row loop_stability_mismatch (stab, 20 samples, ss_3v0_m40)
-     - twin difference 132 to 196 mV over the corners and both temperature ends; lock error sigma 0.114 % over 20
-       samples at tt (schematic); phase margin 62.9 to 64.2 deg over 20 samples at ss_3v0_m40
+     - twin difference 132 to 196 mV over the corners and both temperature ends; lock error sigma 0.093 % over 20
+       samples at tt (schematic); phase margin 63.0 to 64.4 deg over 20 samples at ss_3v0_m40
    * - R2
      - a trim target at +0.3 % leaves no room for negative drift; 1 % of edge drift or 37 ns of lag alone costs
        7 to 28 points of yield
      - major
      - trim window +0.6 to +1.0 %; project rows edge_drift and fdnr2/fdnr4_loop_lag
      - trim search (make trim); drift bench; fdnr bench at ss, 3.0 V, -40 and 85 C
-     - codes 11, 3 and 15 at +0.735, +0.739 and +0.685 % (fdnr4 extracted); edge drift -2.31 % (limit +-0.3 %, open;
+     - codes 10, 3 and 15 at +0.671, +0.739 and +0.685 % (fdnr4 extracted); edge drift -2.31 % (limit +-0.3 %, open;
        -2.43 % before fdnr4's Rc went to 8.6 um); lag -35.6 / -14.2 ns (fdnr2, schematic) and
        -57.5 / +7.8 ns (fdnr4 extracted, Rc 8.6 um; open) at -40 / 85 C
    * - R3
@@ -191,7 +193,7 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - major
      - each master is its own k = 1 input cell with W and L x7 as 7 um segments, at the k = 1 current
      - rxlock bench supply; lockrx row lock_common_mismatch
-     - lock, bias and DAC draw 31.7 uA at tt (32.4 before); common Rx 1.18 % sigma over 20 samples at tt (limit
+     - lock, bias and DAC draw 31.7 uA at tt (32.4 before); common Rx 1.184 % sigma over 20 samples at tt (limit
        1.0 %, open)
    * - arm
      - one arm's own mismatch: D within 1.5 % and Req within 2.5 % sigma
@@ -207,7 +209,7 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
        2 % over +-0.25 V at ss; the port servo is not built
      - project rows fdnr2/fdnr4_window_req and _window_d (fdnr bench); port offset rows on the offset bench
      - worst at ff, 85 C, 3.0 V: D moves 80.5 % (fdnr2) and 68.9 % (fdnr4), Req 12.2 and 12.2 %, and no corner is
-       within 2 %; port offset 76.4 / 76.1 mV sigma at na / nb over 100 samples (limit 62.5 mV)
+       within 2 %; port offset 74.4 / 74.1 mV sigma at na / nb over 100 samples (limit 62.5 mV)
    * - layout
      - the drawn fdnr4 must pass DRC in Magic and KLayout and match the schematic in netgen
      - major
@@ -223,15 +225,16 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - minor (stretch row)
      - the bench prints the five largest from ngspice's noise summary
      - noise bench (noise_top1 to noise_top5)
-     - at tt: the Z1 mirror devices of fdnr2's first cell, 268, 268, 219 and 219 uVrms, then a device of fdnr4 at
-       198 uVrms, of 696 uVrms in all (fdnr4 extracted)
+     - at tt: the Z1 mirror devices of fdnr2's first cell, 268, 268, 218 and 218 uVrms, then a device of fdnr4 at
+       198 uVrms, of 694 uVrms in all (fdnr4 extracted)
    * - op
-     - the lock has no Newton operating point, so every run starts from 1 ms of transient, and the filter's bleeder
-       network has not settled by then
+     - the lock has no Newton operating point, so every run started from 1 ms of transient, and the filter's bleeder
+       network had not settled by then
      - major
-     - the step comes 6 ms in, after the bleeder network settles; the other benches still start from the 1 ms point
-       (open: a converging Newton point for the lock is the fix)
-     - step row (every corner); signoff's note on every bench that its operating point came from the transient
-       fallback
-     - step error 20.9 % at tt with the step 1 ms in (clean-clone run of 511e569); 1.83 / 2.69 / 2.12 % at tt / ss
-       / ff with the step 6 ms in (fdnr4 extracted)
+     - fixed: ``make nodeset`` writes each corner's settled levels (a 20 ms transient op of the whole filter and of
+       the lock-loop top) as nodesets, and every bench starts Newton from them; the step still comes 6 ms in
+     - step row (every corner); trim search; signoff's note on each bench that still takes the transient fallback
+       (thd at tt, 3.0 V; lockrx)
+     - step error 20.9 % at tt with the step 1 ms in on the 1 ms point (clean-clone run of 511e569); on the
+       nodesets 1.95 / 2.69 / 2.12 % at tt / ss / ff, tt edge +0.415 % on code 11 where the 1 ms point read
+       +0.735 %, so tt moved to code 10; ``make test`` 15.5 minutes against 77.6 (fdnr4 extracted, c2d2040)

@@ -24,11 +24,12 @@ rhigh by a twin-master loop, and a 5-bit code trims the lock ratio once per corn
 
 | command | what it does |
 |---|---|
+| `make nodeset` | the operating point of the whole filter and of the lock-loop top at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset; every target that simulates runs it first |
 | `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default |
-| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
+| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
 | `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
 | `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
-| `make trim` | the trim search at every corner; rewrites trim/codes.inc |
+| `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C |
 | `make cells` | the cell benches at the typical and slow corners |
 | `make crossings` | every cell bench and the filter's ac at the crossings outside the three corners (benches/crossings.toml) |
@@ -47,27 +48,28 @@ command that runs one), at the corner that signoff passes, and prints the figure
 
 ## Results
 
-Figures of the whole transistor-level filter on the committed trim codes (11, 3 and 15), from the clean-clone
-`.ci/run` of commit 8d72f2f (`signoff run signoff/venladder.toml`, make test; SIGNOFF OPEN, 77.6 minutes on 8 cores,
-against the 30 minutes that CI aims at). Every cell is its schematic except fdnr4, which is extracted from its drawn
+Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from `make test` on commit
+c2d2040 (`signoff run signoff/venladder.toml`; SIGNOFF OPEN, 15.5 minutes on 8 cores with the layout already drawn).
+Every bench starts its operating point from the nodesets of `make nodeset`; before them, the typical corner's ops
+took ngspice's 1 ms transient fallback and CI took 77.6 minutes (clean-clone run of 8d72f2f). Every cell is its schematic except fdnr4, which is extracted from its drawn
 layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet
 (docs/datasheet.md) gives every corner.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
-| passband edge at tt | 19.4 to 20.6 kHz | 20.14 kHz | met | ac |
+| passband edge at tt | 19.4 to 20.6 kHz | 20.13 kHz | met | ac |
 | edge against the corner-scaled ladder | +-3 % | +0.74 % (ss) | met | ac |
 | magnitude against the ladder | 0.5 dB | 0.316 dB (ff) | met | ac |
 | attenuation at the zeros | 35 dB | 57.2 dB (ss, lower zero) | met | ac |
 | yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.93 at -40 C, 0.81 at 85 C (100 samples each) | not met | yield |
 | THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -66.4 dBc (ss) | met | thd |
-| supply current at tt | 200 uA | 125.4 uA | met | supply |
-| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.304 dB | met | tran |
+| supply current at tt | 200 uA | 125.9 uA | met | supply |
+| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.308 dB | met | tran |
 | 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.316 dB (ff) | met | tran |
 | lock loop phase margin | 45 deg | 63.7 deg (ss) | met | stab |
 | step response against the ladder | 5 % | 2.69 % (ss) | met | step |
 | start-up | 10 ms | 6.73 ms (ss) | met | startup |
-| output offset, 3 sigma (stretch) | 15 mV | -231 / +219 mV (100 samples, tt) | not met | offset |
+| output offset, 3 sigma (stretch) | 15 mV | -225 / +212 mV (100 samples, tt) | not met | offset |
 | output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
 | model edge against the transistors | +-2 % | no model yet | open | model |
 
@@ -75,10 +77,10 @@ The project adds rows of its own, from the same run:
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| trim window, edge above the ladder on the committed code | +0.6 to +1.0 % | +0.68 % (ff) | met |
+| trim window, edge above the ladder on the committed code | +0.6 to +1.0 % | +0.67 % (tt) | met |
 | ADC acquisition from 0 V / from vdd | 200 ns | 167 / 53 ns | met |
 | CC-CFA Rx over the port window, 3.0 V | 5 % | 25.6 % (ff, 85 C) | not met |
-| lock amplifier mismatch | 0.4 % sigma | 0.094 % | met |
+| lock amplifier mismatch | 0.4 % sigma | 0.093 % | met |
 | common Rx of the lock under mismatch | 1.0 % sigma | 1.18 % | not met |
 | lock tracking, slave against R_lock | -5 to 0 % | -2.81 to -1.84 % | met |
 | lock gate margin | 0.2 V | 0.99 V | met |
@@ -91,7 +93,7 @@ The project adds rows of its own, from the same run:
 | residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -57.5 / +7.8 ns | not met |
 | Req over the port window, fdnr2 / fdnr4 | 2 % | 12.2 / 12.2 % (ff, 85 C) | not met |
 | D over the port window, fdnr2 / fdnr4 | 2 % | 80.5 / 68.9 % (ff, 85 C) | not met |
-| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 76.4 / 76.1 mV | not met |
+| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 74.4 / 74.1 mV | not met |
 
 The drawn fdnr4 (signoff/fdnr.toml) ends SIGNOFF PASS in the same run: DRC, LVS, extraction, the arm's D and Req on
 its extraction and its layout fault. Every unmet figure stands in signoff/pending with its cause.

@@ -38,11 +38,18 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   200 mV (fdnr2) and 249 mV (fdnr4) at the ports, the full bench 0.6 mV; the only difference is the kicked copies.
   Cause not found: the FDNR's DC loop closes through Z outputs of gigaohms into C1 and C2, so its operating point is
   ill-conditioned. The port-offset rows therefore read the whole filter's offset bench (na, nb), not the cell bench.
-- **The filter's operating point is not settled after the lock's transient op.** Since the lock has no Newton
-  operating point, every run starts from 1 ms of transient (optran). After 0.3 ms the tt ports sit 170 to 185 mV off
-  their DC division and after 1 ms 75 mV, and the edge moves from +1.51 % to +0.95 %: the bleeder network settles
-  over milliseconds (start-up 6 ms at ss). Not fixed. A longer optran costs run time on every bench, and a
-  converging Newton point for the lock is the real fix.
+- **The filter's operating point was not settled after the lock's transient op.** Since the lock has no Newton
+  operating point, every run started from 1 ms of transient (optran). After 0.3 ms the tt ports sat 170 to 185 mV
+  off their DC division and after 1 ms 75 mV, and the edge moved from +1.51 % to +0.95 %: the bleeder network settles
+  over milliseconds (start-up 6 ms at ss). The fallback also made CI take 77.6 minutes (clean-clone run of 8d72f2f).
+  Fix: `make nodeset` runs the whole filter and the lock-loop top once a corner (benches/opdump.sp and
+  opdump_stab.sp, a 20 ms transient op where Newton fails) and writes every node's level as nodesets
+  (benches/nodeset.py, build/nodeset); every bench includes them, and Newton then converges from them. The trim
+  search, run again on the settled op, read +0.415 % at tt on the old code 11 (the unsettled op had read +0.735 %)
+  and moved tt to code 10 (+0.671 %); ss stays on 3 and ff on 15. `make test` on c2d2040 took 15.5 minutes. The
+  opdump transient failed with 'timestep too small' on a 5 us step in the lock-loop deck at tt on code 10 and
+  finishes on 2 us. The thd bench at tt, 3.0 V and the lockrx bench (tt samples, ss) still take the transient
+  fallback; their rows are met.
 - **The step row failed at tt on the plan-v3 lock (20.9 %, limit 5 %).** Cause: the unsettled operating point of the
   note above. The output drifted -54 mV in the first millisecond of the transient, and the step came 1 ms in, so the
   drift read as step error. Fix: the step comes 6 ms in and the run lasts 8.2 ms; `signoff sim ... step` then read
