@@ -13,7 +13,7 @@ LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
 
-.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules model-check model-curve
 
 # The benches' nodesets: the op of benches/opdump.sp (the whole filter) and benches/opdump_stab.sp (the lock-loop
 # top) at the three corners on the current netlists (the drawn fdnr4 extracted), turned by benches/nodeset.py into
@@ -68,6 +68,33 @@ crossings: nodeset
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) \
 	    > build/crossings-$$bench.log 2>&1 || echo "crossings: $$bench failed, see build/crossings-$$bench.log"; \
 	done
+
+# The model against the transistors on the committed codes, the three corners in parallel
+model-check: nodeset
+	mkdir -p build
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner -j 1 \
+	    > build/model-$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+	  echo "$$corner:"; grep -E "^ *model\.(code|edge_khz|transistor_edge_khz|edge_err_pct) " build/model-$$corner.log \
+	    || { echo "  no model figures, see build/model-$$corner.log"; status=1; }; \
+	done; exit $$status
+
+# The model's records too long for CI: the trim curve of all 32 codes at each corner (three codes against the
+# transistors) and the committed code at both temperature ends of the slow corner; written to docs/model-records.md
+model-curve: nodeset
+	mkdir -p build
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model_curve --corner $$corner --samples 0 --out build/model_curve/$$corner -j 1 \
+	    > build/model_curve-$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_3v0_m40 --at temp=-40,85 --samples 0 --out build/model_temp -j 2 \
+	  > build/model_temp.log 2>&1; status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/model_records.py build docs/model-records.md || status=1; exit $$status
 
 # Drawn fdnr4: Magic script, then nSD and EXTBlock on rhigh
 fdnr-layout:

@@ -52,8 +52,8 @@ def edge_error(path):
     return 100.0 * (filter_edge(f, filt, ladder_zeros) / ladder_edge - 1.0)
 
 
-def run(folder, code):
-    """Edge error in % of one code, from its own ngspice run."""
+def simulate(folder, code):
+    """The ac record of the whole filter on one code, from its own ngspice run in folder."""
     deck = folder / f"trim_{code}.sp"
     deck.write_text(DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, code=code))
@@ -63,7 +63,12 @@ def run(folder, code):
         raise MeasError(f"ngspice exited with {done.returncode} on code {code}; see trim_{code}.log")
     if "Error" in done.stdout + done.stderr:
         raise MeasError(f"ngspice reported an error on code {code} (a railed lock voids the code); see trim_{code}.log")
-    return edge_error(folder / f"ac_{code}")
+    return folder / f"ac_{code}"
+
+
+def run(folder, code):
+    """Edge error in % of one code."""
+    return edge_error(simulate(folder, code))
 
 
 def search(measure):
