@@ -30,9 +30,11 @@ nodeset: fdnr-layout
 	    $(foreach c,$(CORNERS),$(NODESET_DIR)/$${deck%%:*}/$(c)/spec/$${deck%%:*}/$(c)/nodes.txt) || exit 1; \
 	done
 
-# AC, step and 2 kHz transient of the whole filter at one corner
+# AC, step and 2 kHz transient of the whole filter at one corner. signoff sim judges every row at the corner given;
+# benches/verdict.py reads its table and fails on a failed simulation or on a missed row that applies at that corner
 sim: nodeset
-	$(SIGNOFF) sim $(CONFIG) ac step tran --corner $(CORNER) --samples 0 --out build/sim/$(CORNER) -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) ac step tran --corner $(CORNER) --samples 0 --out build/sim/$(CORNER) -j $(JOBS); \
+	$(PYTHON) benches/verdict.py build/sim/$(CORNER)/spec/table.md --config $(CONFIG) --corner $(CORNER) --exit-status $$?
 
 # Trim search at every corner; writes trim/codes.inc
 trim: nodeset
@@ -45,9 +47,13 @@ trim: nodeset
 	$(PYTHON) benches/trim_collect.py $(foreach c,$(CORNERS),build/trim/$(c)) > trim/codes.inc.new
 	mv trim/codes.inc.new trim/codes.inc
 
-# Fixed-seed mismatch run, 100 samples at 3.0 V on the slow corner's code, both temperatures
+# Fixed-seed mismatch run, 100 samples at 3.0 V on the slow corner's code, both temperatures; draws
+# docs/mc_histogram.png (needs matplotlib), then judges the yield row as sim does
 mc: nodeset
-	$(SIGNOFF) sim $(CONFIG) yield --samples 100 --out build/mc -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) yield --samples 100 --out build/mc -j $(JOBS); status=$$?; \
+	$(PYTHON) docs/plots.py build/mc/spec/yield docs/mc_histogram.png --samples 100 \
+	  --source "make mc, yield bench, 100 fixed-seed samples, schematic with fdnr4 extracted" || exit 1; \
+	$(PYTHON) benches/verdict.py build/mc/spec/table.md --config $(CONFIG) --exit-status $$status
 
 # Cell benches at the typical and slow corners
 cells: nodeset
@@ -55,10 +61,25 @@ cells: nodeset
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt_3v3_27,ss_3v0_m40 --out build/cells/$$bench -j $(JOBS) || exit 1; \
 	done
 
-# The datasheet's response picture, from the typical corner's sim run (needs matplotlib)
-datasheet:
-	$(MAKE) sim CORNER=tt_3v3_27
-	$(PYTHON) docs/plot_response.py build/sim/tt_3v3_27/spec/ac/tt_3v3_27/ac.dat docs/response_tt.png
+# docs/datasheet.md and its plots (needs matplotlib). It reads the whole sign-off run in build/signoff/venladder
+# (made here if absent), runs the filter benches at any corner whose plot records that run lacks, and the blocks deck
+# (benches/blocks.sp: block currents, levels) at the three corners; docs/mc_histogram.png comes from make mc
+DATASHEET_DIR := build/datasheet
+comma := ,
+empty :=
+space := $(empty) $(empty)
+datasheet: nodeset
+	test -f build/signoff/venladder/report.json || $(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(PYTHON) benches/split_supply.py cells/venladder.spice $(DATASHEET_DIR)/venladder_blocks.spice
+	rm -rf $(DATASHEET_DIR)/blocks $(DATASHEET_DIR)/filter
+	$(SIGNOFF) sim benches/datasheet.toml blocks --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	  --out $(DATASHEET_DIR)/blocks -j 3
+	missing=$$($(PYTHON) docs/datasheet.py --missing) || exit 1; for corner in $$missing; do \
+	  $(SIGNOFF) sim $(CONFIG) ac step thd noise --corner $$corner --samples 0 --out $(DATASHEET_DIR)/filter/$$corner \
+	    -j $(JOBS) > $(DATASHEET_DIR)/filter-$$corner.log 2>&1 \
+	    || echo "datasheet: rows missed at $$corner (the run's records are what the plots need); see $(DATASHEET_DIR)/filter-$$corner.log"; \
+	done
+	$(PYTHON) docs/datasheet.py
 
 # Each block's bench and the whole filter's ac at the crossings outside the signed-off corners
 # (benches/crossings.toml); each bench's table is left in build/crossings/BENCH/spec/table.md

@@ -223,10 +223,12 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
    * - noise
      - the noise bench must name its largest contributors
      - minor (stretch row)
-     - the bench prints the five largest from ngspice's noise summary
-     - noise bench (noise_top1 to noise_top5)
-     - at tt: the Z1 mirror devices of fdnr2's first cell, 268, 268, 218 and 218 uVrms, then a device of fdnr4 at
-       198 uVrms, of 694 uVrms in all (fdnr4 extracted)
+     - the bench prints the five largest from ngspice's noise summary, each device the root-sum-square of its parts,
+       and fails unless the devices add up to the total (the kit's own line for a device is not its noise)
+     - noise bench (noise_top1 to noise_top5); tests/test_noise.py
+     - recomputed from the noise summaries of ``make signoff`` on 127e057: at tt two Z1 mirror devices of fdnr2's
+       first cell at 255.9 uVrms each, two devices of fdnr4 at 191.5, then fdnr2's at 180.7 uVrms, mostly flicker,
+       of 694 uVrms in all; the devices add up to the total within 0.0001 % at every corner (fdnr4 extracted)
    * - op
      - the lock has no Newton operating point, so every run started from 1 ms of transient, and the filter's bleeder
        network had not settled by then
@@ -238,3 +240,22 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - step error 20.9 % at tt with the step 1 ms in on the 1 ms point (clean-clone run of 511e569); on the
        nodesets 1.95 / 2.69 / 2.12 % at tt / ss / ff, tt edge +0.415 % on code 11 where the 1 ms point read
        +0.735 %, so tt moved to code 10; ``make test`` 15.5 minutes against 77.6 (fdnr4 extracted, c2d2040)
+   * - model
+     - the real-number model must give the transistor filter's edge within 2 % at every corner, on parameters that
+       block decks measure at that corner
+     - major
+     - model/venladder.sv holds the C-R-D network, a capacitance on every node and each arm as
+       Req + (1 - s tau) / (s^2 D); the model bench measures the passives, both arms on the emulated lock, the
+       follower and vcm, and the lock's unit Rx on the committed code, and runs the whole filter's ac on that code
+     - row model_edge (model bench, every corner); ``make model-check``; ``make model-curve`` (all 32 codes)
+     - model above the transistors by +0.71 / +0.85 / +0.73 % at tt / ss / ff (20.271 against 20.128 kHz at tt),
+       ``make signoff`` on 127e057 (the same in ``signoff sim`` of the model bench), fdnr4 extracted
+   * - fault b
+     - a slip in a cell that moves a figure of the model must be caught at every corner
+     - major
+     - fault fdnr2_c2_size: fdnr2's C2 drawn at fdnr4's size (157.18 um square for 165.39 um)
+     - [[fault]] judged by the project row trim_window; model bench on the patched copy
+     - caught by trim_window at all three corners in the faults check of ``make signoff`` on 127e057: edge
+       +3.01 / +2.75 / +3.10 % above the ladder at tt / ss / ff on the committed codes (window +0.6 to +1.0 %);
+       at tt the model's D2 / Rx falls from 3.093e-21 to 2.794e-21 (-9.7 %) and its edge moves from 20.271 to
+       20.744 kHz, the transistors' from 20.128 to 20.595 kHz (model bench on the patched copy)

@@ -27,29 +27,43 @@ def read_summary(path):
                 raise MeasError(f"{path}:{number}: not a number: {text.strip()[:40]!r}") from None
             if not math.isfinite(value) or value < 0.0:
                 raise MeasError(f"{path}:{number}: noise must be finite and not negative")
-            values[name.strip()] = value
+            # The kit's compiled models list some parts twice (`_flicker` as 0, then its value); a name met
+            # again adds in power, and the check against onoise_total in contributors() stands behind it
+            key = name.strip()
+            values[key] = math.hypot(values[key], value) if key in values else value
     if "onoise_total" not in values:
         raise MeasError(f"{path}: no onoise_total")
     return values
 
 
-def contributors(values):
+def contributors(values, tolerance=0.005):
     """(device, integrated output noise in V) for every device, largest first.
 
-    ngspice lists each device's total under its element name (`...xm1.nsg13_hv_pmos`, `...xr1a.nr1`) and its parts
-    under longer names that begin with the same one (`..._flicker`, `..._body thermal noise`); the shortest name of
-    each device path is its total.
+    ngspice lists each device under its element name (`...xm1.nsg13_hv_pmos`, `...xr1a.nr1`) and its parts under
+    longer names that begin with that name and an underscore (`..._flicker`, `..._body thermal noise`). For the
+    kit's compiled models (PSP, r3_cmc) the element's own line is not the sum of its parts (at ss_3v0_m40 it read
+    1.38 mV on a device whose parts add to 0.15 mV), so a device is the root-sum-square of its lines less any line
+    whose name heads others: its parts where it has them, its own line where it has none. The devices must add up to onoise_total within
+    tolerance, or the summary is not read.
     """
-    totals = {}
+    elements = {}
     for name, value in values.items():
         if not name.startswith(PREFIX):
             continue
         path, _, element = name[len(PREFIX):].rpartition(".")
         if not path:
             raise MeasError(f"{name}: no device path")
-        kept = totals.get(path)
-        if kept is None or len(element) < len(kept[0]):
-            totals[path] = (element, value)
-    if not totals:
+        elements.setdefault(path, {}).setdefault(element, []).append(value)
+    if not elements:
         raise MeasError("the summary holds no device contributions")
-    return sorted(((path, value) for path, (_, value) in totals.items()), key=lambda item: -item[1])
+    totals = {}
+    for path, named in elements.items():
+        # an element whose name heads others is the own line of a device with parts, and is left out
+        kept = [value for element, found in named.items()
+                if not any(other.startswith(element + "_") for other in named) for value in found]
+        totals[path] = math.sqrt(sum(value * value for value in kept))
+    summed = math.sqrt(sum(value * value for value in totals.values()))
+    total = values.get("onoise_total")
+    if total is None or abs(summed - total) > tolerance * total:
+        raise MeasError(f"the devices add up to {summed:.6g} V against onoise_total {total}")
+    return sorted(totals.items(), key=lambda item: -item[1])

@@ -20,40 +20,17 @@ rhigh by a twin-master loop, and a 5-bit code trims the lock ratio once per corn
    vdd ─► vcm (rhigh divider, RC filter, follower) ─► Y2 of both FDNRs, RbL, lock masters, pin vcm
 ```
 
-## Use
-
-| command | what it does |
-|---|---|
-| `make nodeset` | the operating point of the whole filter and of the lock-loop top at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset; every target that simulates runs it first |
-| `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default |
-| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
-| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
-| `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
-| `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
-| `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C |
-| `make cells` | the cell benches at the typical and slow corners |
-| `make crossings` | every cell bench and the filter's ac at the crossings outside the three corners (benches/crossings.toml) |
-| `make datasheet` | `make sim` at the typical corner, then the datasheet's response picture (needs matplotlib) |
-
-`bash .ci/run` installs what the tests need and runs `make test`.
-
-The project needs the sign-off command `signoff` on the PATH, with ngspice, Python 3 with NumPy and pytest, and
-the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, netgen and KLayout, and KLayout's Python module for layout/rules.py
-(`.ci/run` installs it from PyPI). signoff is the project's sign-off: its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
-
-signoff's configuration kind "models" does not check that the corners are there, that the blocks are transistors, or
-that a figure comes from a simulation. Every bench here is an ngspice deck of the whole transistor-level filter (or a
-command that runs one), at the corner that signoff passes, and prints the figures that the rows judge.
+The IP holds no logic. The trim code is a static pin, set once per part, so there is no logic bench, no digital
+flow and no logic fault. Every row is judged on transistor-level ngspice runs; the model bench also runs the
+SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 
 ## Results
 
-Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from `make test` on commit
-c2d2040 (`signoff run signoff/venladder.toml`; SIGNOFF OPEN, 15.5 minutes on 8 cores with the layout already drawn).
-Every bench starts its operating point from the nodesets of `make nodeset`; before them, the typical corner's ops
-took ngspice's 1 ms transient fallback and CI took 77.6 minutes (clean-clone run of 8d72f2f). Every cell is its schematic except fdnr4, which is extracted from its drawn
-layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet
-(docs/datasheet.md) gives every corner.
+Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from `make signoff` on
+commit 127e057 (`signoff run signoff/venladder.toml`; SIGNOFF OPEN, 21.3 minutes on 8 cores with the layout drawn and
+the nodesets made). Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
+schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and
+ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) gives every corner.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
@@ -71,7 +48,7 @@ layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless the row nam
 | start-up | 10 ms | 6.73 ms (ss) | met | startup |
 | output offset, 3 sigma (stretch) | 15 mV | -225 / +212 mV (100 samples, tt) | not met | offset |
 | output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
-| model edge against the transistors | +-2 % | no model yet | open | model |
+| model edge against the transistors (model: model/venladder.sv) | +-2 % | +0.85 % (ss); +0.71 % at tt, +0.73 % at ff | met | model |
 
 The project adds rows of its own, from the same run:
 
@@ -98,21 +75,69 @@ The project adds rows of its own, from the same run:
 The drawn fdnr4 (signoff/fdnr.toml) ends SIGNOFF PASS in the same run: DRC, LVS, extraction, the arm's D and Req on
 its extraction and its layout fault. Every unmet figure stands in signoff/pending with its cause.
 
+Three faults are caught, each a patch that signoff applies to a copy (tests/faults/): in the layout, fdnr4's Z2
+mirror swapped (lvs, signoff/fdnr.toml); in circuits, a segment dropped from the lock's +I_test stack (lock_tracking
+-12.7 to -11.6 %, limit -5 to 0 %) and fdnr2's C2 drawn at fdnr4's size (trim_window +2.75 to +3.10 %, limit +0.6 to
++1.0 %), each outside its limit at all three corners in the same run. The model bench on the C2 copy shows the
+moved figure: at tt the model's D2 falls 9.7 % and its edge moves from 20.27 to 20.74 kHz (transistors 20.13 to
+20.60 kHz).
+
 `make crossings` (the four crossings outside the signed-off corners, no row gating) was run on commit a45cdc0; its
 misses are recorded in the design notes, section Crossings: the edge at +3.52 % at ss_3v6_m40 on the code trimmed
 at 3.0 V, the cell's follower gain at 0.41 at ss with low-resistance passives hot, and fdnr4's lag at up to +107 ns
 where rhigh is low.
+
+## Set up and run
+
+```
+make sim          # the main job: AC, step and 2 kHz transient of the whole filter, CORNER=tt_3v3_27 by default
+bash .ci/run      # the tests: installs what the project uses, then runs `make test`
+```
+
+`make sim CORNER=ss_3v0_m40` (or `ff_3v6_85`) runs the same at another corner. signoff judges every row at the corner
+that it is given, so benches/verdict.py reads its table and fails only on a failed simulation or on a missed row that
+applies at that corner (edge_typ applies at tt_3v3_27 alone); it prints each row's figure and what it decided.
+
+The project needs the sign-off command `signoff` on the PATH. It is the project's sign-off: its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
+It also needs ngspice, Icarus Verilog (iverilog, vvp) for the model, Python 3 with NumPy, pytest and matplotlib (the
+datasheet's plots), the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, netgen and KLayout, and KLayout's Python module for
+layout/rules.py. `.ci/run` installs make and iverilog with apt where they are missing, and pytest, NumPy, klayout and
+matplotlib with pip; without .ci/run, `python3 -m pip install matplotlib` is what `make datasheet` and `make mc`
+need beyond the tests.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make nodeset` | the operating point of the whole filter and of the lock-loop top at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset; every target that simulates runs it first |
+| `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default, judged at that corner by benches/verdict.py |
+| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
+| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
+| `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
+| `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
+| `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C; draws docs/mc_histogram.png, then judges the yield row (Error 1 while it is missed) |
+| `make cells` | the cell benches at the typical and slow corners |
+| `make model-check` | the model bench at the three corners in parallel: the model's edge, the transistors' edge and their difference |
+| `make model-curve` | the model's records too long for CI: the edge for all 32 codes at each corner (codes 3, 16 and 28 against the transistors) and the committed code at -40 and 85 C at ss; writes docs/model-records.md and docs/model_ends.png |
+| `make crossings` | every cell bench and the filter's ac at the crossings outside the three corners (benches/crossings.toml) |
+| `make datasheet` | docs/datasheet.md and its plots (docs/datasheet.py): reads the whole sign-off run in build/signoff/venladder (runs it if absent), runs the filter benches where that run lacks a plot's record and the blocks deck (block currents, levels) at the three corners |
+
+signoff's configuration kind "models" does not check that the corners are there, that the blocks are transistors, or
+that a figure comes from a simulation. Every bench here is an ngspice deck of the whole transistor-level filter (or a
+command that runs one), at the corner that signoff passes, and prints the figures that the rows judge.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: cccfa, fdnr2, fdnr4, rxlock, idac5, bias, vcm, outbuf, and the top cell venladder |
-| benches/ | the filter benches (decks), their shared parts in benches/common, the figure script and the trim search |
+| benches/ | the filter benches (decks), their shared parts in benches/common, the figure script, the trim search, the model bench (model.py), the row verdict of `make sim` (verdict.py), the blocks deck and run readers of the datasheet |
 | benches/cells/ | cell benches, which no row of the specification uses |
+| model/ | venladder.sv, the real-number state-space model of the filter, and its step bench venladder_tb.sv |
 | meas/ | passband edge, zero finder, deviation, THD and settling measurements; tests in tests/ |
 | layout/ | the fdnr4 layout script, its GDS finishing and picture scripts, and rules.py (LU.b, wide-metal spacing) |
 | trim/ | codes.inc, written by `make trim` |
 | signoff/ | venladder.toml (the filter, kind models), fdnr.toml (the drawn fdnr4, kind analog), the locked venladder.limits.toml, and pending |
 | doc/ | design_review.rst, the review of the plan and the cases that came from it |
-| docs/ | datasheet, design notes |
+| docs/ | the datasheet and its generator (datasheet.py, plots.py), the model's records, design notes, plots |

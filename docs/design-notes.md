@@ -56,6 +56,15 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   1.89, 1.94 and 2.39 % at tt, ss and ff (schematic, fdnr4 extracted), commit 30b271f. The other benches still start
   from the 1 ms optran point.
 
+- **The noise contributors were the kit's own lines, not the devices' noise.** At ss_3v0_m40 the noise bench named a
+  bias device at 4.76 mV as the largest contributor of an output noise of 561 uVrms. Cause: for the kit's compiled
+  models (PSP, r3_cmc) ngspice's integrated summary prints a line under the element's own name that is not the sum of
+  the element's parts (it equals another list's part at ss), and meas/noise.py took that line as the device's total;
+  at tt and ff it happened to lie near the true figure (268 read against 256 uVrms for the largest). Fix: a device
+  is the root-sum-square of its parts (a part the kit lists twice adds in power), and the summary is refused unless
+  the devices add up to onoise_total within 0.5 %; on the summaries of `make signoff` on 127e057 they add up within
+  0.0001 % at every corner.
+
 ## CC-CFA and FDNR
 
 - **alterparam and reset left stale AC results.** A bias changed by `alterparam` and `reset` gave the same DC point
@@ -224,6 +233,31 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
 - **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
   (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
   reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+
+## Model
+
+- **The model's FDNR deck did not parse.** ngspice stopped on "Undefined parameter [vcm]" in the model bench's deck of
+  both arms. Cause: the deck included the whole netlist of the bench's cells, which holds the subcircuit `vcm`, and
+  the arm circuit it shares with the fdnr benches names its port level `.param vcm`; the cell benches include cccfa,
+  fdnr2 and fdnr4 alone and never met the clash. Fix: the model bench writes a netlist of those three cells for that
+  deck (benches/model.py, `subcircuits`).
+- **Arms alone, without the node capacitance, put the model's edge about 0.5 % off.** A phasor study of the model's
+  equations with 200 fF on na and nb moved the edge -0.5 %, a quarter of the row's 2 % at one stroke. Cause: fdnr2's
+  port is 82 to 104 fF (arm deck) and the resistor ends and wiring add as much again. Fix: the model holds a capacitance
+  on every node, measured at the corner (the passives deck for the resistor ends and wiring, the arm deck for the
+  ports), and the arm's lag is the fitted lag less the port's own 2 Cp Req.
+- **The model reads 0.7 to 0.85 % above the transistors at every corner.** +0.71 % at tt, +0.85 % at ss and
+  +0.73 % at ff (model bench, `make model-check`). Not traced to one cause yet; the arms are measured on the cell
+  bench's emulated lock at a master Rx of 100 kOhm times rhigh's ratio, and scaled to the filter's unit Rx by D/Rx and
+  Req/Rx, which holds only as far as D follows Rx linearly. The row (2 %) is met at every corner.
+
+## Faults
+
+- **The edge row alone did not catch the C2 slip at every corner.** With fdnr2's C2 at fdnr4's size the edge on the
+  committed code reads +3.01 % at tt and +3.10 % at ff but +2.75 % at ss against the ladder, inside edge_vs_ladder's
+  +-3 %, and the passband and zero rows stay met (0.44 dB, 55 dB and more). Cause: the slip moves the edge by about
+  +2.1 to +2.4 %, and the slow corner's code sits lowest in the trim window. Fix: the fault is judged by the project
+  row trim_window (+0.6 to +1.0 % on the committed code), which it leaves at every corner by 1.7 points or more.
 
 ## Crossings (make crossings)
 

@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| passband edge, 20 kHz +-3 %: highest frequency below the lower zero within 1 dB of the DC gain | at least 19.4, at most 20.6 | 12.572 | kHz | ss_3v0_m40 | 12.572 | 12.572 | missed |
+| passband edge against the corner-scaled reference ladder | at least -3, at most 3 | 3.4 | % | ss_3v0_m40 | 3.4 | 3.4 | missed |
