@@ -1,6 +1,7 @@
 import argparse
 import datetime
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -90,7 +91,17 @@ def whole_run_label(whole):
     if not verdict:
         raise DatasheetError(f"{report}: no verdict")
     finished = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-    return f"`signoff run signoff/venladder.toml`, {verdict}, finished {finished:%Y-%m-%d %H:%M} UTC"
+    return (f"`signoff run signoff/venladder.toml` on {checkout()}, {verdict}, finished "
+            f"{finished:%Y-%m-%d %H:%M} UTC")
+
+
+def checkout():
+    """The commit of the project's checkout, and whether its files outside docs/ differ from it."""
+    found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DatasheetError(f"git cannot name the checkout's commit: {found.stderr.strip()}")
+    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", ".", ":(exclude)docs"])
+    return f"commit {found.stdout.strip()}" + (" with uncommitted changes" if changed.returncode else "")
 
 
 def point_of(row, corner):
