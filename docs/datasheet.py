@@ -91,8 +91,8 @@ def whole_run_label(whole):
     if not verdict:
         raise DatasheetError(f"{report}: no verdict")
     finished = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-    return (f"`signoff run signoff/venladder.toml` on {checkout()}, {verdict}, finished "
-            f"{finished:%Y-%m-%d %H:%M} UTC")
+    return (f"`signoff run signoff/venladder.toml`, {verdict}, finished {finished:%Y-%m-%d %H:%M} UTC, read on "
+            f"{checkout()}")
 
 
 def checkout():
