@@ -99,8 +99,10 @@ model-check: nodeset
 	  pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do \
-	  echo "$$corner:"; grep -E "^ *model\.(code|edge_khz|transistor_edge_khz|edge_err_pct) " build/model-$$corner.log \
+	  echo "$$corner:"; grep -hE "^(code|ladder_edge_khz|transistor_edge_khz|edge_khz|edge_err_pct) = " \
+	    build/model/$$corner/spec/model/$$corner/command.log \
 	    || { echo "  no model figures, see build/model-$$corner.log"; status=1; }; \
+	  grep "^row model_edge" build/model-$$corner.log || status=1; \
 	done; exit $$status
 
 # The model's records too long for CI: the trim curve of all 32 codes at each corner (three codes against the
