@@ -314,12 +314,23 @@ def blocks(folder):
                          "fdnr4_lag_s": arms["fdnr4_loop_lag_ns"] * 1e-9}
 
 
+LOCK_BALANCE_PCT = 1.0  # as benches/common/lock.inc: further off, the loop sits on another balance
+
+
 def lock_rx(folder, code):
-    """The unit Rx that the lock sets on one code."""
+    """(unit Rx that the lock sets on one code, the lock's error in %)."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     values = ngspice(folder, f"lock_{code}", LOCK_DECK.format(header=header, netlist=netlist, root=ROOT, code=code),
                      ["lock_gate_v", "lock_err_pct", "rx_unit_ohm"])
-    return values["rx_unit_ohm"]
+    return values["rx_unit_ohm"], values["lock_err_pct"]
+
+
+def locked_rx(folder, code):
+    """The unit Rx on one code; a lock off its balance voids the model's parameters."""
+    rx, error = lock_rx(folder, code)
+    if abs(error) > LOCK_BALANCE_PCT:
+        raise MeasError(f"the lock is {error:+.2f} % off its balance on code {code}; see lock_{code}.log")
+    return rx
 
 
 def check_parameters(parameters):
@@ -404,7 +415,7 @@ def bench_committed(folder):
     iref_scale = float(os.environ["SIGNOFF_IREF_SCALE"])
     code = committed_code(iref_scale)
     parameters, vin_dc, ports = blocks(folder)
-    parameters["RX"] = lock_rx(folder, code)
+    parameters["RX"] = locked_rx(folder, code)
     f, _, ladder_zeros, ladder_edge, edge = transistor_edges(folder, code)
     model = model_response(folder, parameters, vin_dc, f, f"code{code}")
     model_edge = filter_edge(f, model, ladder_zeros)
@@ -435,19 +446,32 @@ def bench_curve(folder, checked):
     code = committed_code(iref_scale)
     parameters, vin_dc, _ = blocks(folder)
     f, _, ladder_zeros, ladder_edge, _ = transistor_edges(folder, code)
-    curve = {}
+    curve, responses = {}, {}
     for each in CODES:
-        parameters["RX"] = lock_rx(folder, each)
+        rx, lock_error = lock_rx(folder, each)
+        curve[each] = {"rx_unit_ohm": rx, "lock_err_pct": lock_error}
+        if abs(lock_error) > LOCK_BALANCE_PCT:
+            # recorded, not modelled: Rx there does not follow the code
+            print(f"code{each}_lock_err_pct = {lock_error:.4f}")
+            continue
+        parameters["RX"] = rx
         model = model_response(folder, parameters, vin_dc, f, f"code{each}")
         edge = filter_edge(f, model, ladder_zeros)
-        curve[each] = {"rx_unit_ohm": parameters["RX"], "edge_khz": edge / 1e3,
-                       "edge_vs_ladder_pct": 100.0 * (edge / ladder_edge - 1.0)}
+        curve[each] |= {"edge_khz": edge / 1e3, "edge_vs_ladder_pct": 100.0 * (edge / ladder_edge - 1.0)}
         print(f"code{each}_edge_khz = {edge / 1e3:.5f}")
-        if each in (CODES[0], CODES[-1]):
-            np.savetxt(folder / f"model_response_code{each}.txt", np.column_stack([f, np.abs(model)]),
-                       header="f_hz model_abs")
+        responses[each] = model
+    if not responses:
+        raise MeasError("the lock is off its balance on every code")
+    # the ends of the range that the lock holds (0 and 31 where it holds them all)
+    for each in (min(responses), max(responses)):
+        np.savetxt(folder / f"model_response_code{each}.txt", np.column_stack([f, np.abs(responses[each])]),
+                   header="f_hz model_abs")
     worst = 0.0
     for each in checked:
+        if "edge_khz" not in curve[each]:
+            print(f"code{each}: the lock is {curve[each]['lock_err_pct']:+.2f} % off its balance, so the code is "
+                  f"not checked against the transistors")
+            continue
         _, _, _, _, edge = transistor_edges(folder, each)
         error = 100.0 * (curve[each]["edge_khz"] * 1e3 / edge - 1.0)
         curve[each]["transistor_edge_khz"] = edge / 1e3

@@ -29,16 +29,34 @@ def response(path):
 def curve_table(record):
     lines = [f"### {record['corner']}", "",
              f"Committed code {record['committed_code']}, ladder edge {record['ladder_edge_khz']:.3f} kHz.", "",
-             "| code | unit Rx (kOhm) | model edge (kHz) | against the ladder | transistors (kHz) | model error |",
-             "|---|---|---|---|---|---|"]
+             "| code | unit Rx (kOhm) | lock error | model edge (kHz) | against the ladder | transistors (kHz) | "
+             "model error |",
+             "|---|---|---|---|---|---|---|"]
+    off = []
     for code, entry in sorted(record["codes"].items(), key=lambda item: int(item[0])):
-        checked = "transistor_edge_khz" in entry
-        lines.append(f"| {code} | {entry['rx_unit_ohm'] / 1e3:.2f} | {entry['edge_khz']:.3f} | "
-                     f"{entry['edge_vs_ladder_pct']:+.2f} % | "
-                     f"{entry['transistor_edge_khz']:.3f} | {entry['edge_err_pct']:+.2f} % |" if checked else
-                     f"| {code} | {entry['rx_unit_ohm'] / 1e3:.2f} | {entry['edge_khz']:.3f} | "
-                     f"{entry['edge_vs_ladder_pct']:+.2f} % | | |")
+        head = f"| {code} | {entry['rx_unit_ohm'] / 1e3:.2f} | {entry['lock_err_pct']:+.3f} % |"
+        if "edge_khz" not in entry:
+            off.append(code)
+            lines.append(head + " off its balance, not modelled | | | |")
+            continue
+        model = f" {entry['edge_khz']:.3f} | {entry['edge_vs_ladder_pct']:+.2f} % |"
+        checked = (f" {entry['transistor_edge_khz']:.3f} | {entry['edge_err_pct']:+.2f} % |"
+                   if "transistor_edge_khz" in entry else " | |")
+        lines.append(head + model + checked)
+    if off:
+        lines += ["", f"The lock's op sits on another balance on codes {', '.join(off)} (lock error beyond 1 %), so "
+                  "Rx does not follow the code there; those codes are recorded, not modelled, and a checked code "
+                  "among them is not compared with the transistors."]
     return lines + [""]
+
+
+def ends(folder):
+    """The responses at the lowest and highest code that the lock holds, as {code: path}."""
+    found = {int(path.stem.removeprefix("model_response_code")): path
+             for path in Path(folder).rglob("model_response_code*.txt")}
+    if len(found) != 2:
+        raise SystemExit(f"model_records: {folder} holds {len(found)} end responses, not 2")
+    return found
 
 
 def picture(build, path):
@@ -50,8 +68,8 @@ def picture(build, path):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     for corner in CORNERS:
         folder = Path(build) / "model_curve" / corner
-        for code, style in ((0, "-"), (31, "--")):
-            f, h = response(one(folder, f"model_response_code{code}.txt"))
+        for (code, path), style in zip(sorted(ends(folder).items()), ("-", "--")):
+            f, h = response(path)
             axis.semilogx(f, 20 * np.log10(h / h[0]), style, linewidth=1, label=f"{corner}, code {code}")
     for path_ in sorted((Path(build) / "model_temp").rglob("model_response.txt")):
         result = json.loads((path_.parent / "model_result.json").read_text())

@@ -62,7 +62,8 @@ def simulate(folder, code):
     if done.returncode != 0:
         raise MeasError(f"ngspice exited with {done.returncode} on code {code}; see trim_{code}.log")
     if "Error" in done.stdout + done.stderr:
-        raise MeasError(f"ngspice reported an error on code {code} (a railed lock voids the code); see trim_{code}.log")
+        raise MeasError(f"ngspice reported an error on code {code} (a railed lock or one off its balance voids the "
+                        f"code); see trim_{code}.log")
     return folder / f"ac_{code}"
 
 

@@ -159,3 +159,15 @@ def test_model_step_is_half_the_shortest_node_time_constant():
     assert decimate * dt == pytest.approx(model.SAMPLE_S, rel=0.5)
     slow = {**p, "C_NA": 1e-9, "C_NB": 1e-9}
     assert model.model_step(slow)[0] == model.MAX_DT
+
+
+def test_curve_table_marks_codes_off_balance():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model_records
+    record = {"corner": "ff_3v6_85", "committed_code": 15, "ladder_edge_khz": 33.836, "codes": {
+        "26": {"rx_unit_ohm": 69540.7, "lock_err_pct": -0.0016, "edge_khz": 33.119, "edge_vs_ladder_pct": -2.12},
+        "27": {"rx_unit_ohm": 48964.7, "lock_err_pct": -29.0}}}
+    lines = model_records.curve_table(record)
+    assert any(line.startswith("| 26 | 69.54 | -0.002 % | 33.119 | -2.12 % |") for line in lines)
+    assert any(line.startswith("| 27 | 48.96 | -29.000 % | off its balance") for line in lines)
+    assert any("codes 27 (lock error beyond 1 %)" in line for line in lines)

@@ -15,3 +15,8 @@ end
 * amplifier's sources.
 let lock_err_pct = 100*((v(xdut.xlock.xp) - v(xdut.xlock.xm))/(v(xdut.xlock.s1) - v(xdut.idac)) - 1)
 echo "lock_err_pct = $&lock_err_pct"
+* A lock more than 1 % off its balance sits on another balance of the loop (codes 27 to 31 at ff_3v6_85 reach one at
+* -29 % from the nodesets' op), so Rx no longer follows the code, and the run is voided too.
+if abs(lock_err_pct) > 1
+  echo "Error: the Rx lock is off its balance"
+end
