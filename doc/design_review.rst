@@ -259,3 +259,11 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
        +3.01 / +2.75 / +3.10 % above the ladder at tt / ss / ff on the committed codes (window +0.6 to +1.0 %);
        at tt the model's D2 / Rx falls from 3.093e-21 to 2.794e-21 (-9.7 %) and its edge moves from 20.271 to
        20.744 kHz, the transistors' from 20.128 to 20.595 kHz (model bench on the patched copy)
+   * - balance
+     - the lock must hold every code at every corner
+     - major
+     - still open: at ff_3v6_85 codes 27 to 31 converge to a second balance; benches/common/lock.inc now voids a run
+       more than 1 % off the balance, and the model's curve records such codes without modelling them
+     - ``make model-curve`` (lock deck on all 32 codes at each corner); lock_err_pct in every filter bench
+     - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff (69.5 kOhm on code 26); every code in balance
+       at tt and ss; the committed codes at 0.002 %

@@ -50,7 +50,9 @@ TRIM = """\
 The X resistance of every CC-CFA is locked to the rhigh unit of the series resistors, so Rx / R holds over
 temperature and supply. The 5-bit code sets the lock ratio I_dac / I_test in steps of 0.5 % over +-7.75 %. The code
 is chosen once per part, at its own supply and temperature, so that the passband edge lies 0.6 to 1.0 % above the
-RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc."""
+RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc. At ff_3v6_85 the
+lock's operating point holds codes 0 to 26 only: on codes 27 to 31 it sits on a second balance (Open items,
+lock_second_balance), and every bench voids such a run."""
 
 ACQUISITION = """\
 The ADC's sampling capacitor may be connected to out while it is still precharged to 0 V or to vdd. The output must

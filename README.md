@@ -82,6 +82,12 @@ mirror swapped (lvs, signoff/fdnr.toml); in circuits, a segment dropped from the
 moved figure: at tt the model's D2 falls 9.7 % and its edge moves from 20.27 to 20.74 kHz (transistors 20.13 to
 20.60 kHz).
 
+From a fresh clone of c4ffb53, `make model-check` (8.2 minutes) printed the model's edge +0.71, +0.85 and +0.73 %
+from the transistors' at tt, ss and ff, and `make mc` drew docs/mc_histogram.png (93 and 81 of 100 samples within
+1 dB at -40 and 85 C) and ended with Error 1 on the yield row, as it does while that row is open. `make model-curve`
+records the model's trim curve, its three transistor checks and the temperature ends in docs/model-records.md; at
+ff_3v6_85 the lock holds codes 0 to 26 only, and codes 27 to 31 sit on a second balance (signoff/pending).
+
 `make crossings` (the four crossings outside the signed-off corners, no row gating) was run on commit a45cdc0; its
 misses are recorded in the design notes, section Crossings: the edge at +3.52 % at ss_3v6_m40 on the code trimmed
 at 3.0 V, the cell's follower gain at 0.41 at ss with low-resistance passives hot, and fdnr4's lag at up to +107 ns

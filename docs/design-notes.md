@@ -198,6 +198,16 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   drift (edge_drift, fdnr2/4_gain_drift) and the edge spread from mismatch (the common Rx at 1.18 % sigma, the arms'
   D and the port offsets). Not fixed.
 
+- **The lock sits on a second balance on the top codes at ff.** In the model's trim curve at ff_3v6_85 the lock deck
+  converges on codes 27 to 31 to a point with the lock error at -29 %, the gate at 2.25 V and the unit Rx at 49.0 kOhm
+  (69.5 kOhm on code 26), so at a higher IB, as the second balance above; the whole filter's
+  ac on code 28 sits there too (its edge above code 16's). The gate is far from both rails, so benches/common/lock.inc,
+  which voided only a railed amplifier, let such a run through. Cause not traced: both decks start Newton from the
+  nodesets made on the committed code 15, and the start-up transient was not run on those codes. Fix taken: lock.inc
+  voids every run more than 1 % off the balance (the committed codes read 0.002 %, the yield samples within 0.28 %),
+  and the model's curve records such codes without modelling them. Not fixed: the balance itself; the trim range at
+  ff holds codes 0 to 26 (signoff/pending, lock_second_balance).
+
 ## fdnr4 layout
 
 The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
@@ -246,10 +256,14 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
   port is 82 to 104 fF (arm deck) and the resistor ends and wiring add as much again. Fix: the model holds a capacitance
   on every node, measured at the corner (the passives deck for the resistor ends and wiring, the arm deck for the
   ports), and the arm's lag is the fitted lag less the port's own 2 Cp Req.
-- **The model reads 0.7 to 0.85 % above the transistors at every corner.** +0.71 % at tt, +0.85 % at ss and
-  +0.73 % at ff (model bench, `make model-check`). Not traced to one cause yet; the arms are measured on the cell
-  bench's emulated lock at a master Rx of 100 kOhm times rhigh's ratio, and scaled to the filter's unit Rx by D/Rx and
-  Req/Rx, which holds only as far as D follows Rx linearly. The row (2 %) is met at every corner.
+- **The model reads 0.7 to 0.85 % above the transistors on the committed codes.** +0.71 % at tt, +0.85 % at ss and
+  +0.73 % at ff (model bench, `make model-check`). The trim curve (`make model-curve`, docs/model-records.md) shows
+  where it comes from: at tt the error falls from +0.99 % on code 3 to +0.16 % on code 16 and -0.20 % on code 28, so
+  the model's edge moves about 0.070 kHz a code where the transistors' moves 0.057. The arms are measured once, on
+  the arm deck's emulated lock at a master Rx of 100 kOhm times rhigh's ratio (about code 16's unit Rx), and scaled to
+  each code's Rx as D/Rx and Req/Rx; the arms' D does not follow the unit Rx that closely, likely because the W2 bias
+  comes from iref and not from the lock (not checked alone). Not fixed, as the row (2 %) is met at every corner and
+  at both temperature ends; measuring the arms at the code's own Rx is the fix left.
 
 ## Faults
 
