@@ -10,15 +10,15 @@ Cs = CL = 39.79 pF, and two grounded lossy FDNRs of two CC-CFAs each. The DC gai
 filter node, and the output follower adds a designed DC shift of about 0.7 V. The IP runs from one 3.0 to 3.6 V rail
 on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim and rhigh, over -40 to 85 C.
 
-Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
+Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
 
-![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
+![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
 
-Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
+![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
 
-Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Pins
 
@@ -53,7 +53,9 @@ The reference current iref is 5 uA into the pin. The corners take it at 0.9, 1.0
 The X resistance of every CC-CFA is locked to the rhigh unit of the series resistors, so Rx / R holds over
 temperature and supply. The 5-bit code sets the lock ratio I_dac / I_test in steps of 0.5 % over +-7.75 %. The code
 is chosen once per part, at its own supply and temperature, so that the passband edge lies 0.6 to 1.0 % above the
-RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc.
+RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc. At ff_3v6_85 the
+lock's operating point holds codes 0 to 26 only: on codes 27 to 31 it sits on a second balance (Open items,
+lock_second_balance), and every bench voids such a run.
 
 | corner | iref (uA) | code | edge against the ladder in the trim search | in this run |
 |---|---|---|---|---|
@@ -65,7 +67,7 @@ The codes are from `make trim` on the schematic, with fdnr4 extracted from its d
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).
+Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).
 
 ### Specification
 
@@ -117,13 +119,13 @@ Every row of the specification and of the project at every corner, from the whol
 | `lock_common_mismatch` | sigma of the common Rx that the lock sets, over mismatch samples, typical corner | at most 1 % | 1.184 [-0.184] | no value | no value | missed on the schematic, pending |
 | `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 63.04; 63.58; 64.01; 63.72; 63.17; 63.37; 63.47; 63.6; 64.08; 64.15; 63.32; 64.24; 64.16; 63.4; 64.39; 63.32; 63.52; 64.2; 63.61; 63.72 [+18] |  | met on the schematic |
 
-![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
+![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
 
-Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; step bench, schematic, with fdnr4 extracted from its drawn layout.
+Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; step bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
+![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
 
-Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; thd bench, schematic, with fdnr4 extracted from its drawn layout.
+Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; thd bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ![Largest deviation of each mismatch sample from the corner-scaled ladder, DC to its edge, on the slow corner's code at 3.0 V, -40 and 85 C. Run: `make mc` (`signoff sim signoff/venladder.toml yield --samples 100`, fixed seeds, into build/mc); yield bench, schematic, with fdnr4 extracted from its drawn layout. The whole run draws the same seeds for the yield row.](mc_histogram.png)
 
@@ -131,15 +133,15 @@ Largest deviation of each mismatch sample from the corner-scaled ladder, DC to i
 
 ## Noise
 
-The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 02:59 UTC; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
+The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
 
 | rank | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
-| 1 | xdut.xf2.xcell1.xmpia, 267.8 uVrms | xdut.xbias.xmpf, 4761.6 uVrms | xdut.xf2.xcell1.xmpia, 339.5 uVrms |
-| 2 | xdut.xf2.xcell1.xmpoa, 267.8 uVrms | xdut.xbias.xmnf, 4388.8 uVrms | xdut.xf2.xcell1.xmpoa, 339.5 uVrms |
-| 3 | xdut.xf2.xcell1.xmpob, 218.2 uVrms | xdut.xbuf.xmpd, 3600.8 uVrms | xdut.xf2.xcell1.xmpob, 276.9 uVrms |
-| 4 | xdut.xf2.xcell1.xmpib, 218.2 uVrms | xdut.xf4.x174, 3595.6 uVrms | xdut.xf2.xcell1.xmpib, 276.9 uVrms |
-| 5 | xdut.xf4.x171, 197.6 uVrms | xdut.xf4.x235, 3595.6 uVrms | xdut.xf4.x63, 253.6 uVrms |
+| 1 | xdut.xf2.xcell1.xmpia, 255.9 uVrms | xdut.xf2.xcell1.xmpia, 208.9 uVrms | xdut.xf2.xcell1.xmpia, 327.3 uVrms |
+| 2 | xdut.xf2.xcell1.xmpoa, 255.9 uVrms | xdut.xf2.xcell1.xmpoa, 208.9 uVrms | xdut.xf2.xcell1.xmpoa, 327.3 uVrms |
+| 3 | xdut.xf4.x63, 191.5 uVrms | xdut.xf4.x171, 152.8 uVrms | xdut.xf4.x63, 247.4 uVrms |
+| 4 | xdut.xf4.x171, 191.5 uVrms | xdut.xf4.x63, 152.8 uVrms | xdut.xf4.x171, 247.4 uVrms |
+| 5 | xdut.xf2.xcell1.xmpob, 180.7 uVrms | xdut.xf2.xcell1.xmnia, 147.2 uVrms | xdut.xf2.xcell1.xmpob, 241.0 uVrms |
 
 ## Supply current of each block
 
@@ -164,6 +166,8 @@ The model bench compares the passband edge of the SystemVerilog model with the t
 | tt_3v3_27 | 20.271 | 20.128 | +0.710 |
 | ss_3v0_m40 | 12.677 | 12.571 | +0.847 |
 | ff_3v6_85 | 34.316 | 34.068 | +0.729 |
+
+The model's edge over all 32 codes at each corner, three codes of it against the transistors, and its response at both ends of the code range and both temperature ends are in docs/model-records.md (`make model-curve`, with the run that made them).
 
 ## Changes from the published CC-CFA
 
@@ -198,6 +202,7 @@ What stays open, one line for each entry of signoff/pending, in the file's own w
 - `fdnr2_port_offset` (project row): sigma 74.4 mV of node na over 100 samples at tt (limit 62.5 mV, a quarter of the +-0.25 V window), `make test` run of c2d2040: both ports move together, so the Z1 imbalances of both arms and the bleeder path add; the cell bench's 40 mV holds one arm alone
 - `fdnr4_port_offset` (project row): sigma 74.1 mV of node nb over the same 100 samples (limit 62.5 mV), `make test` run of c2d2040; same cause
 - `lock_common_mismatch` (project row): sigma 1.18 % over 20 samples at tt (limit 1.0 %), `make test` run of c2d2040: the masters' X-Y offset difference dominates; the amplifier part is 0.114 %
-- `noise_stretch` (project item): stretch row, printed only: 561 to 871 uVrms over the corners, 694 uVrms at tt (limit 150 uVrms), `make test` run of c2d2040; the four largest contributors at tt are the Z1 mirror devices of fdnr2's first cell (268, 268, 218, 218 uVrms, mostly flicker), then a device of fdnr4 at 198 uVrms
+- `noise_stretch` (project item): stretch row, printed only: 561 to 871 uVrms over the corners, 694 uVrms at tt (limit 150 uVrms), `make signoff` run of 127e057; the largest contributors at tt are two Z1 mirror devices of fdnr2's first cell (255.9 uVrms each, mostly flicker), two devices of fdnr4 (191.5 uVrms each), then fdnr2's (180.7 uVrms)
 - `offset_stretch` (project item): stretch row, printed only: the 3-sigma bounds read -225 and +212 mV (mean -6.2 mV, sigma 72.9 mV of the output node) over 100 samples at tt (limit 15 mV), `make test` run of c2d2040; the Z1 mirror imbalance into the 10 MOhm bleeder path
+- `lock_second_balance` (project item): codes 27 to 31 at ff_3v6_85: the lock's op sits on a second balance, lock error -29 %, gate 2.25 V, unit Rx 49.0 kOhm against 69.5 kOhm on code 26 (model bench's lock deck in `make model-curve`, and the whole filter's ac on code 28), so the trim range there holds codes 0 to 26; the start-up transient on those codes was not run, and every filter bench voids a run more than 1 % off balance
 - `port_servo` (project item): a DC servo on the FDNR ports is not built; if it is, it compares each port with a replica bleeder divider from in to vcm, never with vcm, so the DC response stays
