@@ -4,11 +4,12 @@ python3 benches/model_records.py BUILD_DIR docs/model-records.md
 """
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from records import checkout
 
 CORNERS = ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85")
 
@@ -86,16 +87,6 @@ def picture(build, path):
     axis.set_title("Model (model/venladder.sv): ends of the code range and of temperature", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
-
-
-def checkout():
-    """The commit of the project's checkout, and whether its files outside docs/ differ from it."""
-    root = Path(__file__).resolve().parents[1]
-    found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if found.returncode != 0:
-        raise SystemExit(f"model_records: git cannot name the checkout's commit: {found.stderr.strip()}")
-    changed = subprocess.run(["git", "-C", str(root), "diff", "--quiet", "HEAD", "--", ".", ":(exclude)docs"])
-    return f"commit {found.stdout.strip()}" + (" with uncommitted changes" if changed.returncode else "")
 
 
 def main(build, output):

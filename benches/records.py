@@ -1,6 +1,7 @@
 import csv
 import math
 import re
+import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -360,3 +361,13 @@ def read_codes(path):
     if len(keyed) != len(table):
         raise RecordError(f"{path}: {len(keyed)} keyed codes, {len(table)} listed corners")
     return table
+
+
+def checkout():
+    """The commit of the project's checkout, and whether its files outside docs/ differ from it."""
+    root = Path(__file__).resolve().parents[1]
+    found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if found.returncode != 0:
+        raise RecordError(f"git cannot name the checkout's commit: {found.stderr.strip()}")
+    changed = subprocess.run(["git", "-C", str(root), "diff", "--quiet", "HEAD", "--", ".", ":(exclude)docs"])
+    return f"commit {found.stdout.strip()}" + (" with uncommitted changes" if changed.returncode else "")

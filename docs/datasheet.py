@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,8 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "docs"))
 
 from meas.wrdata import MeasError  # noqa: E402
-from records import (RecordError, figure, match_rows, noise_contributors, point_folder, read_codes,  # noqa: E402
-                     read_corners, read_figures, read_pending, read_rows, read_table, read_values,
+from records import (RecordError, checkout, figure, match_rows, noise_contributors, point_folder,  # noqa: E402
+                     read_codes, read_corners, read_figures, read_pending, read_rows, read_table, read_values,
                      worst_by_corner)
 
 CONFIG = ROOT / "signoff/venladder.toml"
@@ -95,15 +94,6 @@ def whole_run_label(whole):
     finished = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
     return (f"`signoff run signoff/venladder.toml`, {verdict}, finished {finished:%Y-%m-%d %H:%M} UTC, read on "
             f"{checkout()}")
-
-
-def checkout():
-    """The commit of the project's checkout, and whether its files outside docs/ differ from it."""
-    found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if found.returncode != 0:
-        raise DatasheetError(f"git cannot name the checkout's commit: {found.stderr.strip()}")
-    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", ".", ":(exclude)docs"])
-    return f"commit {found.stdout.strip()}" + (" with uncommitted changes" if changed.returncode else "")
 
 
 def point_of(row, corner):

@@ -82,7 +82,9 @@ mirror swapped (lvs, signoff/fdnr.toml); in circuits, a segment dropped from the
 moved figure: at tt the model's D2 falls 9.7 % and its edge moves from 20.27 to 20.74 kHz (transistors 20.13 to
 20.60 kHz).
 
-From a fresh clone of c4ffb53, `make model-check` (8.2 minutes) printed the model's edge +0.71, +0.85 and +0.73 %
+`make sim CORNER=ss_3v0_m40` on bb1a9f5 ran in one minute with the nodesets made and ended with exit 0: every row
+that applies at ss is met, and edge_typ (12.57 kHz there) is printed as set for tt_3v3_27 only. From a fresh clone of
+c4ffb53, `make model-check` (8.2 minutes) printed the model's edge +0.71, +0.85 and +0.73 %
 from the transistors' at tt, ss and ff, and `make mc` drew docs/mc_histogram.png (93 and 81 of 100 samples within
 1 dB at -40 and 85 C) and ended with Error 1 on the yield row, as it does while that row is open. `make model-curve`
 records the model's trim curve, its three transistor checks and the temperature ends in docs/model-records.md; at

@@ -65,6 +65,12 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   the devices add up to onoise_total within 0.5 %; on the summaries of `make signoff` on 127e057 they add up within
   0.0001 % at every corner.
 
+- **`make sim CORNER=ss_3v0_m40` ended with Error 1 after a complete run.** Cause: `signoff sim --corner` judges every
+  row at the corner given, so the tt-only row edge_typ read 12.57 kHz at ss and counted as missed. Fix: the target
+  hands signoff's table and exit status to benches/verdict.py, which fails on a failed or voided simulation, on a
+  missed row that applies at the corner, or on an exit status that no missed row explains, and prints every row's
+  figure with what it decided; on bb1a9f5 the ss run ends with exit 0 and edge_typ printed as set for tt_3v3_27 only.
+
 ## CC-CFA and FDNR
 
 - **alterparam and reset left stale AC results.** A bias changed by `alterparam` and `reset` gave the same DC point
