@@ -70,8 +70,8 @@ def picture(build, path):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     for corner in CORNERS:
         folder = Path(build) / "model_curve" / corner
-        for (code, path), style in zip(sorted(ends(folder).items()), ("-", "--")):
-            f, h = response(path)
+        for (code, record), style in zip(sorted(ends(folder).items()), ("-", "--")):
+            f, h = response(record)
             axis.semilogx(f, 20 * np.log10(h / h[0]), style, linewidth=1, label=f"{corner}, code {code}")
     for path_ in sorted((Path(build) / "model_temp").rglob("model_response.txt")):
         result = json.loads((path_.parent / "model_result.json").read_text())
