@@ -265,5 +265,5 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - still open: at ff_3v6_85 codes 27 to 31 converge to a second balance; benches/common/lock.inc now voids a run
        more than 1 % off the balance, and the model's curve records such codes without modelling them
      - ``make model-curve`` (lock deck on all 32 codes at each corner); lock_err_pct in every filter bench
-     - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff (69.5 kOhm on code 26); every code in balance
-       at tt and ss; the committed codes at 0.002 %
+     - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff (69.5 kOhm on code 26); every other code within
+       0.012 % of the balance at tt, ss and ff; the committed codes at 0.002 % (``make model-curve`` on 40b9cea)

@@ -28,7 +28,8 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 
 Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from `make signoff` on
 commit 127e057 (`signoff run signoff/venladder.toml`; SIGNOFF OPEN, 21.3 minutes on 8 cores with the layout drawn and
-the nodesets made). Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
+the nodesets made); clean-clone `.ci/run` of 9a4c192 read the same figures and ended EXIT 0 in 26.4 minutes, with
+`make model-curve` on five cores beside it. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
 schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and
 ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) gives every corner.
 
