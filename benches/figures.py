@@ -1,6 +1,6 @@
 """Figures of the filter benches from the records their decks write (wrdata files in $SIGNOFF_DIR).
 
-python3 benches/figures.py ac|yield|drift|tran|step|startup|thd|noise [--dir DIR]
+python3 benches/figures.py ac|yield|drift|tran|step|startup|noise [--dir DIR]
 """
 
 import argparse
@@ -18,8 +18,9 @@ from meas.thd import harmonics, thd_dbc  # noqa: E402
 from meas.transient import largest_difference, settle_time  # noqa: E402
 from meas.wrdata import MeasError, read_wrdata  # noqa: E402
 
-# The passband row reaches 16 kHz, 0.8 of the nominal edge; on a corner-scaled ladder the same share of its edge.
-BAND_SHARE = 0.8
+# The passband row is judged from DC to 16 kHz at every corner. The same share of a corner-scaled ladder's edge
+# is printed beside it and judges nothing.
+PASSBAND_TOP_HZ = 16e3
 NOMINAL_EDGE_HZ = 20e3
 F0_HZ = 2e3
 
@@ -54,10 +55,9 @@ def response(folder):
 
 def ac(folder):
     f, filt, ladder, zeros, edge, ladder_edge = response(folder)
-    scale = ladder_edge / NOMINAL_EDGE_HZ
-    band = BAND_SHARE * NOMINAL_EDGE_HZ * scale
-    worst, signed, where = deviation(f, filt, ladder, 0.0, band)
-    literal, _, _ = deviation(f, filt, ladder, 0.0, BAND_SHARE * NOMINAL_EDGE_HZ)
+    worst, signed, where = deviation(f, filt, ladder, 0.0, PASSBAND_TOP_HZ)
+    scaled_band = PASSBAND_TOP_HZ * ladder_edge / NOMINAL_EDGE_HZ
+    scaled, _, _ = deviation(f, filt, ladder, 0.0, scaled_band)
     return [
         ("edge_khz", edge / 1e3),
         ("ladder_edge_khz", ladder_edge / 1e3),
@@ -65,8 +65,8 @@ def ac(folder):
         ("pass_dev_db", worst),
         ("pass_dev_signed_db", signed),
         ("pass_dev_at_khz", where / 1e3),
-        ("pass_dev_band_khz", band / 1e3),
-        ("pass_dev_16k_db", literal),
+        ("pass_dev_scaled_db", scaled),
+        ("pass_dev_scaled_band_khz", scaled_band / 1e3),
         ("zero_low_atten_db", attenuation_at(f, filt, zeros[0])),
         ("zero_high_atten_db", attenuation_at(f, filt, zeros[1])),
         ("dc_gain_db", 20.0 * np.log10(dc_gain(f, filt))),
@@ -111,14 +111,6 @@ def tran(folder):
     ]
 
 
-def thd(folder):
-    t, out = read_wrdata(folder / "tran.dat", "tran", 0)
-    _, src = read_wrdata(folder / "tran.dat", "tran", 1)
-    levels = harmonics(t, out, F0_HZ, periods=2)
-    return [("thd_dbc", thd_dbc(levels)), ("out_mvpp", 2e3 * levels[0]),
-            ("in_mvpp", 2e3 * harmonics(t, src, F0_HZ, periods=2)[0])]
-
-
 def step(folder):
     t, out = read_wrdata(folder / "step.dat", "tran", 0)
     _, lad = read_wrdata(folder / "step.dat", "tran", 1)
@@ -132,9 +124,13 @@ def step(folder):
         raise MeasError("the input shows no step")
     out_change = out - out[before][-1]
     lad_change = lad - lad[before][-1]
+    # The row's reference is the ladder's own output step, its final value less its initial one
+    lad_step = lad_change[-1]
+    if abs(lad_step) < 1e-3:
+        raise MeasError("the ladder's output shows no step")
     worst, signed, when = largest_difference(t, out_change, lad_change, start, start + 2e-3)
-    return [("err_pct", 100.0 * worst / abs(size)), ("err_signed_pct", 100.0 * signed / abs(size)),
-            ("err_at_ms", (when - start) * 1e3), ("step_mv", size * 1e3)]
+    return [("err_pct", 100.0 * worst / abs(lad_step)), ("err_signed_pct", 100.0 * signed / abs(lad_step)),
+            ("err_at_ms", (when - start) * 1e3), ("step_mv", size * 1e3), ("ladder_step_mv", lad_step * 1e3)]
 
 
 def startup(folder):
@@ -151,7 +147,7 @@ def noise(folder):
     return [(f"noise_top{rank}_uvrms", value * 1e6) for rank, (_, value) in enumerate(ranked, start=1)]
 
 
-BENCHES = {"ac": ac, "yield": yield_, "tran": tran, "thd": thd, "step": step, "startup": startup, "noise": noise, "drift": drift}
+BENCHES = {"ac": ac, "yield": yield_, "tran": tran, "step": step, "startup": startup, "noise": noise, "drift": drift}
 
 
 def main(argv=None):

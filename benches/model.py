@@ -96,7 +96,7 @@ Vin in 0 dc {{0.45*vdd}} ac 1
 Xbuf in out ib vdd 0 outbuf
 Cadc out 0 2.1p
 Iibv vdd ibv dc {{1u*iref_scale}}
-Xvcm vcm ibv vdd 0 vcm
+Xvcm vcm vcm ibv vdd 0 vcm
 RbL vcm nport 21.24meg
 Vport nport 0 dc {{0.45*vdd}}
 .control

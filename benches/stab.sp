@@ -36,22 +36,33 @@ let lock_dc_gain_db = tdb[0]
 echo "lock_pm_deg = $&lock_pm_deg"
 echo "lock_dc_gain_db = $&lock_dc_gain_db"
 
-* VCM FOLLOWER LOOP: voltage injection at the output
+* VCM LOOP: voltage injection at the cell's sense pin, pin load 10 pF, then none
 alter @iinj[acmag] = 0
 alter @vfinj[acmag] = 1
 ac dec 40 10 1g
-let tfol = -v(fout)/v(ffb)
+let tfol = -v(vcm)/v(vcms)
 let fdb = db(tfol)
 let fph = 180/pi*cph(tfol)
 meas ac vcm_ugf_hz when fdb=0 fall=1
 meas ac vcm_phase find fph at=vcm_ugf_hz
 let vcm_pm_deg = 180 + vcm_phase
-echo "vcm_pm_deg = $&vcm_pm_deg"
+echo "vcm_pm_10p_deg = $&vcm_pm_deg"
+alter cvcmpin = 1e-18
+ac dec 40 10 1g
+let tfol = -v(vcm)/v(vcms)
+let fdb = db(tfol)
+let fph = 180/pi*cph(tfol)
+meas ac vcm_ugf_hz when fdb=0 fall=1
+meas ac vcm_phase find fph at=vcm_ugf_hz
+let vcm_pm_deg = 180 + vcm_phase
+echo "vcm_pm_0p_deg = $&vcm_pm_deg"
 
-if ac2.lock_pm_deg < vcm_pm_deg
-  let pm_min_deg = ac2.lock_pm_deg
-else
-  let pm_min_deg = vcm_pm_deg
+let pm_min_deg = ac2.lock_pm_deg
+if ac3.vcm_pm_deg < pm_min_deg
+  let pm_min_deg = ac3.vcm_pm_deg
+end
+if ac4.vcm_pm_deg < pm_min_deg
+  let pm_min_deg = ac4.vcm_pm_deg
 end
 echo "pm_min_deg = $&pm_min_deg"
 .endc

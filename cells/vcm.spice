@@ -1,4 +1,4 @@
-.subckt vcm vcm ib vdd vss
+.subckt vcm vcm sense ib vdd vss
 
 * DIVIDER
 * Twenty equal rhigh units, eleven above the tap and nine below, put the tap at 0.45 vdd. About 10 MOhm in all
@@ -30,10 +30,10 @@ XCf1 tap vss cap_cmim w=80u l=80u
 XCf2 tap vss cap_cmim w=80u l=80u
 
 * FOLLOWER
-Xfollower tap vcm vcm ib vdd vss vcm_follower
+* The inverting input is the pin sense, tied to vcm at the top cell. The stability benches open the loop there.
+Xfollower tap sense vcm ib vdd vss vcm_follower
 .ends
 
-* The follower is its own subcircuit so that the cell bench can open its loop on an identical copy.
 .subckt vcm_follower inp inn out ib vdd vss
 
 * BIAS

@@ -64,7 +64,7 @@ XRbL10 rbl9 vcm vss rhigh w=0.5u l=655.76u
 Xbuf n5 out ib_out vdd vss outbuf
 
 * REFERENCES AND BIAS
-Xvcm vcm ib_vcm vdd vss vcm
+Xvcm vcm vcm ib_vcm vdd vss vcm
 Xbias iref vgl ibma ibmb ib1_2 ib2_2 ibw1_2 ibw2_2 ib1_4 ib2_4 ibw1_4 ibw2_4 ib_vcm ib_out ibea ibt ibdac vdd vss bias
 Xdac idac ibdac code4 code3 code2 code1 code0 vdd vss idac5
 Xlock vcm idac ibea ibt ibma ibmb vgl vdd vss rxlock

@@ -222,22 +222,39 @@ def corner_cell(row, values, corner):
     return "; ".join(parts) + f" [{signed(row.margin(worst.value))}]"
 
 
+# Benches whose deck holds the whole filter or the lock-loop top, where fdnr4 is its extraction
+FILTER_BENCHES = {"ac", "yield", "drift", "tran", "thd", "step", "startup", "supply", "offset", "noise", "stab"}
+ARM_BENCHES = {"fdnr_mismatch", "fdnr_drift", "fdnr_window"}
+
+
+def view_of(row):
+    """What a row's figure was simulated on: the model, the schematic, or the schematic with fdnr4 extracted."""
+    bench, name = row.figure.split(".", 1)
+    if bench == "model":
+        return "model against the schematic with fdnr4 extracted"
+    if bench in FILTER_BENCHES or (bench in ARM_BENCHES and name.startswith("fdnr4")):
+        return "schematic, fdnr4 extracted"
+    return "schematic"
+
+
 def status_cell(row, entry, pending_keys):
+    """signoff's status without its own view words, which name the schematic for every row of kind models."""
     if entry is None:
         return "not in the run"
-    text = entry["Status"]
+    text = entry["Status"].replace(" on the schematic", "")
     if f"venladder:spec:{row.name}" in pending_keys:
         text += ", pending"
     return text
 
 
 def row_table(rows, entries, values, corners, pending_keys):
-    lines = ["| row | about | limit | " + " | ".join(corners) + " | status |", "|---" * (len(corners) + 4) + "|"]
+    lines = ["| row | about | limit | " + " | ".join(corners) + " | status | view |",
+             "|---" * (len(corners) + 5) + "|"]
     for row in rows:
         cells = [corner_cell(row, values, corner) for corner in corners]
         stretch = " (stretch)" if row.stretch else ""
         lines.append(f"| `{row.name}` | {row.about}{stretch} | {row.limit_text()} | " + " | ".join(cells)
-                     + f" | {status_cell(row, entries.get(row.name), pending_keys)} |")
+                     + f" | {status_cell(row, entries.get(row.name), pending_keys)} | {view_of(row)} |")
     return "\n".join(lines)
 
 
@@ -332,7 +349,8 @@ def build(args):
                "current, 10 MOhm // 1 pF source |")
     out.append("| code4..code0 | input | 0 or vdd | trim code, code4 the MSB, set once per part |")
     out.append(f"| vcm | output | {min(vcm):.3f} to {max(vcm):.3f} vdd | reference for the ADC driver; "
-               f"{min(zout):.1f} to {max(zout):.1f} kOhm at 1 kHz |\n")
+               f"{min(zout):.1f} to {max(zout):.1f} kOhm at 1 kHz; load at most 10 pF and no DC current, the load "
+               f"at which the stab bench shows the vcm loop's margin |\n")
     out.append(f"The levels of out, vcm and their impedance come from {blocks_run}.\n")
 
     # PORT CONDITIONS

@@ -19,8 +19,8 @@ Cadca outa 0 2p
 XCwa outa 0 cparasitic c=0.1p
 
 * ACQUISITION
-* A second buffer with a DC input. Two ADC sampling capacitors, one left at 0 V and one at vdd by the previous channel, each connected to the
-* output in turn through a transmission gate.
+* A second buffer with a DC input. Two ADC sampling capacitors, one left at 0 V and one at vdd by the previous
+* channel, each connected to the output in turn through a transmission gate.
 Vinb srcb 0 dc {0.45*vdd}
 R5b srcb inb 343.8k
 CLb inb 0 39.79p
@@ -32,10 +32,12 @@ Clo clo 0 2p
 XNhi outb ghi chi 0 sg13_hv_nmos w=4u l=0.45u
 XPhi outb ghib chi vdd sg13_hv_pmos w=8u l=0.4u
 Chi chi 0 2p
-Vglo glo 0 pwl(0 0 1u 0 1.002u {vdd} 3u {vdd} 3.002u 0)
-Vglob glob 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd})
-Vghi ghi 0 pwl(0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0)
-Vghib ghib 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd})
+* Each capacitor stays on for 60 us: the level it is judged against is the mean of the last 12 us, which must
+* itself stay within 0.1 mV, because the gate kick on the R5 CL source recovers with a 13.7 us time constant.
+Vglo glo 0 pwl(0 0 1u 0 1.002u {vdd} 61u {vdd} 61.002u 0)
+Vglob glob 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 61u 0 61.002u {vdd})
+Vghi ghi 0 pwl(0 0 65u 0 65.002u {vdd} 125u {vdd} 125.002u 0)
+Vghib ghib 0 pwl(0 {vdd} 65u {vdd} 65.002u 0 125u 0 125.002u {vdd})
 .ic v(clo)=0 v(chi)={vdd}
 
 .control
@@ -68,17 +70,31 @@ let gain_high = vm(outa)/vm(ina)
 echo "gain_high = $&gain_high"
 
 * ACQUISITION
-tran 0.1n 8u
-meas tran final_lo avg v(outb) from=2.8u to=2.95u
-meas tran final_hi avg v(outb) from=6.8u to=6.95u
+tran 0.5n 126u 0 1n
+meas tran final_lo avg v(outb) from=49u to=61u
+meas tran final_hi avg v(outb) from=113u to=125u
+meas tran tail_lo_max max v(outb) from=49u to=61u
+meas tran tail_lo_min min v(outb) from=49u to=61u
+meas tran tail_hi_max max v(outb) from=113u to=125u
+meas tran tail_hi_min min v(outb) from=113u to=125u
+let tail_lo_mv = 1e3*(tail_lo_max - tail_lo_min)
+let tail_hi_mv = 1e3*(tail_hi_max - tail_hi_min)
+echo "acq_tail_low_mv = $&tail_lo_mv"
+echo "acq_tail_high_mv = $&tail_hi_mv"
+if tail_lo_mv > 0.1
+  echo "Error: out still moves more than 0.1 mV at the end of the low acquisition record"
+end
+if tail_hi_mv > 0.1
+  echo "Error: out still moves more than 0.1 mV at the end of the high acquisition record"
+end
 let err_lo = abs(v(outb) - final_lo)
 let err_hi = abs(v(outb) - final_hi)
-meas tran t_lo when err_lo=0.5m fall=last from=1u to=2.95u
-meas tran t_hi when err_hi=0.5m fall=last from=5u to=6.95u
+meas tran t_lo when err_lo=0.5m fall=last from=1u to=61u
+meas tran t_hi when err_hi=0.5m fall=last from=65u to=125u
 meas tran dip_v min v(outb) from=1u to=2u
-meas tran peak_v max v(outb) from=5u to=6u
+meas tran peak_v max v(outb) from=65u to=66u
 let acq_ns_low = 1e9*(t_lo - 1.001u)
-let acq_ns_high = 1e9*(t_hi - 5.001u)
+let acq_ns_high = 1e9*(t_hi - 65.001u)
 echo "acq_ns_low = $&acq_ns_low"
 echo "acq_ns_high = $&acq_ns_high"
 

@@ -7,44 +7,54 @@ Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vsense vdd vdd_dut dc 0
 Iib vdd ibs dc {1u*iref_scale} pwl(0 0 10u {1u*iref_scale})
 Vsib ibs ib dc 0
-Xdut vcm ib vdd_dut 0 vcm
+* The loop is opened at the cell's own sense pin. Vinj drives the follower's inverting input, a gate.
+Xdut vcm vcms ib vdd_dut 0 vcm
+Vinj vcms vcm dc 0 ac 0
 
 * LOAD
-* FDNR Y2 and lock master gates with wiring, and the bleeder RbL to the low end of the port window.
+* FDNR Y2 and lock master gates with wiring, the bleeder RbL to the low end of the port window, and the pin
+* load that the datasheet allows (0 to 10 pF), here at its top end.
 XCg vcm 0 cparasitic c=1p
 RbL vcm nport 21.24Meg
 Vport nport 0 dc {0.45*vdd-0.3}
+Cpin vcm 0 10p
 Iprobe 0 vcm dc 0 ac 1
-
-* LOOP REPLICA
-* Same follower with the loop opened by a series injection source, loaded as the block output.
-Iib2 vdd ib2 dc {1u*iref_scale}
-Vref ref 0 dc {0.45*vdd}
-Xloop ref fb lout ib2 vdd 0 vcm_follower
-Vinj fb lout dc 0 ac 1
-XCg2 lout 0 cparasitic c=1p
-RbL2 lout nport 21.24Meg
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.tap) v(vcm) v(lout) v(fb) v(ib) i(vsense) i(vsib)
+save v(vdd) v(xdut.tap) v(vcm) v(vcms) v(ib) i(vsense) i(vsib)
 
-* OUTPUT IMPEDANCE AND LOOP
+* OUTPUT IMPEDANCE
 op
 ac dec 40 10 1g
 meas ac zout_ohm find vm(vcm) at=1k
-let tloop = -v(lout)/v(fb)
+echo "zout_ohm = $&zout_ohm"
+
+* LOOP, PIN LOAD 10 PF THEN NONE
+alter iprobe acmag = 0
+alter vinj acmag = 1
+ac dec 40 10 1g
+let tloop = -v(vcm)/v(vcms)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 meas ac ugf_hz when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf_hz
-let pm_deg = 180 + ph_ugf
+let pm_10p_deg = 180 + ph_ugf
 let dc_loop_db = tdb[0]
-echo "zout_ohm = $&zout_ohm"
-echo "pm_deg = $&pm_deg"
-let ugf_mhz = 1e-6*ugf_hz
-echo "ugf_mhz = $&ugf_mhz"
+echo "pm_10p_deg = $&pm_10p_deg"
 echo "loop_gain_db = $&dc_loop_db"
+alter cpin = 1e-18
+ac dec 40 10 1g
+let tloop = -v(vcm)/v(vcms)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm_0p_deg = 180 + ph_ugf
+let ugf_mhz = 1e-6*ugf_hz
+echo "pm_0p_deg = $&pm_0p_deg"
+echo "ugf_mhz = $&ugf_mhz"
+alter cpin = 10p
 
 * START-UP
 tran 0.2u 1.5m

@@ -1,6 +1,6 @@
 * LOCK-LOOP TOP
-* The blocks of cells/venladder.spice with the lock's gate opened for injection (Vinj, Iinj), and the vcm
-* follower alone with its own injection; held by benches/stab.sp and benches/opdump_stab.sp.
+* The blocks of cells/venladder.spice with the lock's gate opened for injection (Vinj, Iinj) and the vcm cell's
+* loop opened at its sense pin (Vfinj); held by benches/stab.sp and benches/opdump_stab.sp.
 .include ../../cells/cccfa.spice
 .include ../../cells/fdnr2.spice
 .include ../../cells/fdnr4.spice
@@ -29,7 +29,11 @@ Rc0 c0s code0 1k
 
 * BIAS AND LOCK AS IN THE TOP CELL, THE LOCK'S GATE LINE OPENED
 * Vinj and Iinj inject at the line between the lock amplifier (vgla) and the mirrors it drives (vglb).
-Xvcm vcm ib_vcm vdd 0 vcm
+* Vfinj sits between vcm and the follower's inverting input, a gate, so a voltage injection alone opens it.
+Xvcm vcm vcms ib_vcm vdd 0 vcm
+Vfinj vcms vcm dc 0 ac 0
+* Pin load that the datasheet allows beyond the IP's own (0 to 10 pF); the stab bench runs both ends
+Cvcmpin vcm 0 10p
 Xbias iref vglb ibma ibmb ib1_2 ib2_2 ibw1_2 ibw2_2 ib1_4 ib2_4 ibw1_4 ibw2_4 ib_vcm ib_out ibea ibt ibdac vdd 0 bias
 Xdac idac ibdac code4 code3 code2 code1 code0 vdd 0 idac5
 Xlock vcm idac ibea ibt ibma ibmb vgla vdd 0 rxlock
@@ -37,22 +41,18 @@ Vinj vglb vgla dc 0 ac 1
 Iinj 0 vglb dc 0 ac 0
 
 * LOADS OF THE BIAS OUTPUTS
-* The FDNR ports sit at vcm through the bleeders' 10 MOhm, the buffer at vcm with the ADC capacitor.
+* The FDNR ports sit at the port level through the bleeders' 10 MOhm, from a bench source apart from vcm: an arm
+* on 10 MOhm alone rings near 3 kHz, which the ladder damps in the filter, and through vcm it would enter the vcm
+* loop. vcm carries what it carries in the top cell: the arms' Y2, the masters, RbL to n5 (held by CL) and the
+* pin load. The buffer sits at the port level with the ADC capacitor.
+Vport vport 0 {0.45*vdd}
 Xf2 na vcm ib1_2 ib2_2 ibw1_2 ibw2_2 vdd 0 fdnr2
 Xf4 nb vcm ib1_4 ib2_4 ibw1_4 ibw2_4 vdd 0 fdnr4
-Rna na vcm 10meg
-Rnb nb vcm 10meg
-Xbuf vcm out ib_out vdd 0 outbuf
+Rna na vport 10meg
+Rnb nb vport 10meg
+RbL vcm vport 21.24meg
+Xbuf vport out ib_out vdd 0 outbuf
 Cadc out 0 2.1p
-
-* VCM FOLLOWER REPLICA, LOOP OPENED AT ITS LOW-IMPEDANCE OUTPUT
-Iibf 0 ibf {1u*iref_scale}
-Vfref fref 0 {0.45*vdd}
-Xfol fref ffb fout ibf vdd 0 vcm_follower
-Vfinj ffb fout dc 0 ac 0
-XCfg fout 0 cparasitic c=1p
-RfbL fout fport 21.24meg
-Vfport fport 0 {0.45*vdd}
 
 * CORNER REPLICAS (for the trim code only)
 XRrep rrep 0 0 rhigh w=1u l=66.76u mm_ok=0

@@ -71,6 +71,36 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   missed row that applies at the corner, or on an exit status that no missed row explains, and prints every row's
   figure with what it decided; on bb1a9f5 the ss run ends with exit 0 and edge_typ printed as set for tt_3v3_27 only.
 
+- **The passband row judged less than it says.** benches/figures.py took the deviation from DC to 0.8 of the
+  corner-scaled ladder's edge, 9.98 kHz at ss, while the row reads DC to 16 kHz at every corner. Fix: pass_dev_db
+  covers DC to 16 kHz, and the scaled band is printed beside it as pass_dev_scaled_db, which judges nothing. The
+  ac bench then read 2.32 dB at ss_3v0_m40 against 0.5 dB (0.313 dB at tt, 0.316 dB at ff). At ss the ladder's edge
+  is 12.5 kHz, so 16 kHz lies 1.28 times above it, on the skirt, where each 1 % of edge error costs about 1.24 dB,
+  and the committed ss code sits +0.74 % above the ladder. Not fixed here: the row stands in signoff/pending until
+  the trim moves onto the ladder.
+- **The step row divided by the input step.** The filter and the ladder step by 50 mV for the bench's 100 mV, and
+  the row is a share of the ladder's own output step. Fix: the divisor is the ladder's final value less its initial
+  value (ladder_step_mv prints it). The step bench then read 3.89 % at tt, 5.39 % at ss and 4.24 % at ff against
+  5 %, where it had read 1.95, 2.69 and 2.12 %. The ss miss stands in signoff/pending.
+- **The start-up bench passed a lock on the wrong balance.** Its figure is out settling to its own final value, and
+  out's DC comes from the bleeders and the buffer whatever the lock does. Fix: the bench voids a run that ends more
+  than 1 % off the lock's balance, and one whose out ends more than 5 mV from the operating point's level (taken
+  first, from the nodesets); a project row holds start-up at 3.0 V on ff, 85 C. With the nodesets in the deck the
+  uic start failed on its first timepoint at iref, so the ramp now starts from the sources' DC values set to zero,
+  which starts every capacitor empty as uic did. Start-up read 4.21, 6.73 and 2.51 ms at tt, ss and ff as before,
+  out ends within 0.004 mV of the op, and 2.46 ms at ff, 3.0 V.
+- **The vcm loop's margin came from a replica with ideal bias.** Fix: the vcm cell has a sense pin, the follower's
+  inverting input, which the top cell ties to vcm; the stab bench opens the loop there on the cell itself, on its
+  own bias line from the bias cell, with the pin load that the datasheet allows (10 pF, then none). Doing so showed
+  that the lock-loop top tied the arms' ports to vcm through 10 MOhm, and an arm on 10 MOhm alone rings near 3 kHz,
+  which then sat inside the vcm loop (its phase swept through 180 deg at 26 dB of gain). In the filter the ladder
+  damps the ports. The ports now sit on 10 MOhm to a bench source at the port level, and vcm carries RbL, the arms'
+  Y2 and the masters, as in the top cell. The vcm loop reads 81.6 to 88.4 deg at the three corners.
+- **Smaller bench repairs.** The offset row is read at the pin out against a mismatch-free buffer on the bleeder
+  path's ideal level (n5 is printed beside it); supply current is the idle current in the last millisecond of a
+  15 ms start-up transient (125.9 uA at tt, as at the op); the acquisition level is the mean of the last 12 us of a
+  60 us record, which must stay within 0.1 mV or the run is voided (the acquisition times moved by under 1 ns).
+
 ## CC-CFA and FDNR
 
 - **alterparam and reset left stale AC results.** A bias changed by `alterparam` and `reset` gave the same DC point
