@@ -13,7 +13,7 @@ LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
 
-.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules model-check model-curve
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex isowell-trial fdnr-picture layout-rules model-check model-curve
 
 # The benches' nodesets: the op of benches/opdump.sp (the whole filter) and benches/opdump_stab.sp (the lock-loop
 # top) at the three corners on the current netlists (the drawn fdnr4 extracted), turned by benches/nodeset.py into
@@ -137,6 +137,33 @@ lvs:
 # C-only extraction, written to build/extracted/fdnr4.spice
 pex:
 	$(SIGNOFF) extract signoff/fdnr.toml fdnr4
+
+# Isolated p-well trial on one follower stack (layout/isowell.toml, outside signoff/). Magic extracts no isolbox,
+# so layout/isowell_check.py matches the drawn box with the schematic's and adds it to Magic's netlist, which
+# isowell.toml signs off as its own extraction; netgen also matches the schematic without the isolbox by hand
+ISO_DIR := build/isowell
+isowell-trial:
+	mkdir -p $(ISO_DIR) build/gds
+	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/isowell.tcl > $(ISO_DIR)/layout.log 2>&1 || (cat $(ISO_DIR)/layout.log; exit 1)
+	@grep "^isowell " $(ISO_DIR)/layout.log
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $(LAYOUT_DIR)/isowell_magic.gds build/gds/isowell.gds
+	CELL=isowell LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/drc_magic.tcl > $(ISO_DIR)/drc-magic.log 2>&1
+	@grep "^DRC:" $(ISO_DIR)/drc-magic.log || true
+	@grep -q "^magic_drc_errors = 0$$" $(ISO_DIR)/drc-magic.log || (grep magic_drc_errors $(ISO_DIR)/drc-magic.log; exit 1)
+	CELL=isowell EXTRACT_DIR=build/extract $(MAGIC) layout/extract_magic.tcl > $(ISO_DIR)/extract.log 2>&1
+	$(KLAYOUT_PYTHON) layout/isowell_check.py build/gds/isowell.gds layout/isowell.spice \
+	  --ext build/extract/isowell.ext --extracted build/extract/isowell.spice --write build/extract/isowell_own.spice
+	grep -v -i " isolbox " layout/isowell.spice > $(ISO_DIR)/isowell_noiso.spice
+	cd $(ISO_DIR) && netgen -batch lvs "../extract/isowell_lvs.spice isowell" "isowell_noiso.spice isowell" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl netgen.out > netgen.log 2>&1
+	@grep -q "^Final result: Circuits match uniquely.$$" $(ISO_DIR)/netgen.out && \
+	  ! grep -q "Property errors were found" $(ISO_DIR)/netgen.out || (tail -20 $(ISO_DIR)/netgen.out; exit 1)
+	@echo "netgen without the isolbox: circuits match uniquely"
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(ISO_DIR)/
+	cd $(ISO_DIR) && PDK=ihp-sg13g2 ngspice -b ../../layout/isolbox_cap.sp > isolbox_cap.log 2>&1
+	@grep "_ff = " $(ISO_DIR)/isolbox_cap.log
+	$(SIGNOFF) run layout/isowell.toml --only drc,lvs,pex
+	$(SIGNOFF) extract layout/isowell.toml isowell
 
 # The project's own measure of LU.b and the wide-metal spacing rules on the drawn cell
 layout-rules:

@@ -1,7 +1,9 @@
 set outdir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set outdir $env(LAYOUT_DIR)}
+set cell fdnr4
+if {[info exists env(CELL)]} {set cell $env(CELL)}
 cd $outdir
-load fdnr4
+load $cell
 select top cell
 drc euclidean on
 drc style drc(full)

@@ -250,6 +250,55 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
   (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
   reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
 
+## Isolated p-well trial (isowell)
+
+We drew one follower stack of cccfa (m1a over m1b, each 2 um as two fingers of 1 um, l = 3 um) in its own isolated
+p-well before any cell depends on the device. The four fingers share one n+ row (s, mid, d, mid, s), a p+ tap at
+each end ties the well to s on Metal1, and the NWell ring is 1.05 um wide with an n+ tap to vdd, as the kit's isolbox
+cell draws it and as diodes.lib assumes (aw = (w - 2.1u)(l - 2.1u)). nBuLay stops 0.4 um inside the ring's outer
+edge. A p+ ring outside ties the substrate to vss. The cell is layout/isowell.tcl, its schematic layout/isowell.spice
+and its configuration layout/isowell.toml, which sits outside signoff/ so that CI does not run it. `make
+isowell-trial` draws it and runs every check below.
+
+| Figure | Value |
+|---|---|
+| Isolated p-well (NWell hole) | 16.08 x 2.24 um, 36.0 um2 |
+| isolbox box (NWell outer edge), w x l | 18.18 x 4.34 um, 78.9 um2 |
+| Cell with the substrate ring | 19.26 x 5.42 um (signoff's area figure 105.9 um2) |
+| s in Magic's extraction (wiring and overlap only) | 4.3 fF |
+| isolbox, p-well to ring at 1.5 V reverse (tt, 27 C) | 33.9 fF |
+| isolbox, p-well to ring at 0 V | 49.5 fF |
+| isolbox, ring node to the well and the substrate (well 1.8 V, ring 3.3 V) | 51.8 fF |
+| Follower gain at 2 uA, tt / ss -40 C / ff 85 C, drawn stack | 0.9975 / 0.9976 / 0.9973 |
+| Same, bulk on the substrate as in cccfa | 0.8012 / 0.7927 / 0.8101 |
+
+Every margin inside the hole is at its HV minimum: 0.62 um from the n+ row and the p+ taps to the NWell (NW.d1,
+NW.f1), which also gives the 1.24 um nBuLay enclosure of nmosi.b. One tap instead of two would shorten the hole by
+0.51 um (not drawn). Magic's DRC (full) and the kit's KLayout deck (main and maximal, nmosi.b to nmosi.g included)
+pass, and netgen matches Magic's extraction once the isolbox is left out. The capacitances are from
+layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from layout/isowell_follower.sp run by
+`signoff sim` on the extracted netlist with its isolbox.
+
+- **The isolbox nodes are easy to reverse.** In `isolbox isosub NWell bn`, isosub is the isolated p-well (the anode
+  of dpwdnw) and bn the substrate (the anode of ddnwpsub), so the instance is `xiso s vdd vss`. Written the other way
+  round, the 34 fF junction lands on vss and the substrate diode on s. Fix: layout/isowell_check.py names the nets
+  of the taps in the hole, in the ring and outside it, and fails when they differ from the schematic's.
+- **Magic's first DRC run found 71 errors.** The gate contacts' via1 pads came within 0.21 um of the Metal2 strap
+  that joins the two s columns (M2.b), and the tap contact strips had no Metal1 overlap at their ends (M1.c1). Fix:
+  the gates are strapped on Metal1 alone (viagate 0), and Metal1 runs 0.05 um past each contact strip on both sides.
+- **Magic extracts neither the isolbox nor its junction.** The well becomes the bulk net s, and s carries 4.3 fF of
+  wiring against 33.9 fF of junction, so `signoff extract` refuses the cell. Fix: layout/isowell_check.py matches
+  each drawn box (w, l, ring, nBuLay overlap, tap nets) with the schematic's isolbox and adds it to Magic's netlist,
+  which isowell.toml names as `extracted`. signoff's pex check matches that netlist with the whole schematic.
+- **signoff's LVS refuses a schematic that holds an isolbox.** It sends the cell to the kit's KLayout deck and stops
+  on "in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit", for an X
+  line, a D line and with diodes.lib among the cell's schematic files. Not fixed (a tool row in signoff/pending).
+  Standing in: netgen by hand on the schematic without the isolbox, with sizes compared, together with the box check
+  and the pex match above.
+- **The 1.05 um ring is wider than the rules need.** An n+ tap with 0.24 um of NWell on each side fits in 0.78 um,
+  which would take about 12 um2 off the box (not drawn), but the model's area and perimeter would then no longer
+  follow from one w and l. We keep the kit's ring.
+
 ## Model
 
 - **The model's FDNR deck did not parse.** ngspice stopped on "Undefined parameter [vcm]" in the model bench's deck of
