@@ -277,7 +277,7 @@ NW.f1), which also gives the 1.24 um nBuLay enclosure of nmosi.b. One tap instea
 0.51 um (not drawn). Magic's DRC (full) and the kit's KLayout deck (main and maximal, nmosi.b to nmosi.g included)
 pass, and netgen matches Magic's extraction once the isolbox is left out. The capacitances are from
 layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from layout/isowell_follower.sp run by
-`signoff sim` on the extracted netlist with its isolbox.
+`signoff sim` at each corner on the extracted netlist with its isolbox (`make isowell-trial` run of 00b3cc2).
 
 - **The isolbox nodes are easy to reverse.** In `isolbox isosub NWell bn`, isosub is the isolated p-well (the anode
   of dpwdnw) and bn the substrate (the anode of ddnwpsub), so the instance is `xiso s vdd vss`. Written the other way
