@@ -37,7 +37,7 @@ ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) giv
 |---|---|---|---|---|
 | passband edge at tt | 19.4 to 20.6 kHz | 20.13 kHz | met | ac |
 | edge against the corner-scaled ladder | +-3 % | +0.74 % (ss) | met | ac |
-| magnitude against the ladder | 0.5 dB | 0.316 dB (ff) | met | ac |
+| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 2.32 dB (ss); 0.313 at tt, 0.316 at ff | not met | ac |
 | attenuation at the zeros | 35 dB | 57.2 dB (ss, lower zero) | met | ac |
 | yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.93 at -40 C, 0.81 at 85 C (100 samples each) | not met | yield |
 | THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -66.4 dBc (ss) | met | thd |
@@ -45,11 +45,14 @@ ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) giv
 | 2 kHz gain against the ladder, tt | +-0.5 dB | -0.308 dB | met | tran |
 | 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.316 dB (ff) | met | tran |
 | lock loop phase margin | 45 deg | 63.7 deg (ss) | met | stab |
-| step response against the ladder | 5 % | 2.69 % (ss) | met | step |
+| step response against the ladder, in % of its output step | 5 % | 5.39 % (ss); 3.89 at tt, 4.24 at ff | not met | step |
 | start-up | 10 ms | 6.73 ms (ss) | met | startup |
+| start-up at 3.0 V, ff, 85 C (project row) | 10 ms | 2.46 ms | met | startup |
 | output offset, 3 sigma (stretch) | 15 mV | -225 / +212 mV (100 samples, tt) | not met | offset |
 | output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
 | model edge against the transistors (model: model/venladder.sv) | +-2 % | +0.85 % (ss); +0.71 % at tt, +0.73 % at ff | met | model |
+
+The passband and step rows, and the start-up row at ff, 3.0 V, come from `signoff sim` of the ac, step and startup benches on 23efcd6 (schematic, fdnr4 extracted), where the passband row became judged from DC to 16 kHz as it reads and the step row against the ladder's own 50 mV output step; on the earlier figures (0.316 dB and 2.69 %) they had judged DC to 0.8 of each corner's ladder edge and the 100 mV input step.
 
 The project adds rows of its own, from the same run:
 
@@ -91,7 +94,7 @@ from the transistors' at tt, ss and ff, and `make mc` drew docs/mc_histogram.png
 records the model's trim curve, its three transistor checks and the temperature ends in docs/model-records.md; at
 ff_3v6_85 the lock holds codes 0 to 26 only, and codes 27 to 31 sit on a second balance (signoff/pending).
 
-`make crossings` (the four crossings outside the signed-off corners, no row gating) was run on commit a45cdc0; its
+`make crossings` (the four crossings outside the signed-off corners, no row gating) was run once on the plan-v3 cells, on a commit that is not in the history; its
 misses are recorded in the design notes, section Crossings: the edge at +3.52 % at ss_3v6_m40 on the code trimmed
 at 3.0 V, the cell's follower gain at 0.41 at ss with low-resistance passives hot, and fdnr4's lag at up to +107 ns
 where rhigh is low.
@@ -124,6 +127,7 @@ need beyond the tests.
 | `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
 | `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
 | `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
+| `make isowell-trial` | draws one follower stack in its own isolated p-well (layout/isowell.tcl) and runs Magic's DRC, the kit's KLayout DRC, netgen by hand and the box check (layout/isowell.toml, outside signoff/, which CI does not run) |
 | `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C; draws docs/mc_histogram.png, then judges the yield row (Error 1 while it is missed) |
 | `make cells` | the cell benches at the typical and slow corners |

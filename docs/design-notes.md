@@ -329,6 +329,31 @@ layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from
   which would take about 12 um2 off the box (not drawn), but the model's area and perimeter would then no longer
   follow from one w and l. We keep the kit's ring.
 
+## Plan v4 cell, masters and layout (not in the design yet)
+
+The CC-CFA with its NMOS followers in isolated p-wells, the lock masters built from its unit devices and fdnr4
+redrawn with eight isolated wells are designed in commit 6cbec06, which is merged into the history while the design
+stays on the plan-v3 cells. Its own design notes carry every figure; the main findings:
+
+- **The isolbox terminals are easy to swap.** isosub is the isolated p-well and bn the substrate, so a well tied to
+  net s is `xiso s vdd vss isolbox`; the other way round the 0.97 fF/um2 junction lands between vdd and vss.
+- **The wells put X above Y.** Without body effect the PMOS gate drop sits 101 to 137 mV above the NMOS one. Fix
+  there: NMOS 2/3 um and PMOS 13.8/3 um a device with M2 = M1 and M4 = M3, so X sits +43 mV cold to -54 mV hot from
+  Y, Z1 within 2 mV of vcm and Z2 within 88 mV. Gain drift +0.22 / +0.21 % (fdnr4 extracted), the windows within
+  1.23 %, beta within 0.56 % up to 1.54 uA at ss, 85 C.
+- **The drawn wells are larger than the smallest legal one.** Fingers and dummies stand apart in a row, so the boxes
+  are 32.7 by 3.8 to 5.6 um (54 to 90 fF), and the extraction adds about 250 ns of lag on fdnr4; Rc 10.66 um leaves
+  -47.5 / +3.9 ns at ss, -40 / 85 C. signoff's LVS refuses the isolbox (a tool row), and netgen by hand with the
+  box check stands in.
+- **The second balance at ff is the lock amplifier's pair starving at the IB limit** (I_dac - I_src reached the
+  tails' 0.66 uA on code 27). Fix there: I_src 1.0385 I_test, the DAC's fixed part 1.767, tails 0.45 uA and fold
+  sinks 0.6 uA.
+- **The whole filter has no Newton operating point at tt and ff on that design.** From its own nodesets, gmin and
+  source stepping fail there (the slow corner converges), and the fallback transient op is slow or stops on
+  'timestep too small' at an isolbox junction unless the sources ramp and the step is 0.5 us at ff. The trim search
+  and the sign-off benches then cannot run in CI's time, so the design was not switched. Cause not traced; the lock
+  top and the cell benches converge on their own.
+
 ## Model
 
 - **The model's FDNR deck did not parse.** ngspice stopped on "Undefined parameter [vcm]" in the model bench's deck of
