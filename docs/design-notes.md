@@ -94,7 +94,8 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   cause there. The cause is the NMOS body effect: gmb/gm of M1 goes from 0.256 to 0.276 and of M2 from 0.204 to 0.213
   between -40 and 85 C, which alone moves beta from 0.808 to 0.796, and gamma moves the same way in the W buffer.
   Not fixed. An NMOS with its bulk on its source (isolated p-well) would remove it but is excluded until its
-  extraction and LVS are tried; a change of bias alone does not cancel a body-effect drift.
+  extraction and LVS are tried; a change of bias alone does not cancel a body-effect drift. Fixed in plan v4 by
+  the isolated p-wells (entries below): +0.23 % and +0.21 % on the schematic.
 - **The drift passes first read -3.0 % instead of -3.65 %.** The 85 C pass started its lock emulation from the
   -40 C pass's bias while its slope estimate assumed a scale of one, and stopped 1 % away in IB. Fix: every pass
   sets the lock source back to one before it starts; the 85 C pass now gives the same IB as a run at 85 C.
@@ -102,7 +103,8 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA.
 - **The arm's mismatch read the lock master's too.** Over 20 samples D read 6.7 % and Req 5.5 to 8.5 % sigma,
   because the bench's master and rhigh replica drew their own mismatch and moved IB for both arms. Fix: the bench's
-  master is a copy of the cell with mm_ok=0, and the replicas are mm_ok=0. The arm's own figures then read
+  master is free of mismatch (now the cell itself with mm=0, which passes mm_ok to every device), and the replicas
+  are mm_ok=0. The arm's own figures then read
   D 3.1 % and 2.6 %, Req 2.8 % and 3.3 % (fdnr2, fdnr4).
 - **Larger single devices moved Rx against the master.** Scaling W and L of the loop devices by two in single
   devices met the mismatch budget (D 0.85 % and 0.96 %, Req 1.2 % and 1.9 % sigma) but moved Req by +3.2 % and
@@ -115,6 +117,76 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   157.18 um a side) to bring D back to its design value at tt.
 - **The kick check fails under mismatch.** The kicked and the quiet copies carry their own offsets, so decay_ok
   reads 0 in most samples. It is a check without mismatch only, and no row uses it.
+
+The entries below come from the cell with its NMOS followers in isolated p-wells (plan v4, V1 and V4). Every
+figure is from `signoff sim` on the schematic (fdnr4 included) without mismatch, at 3.0 V unless stated.
+
+- **The isolated p-wells put X above Y.** With M1, M2, Mw1 and Mw2 on their own sources the body effect no longer
+  balances |Vtp| - Vtn. A scan of one NMOS and one PMOS stack at the same overdrive gives a PMOS gate drop 101 to
+  137 mV above the NMOS one at every corner and both temperature ends, nearly flat with temperature, and with the
+  old sizes the offset came straight out of M2's drain room in every cell with Y at vcm. Sizing moves the offset
+  only through the overdrive, which follows the lock's IB (2.3 to 2.6 times from -40 to 85 C), so every ratio that
+  lowers the mean also tilts it with temperature. We chose to cancel it in the cell anyway, because the other two
+  ways leave a Z node off: Y of cell 2 moved down by a replica offset still parks Z1 one W-Z offset from vcm, and
+  a lower vcm moves every level but not Z2 against vcm. Fix: NMOS at 2/3 um a device and PMOS at 13.8/3 um, with
+  M2 = M1 and M4 = M3 so that the pair idles at IB, and the W buffer built the same way. The X-Y offset then runs
+  from +43 mV cold to -54 mV hot, the W-Z offset tracks it within 1.3 mV, Z1 sits within 2 mV of vcm and Z2, which
+  carries two offsets, sits within 88 mV (table below). 12/3 um put Z2 at -100 mV at ss, -40 C, and 13.8/3 um
+  balances the cold and hot ends.
+- **Rx rose 14 % at the low end of the cell window, fast and hot.** With X at vcm - 0.4 V (0.95 V) M4's drain sat
+  only 0.137 V below X, on the bottom mirror's gate (ff, 85 C: cell_window 13.98 %; tt, 85 C: 5.93 %). Fix: the
+  bottom mirror at W/L 2k a device, twice the width at the same length, which lowers its gate by about 0.1 V:
+  0.220 V of room and 1.23 % at ff, 85 C. Doubling M1s with its bias diode, tried first, moved nothing.
+- **D fell 45 % with the new gain product.** beta and gamma went from about 0.80 to 0.995, and D read -44.9 % at tt,
+  3.3 V, 27 C on the old capacitors. Fix: C1 = C2 scaled by the fourth root, to 191.95 um (fdnr2) and 182.32 um
+  (fdnr4) a side: D -0.12 % and -0.05 % at tt, -0.10 and -0.33 % at ss, -40 and 85 C.
+- **The loop lag grew with the wells.** The isolbox junctions (about 40 fF on n1, x, n1w and w), the wider PMOS
+  followers and an IB of about half the old one put the Z mirror pole at 269 to 545 kHz (688 kHz before), and the
+  residual lag on the old Rc read +235 and +170 ns (fdnr2, ss, -40 and 85 C). Fix: Rc 10.1 um (fdnr2) and 8.2 um
+  (fdnr4), set on the schematic: -29.5 and -26.9 ns (fdnr2), -31.6 and -21.8 ns (fdnr4). Rc and the cells' own lag
+  both scale with rhigh under the lock, so once the residual is small it stays small at both ends. The lag is not
+  held elsewhere: +99 and +68 ns at tt, 3.3 V, 27 C and +121 to +232 ns at ff, 3.0 V, -40 and 85 C. The likely
+  cause, not checked alone: the lead Rc C follows the MIM corner (0.9 at bcs against 1.1 at wcs) while the cells'
+  own lag does not, and the lead to be cancelled is now about 1 us an arm, so the 20 % between the MIM corners is
+  about 200 ns. A faster cell, not Rc, is the fix left. fdnr4's layout holds the old cell, so its Rc must be set again on the redrawn extraction.
+- **The isolbox terminals are easy to swap.** diodes.lib declares `isolbox isosub NWell bn`, and the KLayout LVS deck
+  maps them to the isolated p-well, the nBuLay and the substrate. The p-well junction (area (w - 2.1 um)(l - 2.1 um),
+  0.97 fF/um2 at zero bias) lies between the first two, so the p-well net goes on isosub and vss on bn. The other
+  way round the p-well would see only the nBuLay-to-substrate junction, about 0.07 fF/um2.
+
+| corner, temperature | IB (uA) | X - Y (mV) | W - Z (mV) | dp - X (V) | X - dn at vcm - 0.4 V | n1 at vcm - 0.4 V | vdd - p1 at vcm + 0.4 V | beta | cell window (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 0.201 | +43.5 | +44.3 | 0.688 | 0.264 | 0.186 | 0.436 | 0.9954 | 0.77 |
+| ss, 85 C | 0.472 | -26.9 | -26.0 | 0.755 | 0.229 | 0.199 | 0.518 | 0.9947 | 0.74 |
+| tt, -40 C | 0.269 | +32.9 | +33.8 | 0.726 | 0.282 | 0.212 | 0.473 | 0.9951 | 0.78 |
+| tt, 85 C | 0.642 | -39.5 | -38.5 | 0.770 | 0.232 | 0.209 | 0.541 | 0.9942 | 0.79 |
+| ff, -40 C | 0.400 | +22.2 | +23.0 | 0.749 | 0.294 | 0.232 | 0.503 | 0.9946 | 0.81 |
+| ff, 85 C | 0.973 | -54.2 | -53.1 | 0.758 | 0.220 | 0.204 | 0.549 | 0.9934 | 1.23 |
+| ss, bcs rhigh, 85 C | 1.059 | -53.9 | -52.6 | 0.625 | 0.134 | 0.105 | 0.433 | 0.9919 | 13.9 |
+
+The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z against vcm on the fdnr_mismatch bench:
+
+| corner, temperature | Z1 (mV) | Z2 (mV), fdnr2 / fdnr4 |
+|---|---|---|
+| ss, -40 C | -1.2 | -83.9 / -83.8 |
+| ss, 85 C | -1.3 | +48.3 / +48.6 |
+| ff, -40 C | -1.2 | -48.2 / -49.0 |
+| ff, 85 C | -1.8 | +87.0 / +88.0 |
+| tt, 3.3 V, 27 C | -1.2 | -0.6 / -0.9 |
+| ss, 3.6 V, -40 C | -1.0 | -85.5 / -85.6 |
+| ss, 3.6 V, 85 C | -1.2 | +46.2 / +46.2 |
+
+- **The IB limit sits above the cell's knee.** The limit is in rxlock (IB LIMIT, 3 uA times iref_scale); the bias
+  cell has none. On the new cell at 3.0 V, 85 C, code 0 asks 1.18 uA (ss, bcs rhigh) and 1.09 uA (ff), and the
+  cell bench's knee figures up to 1.3 times that give a beta drop of 0.28 and 0.15 % with Rx still falling (log
+  slope -0.57 and -0.59). A sweep further up puts beta 1 % below its lock value near 2.15 uA (ss, bcs) and 2.85 uA
+  (ff), and Rx stops falling near 3.0 and 4.2 uA. The limit (2.7 and 3.3 uA) is therefore above the beta knee at
+  both, though below the Rx minimum. A limit of 2 uA times iref_scale would sit 1.52 and 2.0 times above code 0 and
+  1.19 and 1.30 times below the beta knee. Not changed here: the masters still hold the old cell and ask more.
+- **The cell window still fails on the slow process with low-rhigh passives, hot.** At ss_bcs_3v0_m40, 85 C
+  (a crossing) Rx rises 13.9 % at vcm - 0.4 V, where n1 leaves M1s 0.105 V and M4 0.134 V; over the port window
+  (vcm +- 0.25 V) it moves 0.54 %. Not fixed: that point holds IB at 1.06 uA, the highest of all, and a lower NMOS
+  gate drop would undo the offset sizing.
 
 ## vcm and outbuf
 
