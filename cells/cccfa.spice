@@ -4,9 +4,9 @@
 * lz is the Z mirrors' length in um (40 at most): longer holds the Z offset, shorter the lag.
 
 * BIAS FROM IB
-* Loop, follower and bias devices are two unit devices in series with
-* unit-width fingers. Longer single devices moved Rx against the lock master
-* by up to 8 %, and the stack keeps the unit's Rx at four times its area.
+* Loop, follower and bias devices are two devices in series. Longer single
+* devices moved Rx against the lock master by up to 8 %, and the stack keeps
+* the unit's Rx at four times its area.
 xmbna ib ib sbn vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
 xmbnb sbn ib vss vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
 xmbp1a pb ib sbp1 vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
@@ -21,7 +21,7 @@ xm1a vdd y s1 n1 sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
 xm1b s1 y n1 n1 sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
 xm1sa n1 ib s1s vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
 xm1sb s1s ib vss vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
-* wide enough that |Vtp| - Vtn is taken up by overdrive and X sits within 50 mV of Y
+* wide enough that |Vtp| - Vtn is taken up by overdrive, and X sits within 55 mV of Y hot and cold
 xm3a vss y s3 p1 sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
 xm3b s3 y p1 p1 sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
 xm3sa p1 pb s3s vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}

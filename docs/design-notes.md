@@ -175,6 +175,8 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
 | tt, 3.3 V, 27 C | -1.2 | -0.6 / -0.9 |
 | ss, 3.6 V, -40 C | -1.0 | -85.5 / -85.6 |
 | ss, 3.6 V, 85 C | -1.2 | +46.2 / +46.2 |
+| ff, 3.6 V, -40 C | -1.1 | -50.0 / -51.0 |
+| ff, 3.6 V, 85 C | -1.7 | +84.8 / +85.5 |
 
 - **The IB limit sits above the cell's knee.** The limit is in rxlock (IB LIMIT, 3 uA times iref_scale); the bias
   cell has none. On the new cell at 3.0 V, 85 C, code 0 asks 1.18 uA (ss, bcs rhigh) and 1.09 uA (ff), and the
