@@ -100,7 +100,7 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   -40 C pass's bias while its slope estimate assumed a scale of one, and stopped 1 % away in IB. Fix: every pass
   sets the lock source back to one before it starts; the 85 C pass now gives the same IB as a run at 85 C.
 - **The four cells draw 54 uA against 30 uA planned.** A 1:4 PMOS bias branch saved 5 uA but moved the follower
-  current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA.
+  current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA. With the plan-v4 cell the arms draw 34.1 uA (entry below).
 - **The arm's mismatch read the lock master's too.** Over 20 samples D read 6.7 % and Req 5.5 to 8.5 % sigma,
   because the bench's master and rhigh replica drew their own mismatch and moved IB for both arms. Fix: the bench's
   master is free of mismatch (now the cell itself with mm=0, which passes mm_ok to every device), and the replicas
@@ -178,6 +178,13 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
 | ff, 3.6 V, -40 C | -1.1 | -50.0 / -51.0 |
 | ff, 3.6 V, 85 C | -1.7 | +84.8 / +85.5 |
 
+- **Supply and mismatch on the new cell.** At tt, 3.3 V, 27 C the lock emulation holds IB at 0.42 uA a unit (0.70 uA
+  before), and the two arms draw 34.1 uA with their bias currents (54 uA before), the k = 1 master 5.1 uA; the whole
+  IP was not run, since the lock masters in rxlock still hold the old cell and would set the old IB. Over 20 mismatch
+  samples at tt (fdnr_mismatch) D reads 1.32 and 1.22 % sigma and Req 1.88 and 2.08 % (fdnr2, fdnr4; rows 1.5 and
+  2.5 %). Z1 stays within 4 mV of vcm, while Z2 follows the port's offset (32 and 25 mV sigma on this bench), so
+  the 0.1 V on Z2 holds without mismatch only. The isolbox junctions read 37 to 41 fF on the smallest well and 45 to
+  50 fF on fdnr2's cell 1 (k = 2.68), -40 to 85 C, p-well at 1.1 to 1.5 V against an NWell at 3.0 V.
 - **The IB limit sits above the cell's knee.** The limit is in rxlock (IB LIMIT, 3 uA times iref_scale); the bias
   cell has none. On the new cell at 3.0 V, 85 C, code 0 asks 1.18 uA (ss, bcs rhigh) and 1.09 uA (ff), and the
   cell bench's knee figures up to 1.3 times that give a beta drop of 0.28 and 0.15 % with Rx still falling (log
