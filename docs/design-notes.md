@@ -145,10 +145,11 @@ figure is from `signoff sim` on the schematic (fdnr4 included) without mismatch,
   residual lag on the old Rc read +235 and +170 ns (fdnr2, ss, -40 and 85 C). Fix: Rc 10.1 um (fdnr2) and 8.2 um
   (fdnr4), set on the schematic: -29.5 and -26.9 ns (fdnr2), -31.6 and -21.8 ns (fdnr4). Rc and the cells' own lag
   both scale with rhigh under the lock, so once the residual is small it stays small at both ends. The lag is not
-  held elsewhere: +99 and +68 ns at tt, 3.3 V, 27 C and +121 to +232 ns at ff, 3.0 V, -40 and 85 C. The likely
-  cause, not checked alone: the lead Rc C follows the MIM corner (0.9 at bcs against 1.1 at wcs) while the cells'
-  own lag does not, and the lead to be cancelled is now about 1 us an arm, so the 20 % between the MIM corners is
-  about 200 ns. A faster cell, not Rc, is the fix left. fdnr4's layout holds the old cell, so its Rc must be set again on the redrawn extraction.
+  held elsewhere: +99 and +68 ns at tt, 3.3 V, 27 C and +121 to +232 ns at ff, 3.0 V, -40 and 85 C. It follows
+  the passives, not the transistors: at 3.0 V, 85 C the crossings read +12 and +5 ns at ff with wcs passives and
+  +139 and +102 ns at ss with bcs passives (fdnr2, fdnr4). The lead Rc C to be cancelled is now about 1.2 us an
+  arm, so a small share of it that does not follow the cells' own lag (the MIM corner, 0.9 against 1.1) is a
+  hundred nanoseconds. Not fixed: a faster cell, which shrinks the lead, is the fix left. fdnr4's layout holds the old cell, so its Rc must be set again on the redrawn extraction.
 - **The isolbox terminals are easy to swap.** diodes.lib declares `isolbox isosub NWell bn`, and the KLayout LVS deck
   maps them to the isolated p-well, the nBuLay and the substrate. The p-well junction (area (w - 2.1 um)(l - 2.1 um),
   0.97 fF/um2 at zero bias) lies between the first two, so the p-well net goes on isosub and vss on bn. The other
