@@ -186,6 +186,10 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
   2.5 %). Z1 stays within 4 mV of vcm, while Z2 follows the port's offset (32 and 25 mV sigma on this bench), so
   the 0.1 V on Z2 holds without mismatch only. The isolbox junctions read 37 to 41 fF on the smallest well and 45 to
   50 fF on fdnr2's cell 1 (k = 2.68), -40 to 85 C, p-well at 1.1 to 1.5 V against an NWell at 3.0 V.
+- **The whole filter is off until the masters follow.** One ac run at tt on the new slaves and the old masters
+  (schematic, without nodesets, so on the 1 ms transient operating point) locks within 0.002 % but puts the edge at
+  18.40 kHz, -7.99 % against the ladder, with the low zero at 24.9 dB: the lock now sets the old cell's IB. The
+  masters must be built from the new cell (plan v4, V2) before the filter rows mean anything.
 - **The IB limit sits above the cell's knee.** The limit is in rxlock (IB LIMIT, 3 uA times iref_scale); the bias
   cell has none. On the new cell at 3.0 V, 85 C, code 0 asks 1.18 uA (ss, bcs rhigh) and 1.09 uA (ff), and the
   cell bench's knee figures up to 1.3 times that give a beta drop of 0.28 and 0.15 % with Rx still falling (log
