@@ -35,10 +35,11 @@ xm4a dn n1 s4 x sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
 xm4b s4 n1 x x sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
 
 * ISOLATED P-WELLS
-* The kit's junction of each p-well to its nBuLay, NWell ring at vdd. Smallest legal well round one stack
-* (50 um2 inside the ring), longer with the finger width where k passes 1.
-xiso1 n1 vdd vss isolbox w=9.17u l={8.17u+max(k/ceil(k/8),1)*1u}
-xiso2 x vdd vss isolbox w=9.17u l={8.17u+max(k/ceil(k/8),1)*1u}
+* The kit's junction of each p-well to its nBuLay, NWell ring at vdd. w and l are the drawn box of fdnr4 (the
+* ring's outer edge): two fingers of each device and a dummy at each end in one row, 3.34 um plus a finger's width
+* high. The well taps widen where a finger is under 0.87 um, for pSD's minimum area.
+xiso1 n1 vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(k/ceil(k/8)))} l={3.34u+k/ceil(k/8)*1u}
+xiso2 x vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(k/ceil(k/8)))} l={3.34u+k/ceil(k/8)*1u}
 
 * TOP MIRROR OF M2 TO Z
 * lz is the NMOS mirror length in um over four devices, and the PMOS mirror
@@ -96,6 +97,6 @@ xmw2a vdd p1w sw2 w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
 xmw2b sw2 p1w w w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
 xmw4a vss n1w sw4 w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
 xmw4b sw4 n1w w w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
-xisow1 n1w vdd vss isolbox w=9.17u l={8.17u+max(kw/ceil(kw/8),1)*1u}
-xisow2 w vdd vss isolbox w=9.17u l={8.17u+max(kw/ceil(kw/8),1)*1u}
+xisow1 n1w vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(kw/ceil(kw/8)))} l={3.34u+kw/ceil(kw/8)*1u}
+xisow2 w vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(kw/ceil(kw/8)))} l={3.34u+kw/ceil(kw/8)*1u}
 .ends cccfa
