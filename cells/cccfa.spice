@@ -53,15 +53,16 @@ xmpob spo dp vdd vdd sg13_hv_pmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25
 xmpc z vcp cp vdd sg13_hv_pmos w={k*4u} l=1u ng={ceil(k*4/8)} mm_ok={mm}
 
 * BOTTOM MIRROR OF M4 TO Z
+* W/L 2k a device, so M4's drain (the mirror's gate) sits low enough for X at vcm - 0.4 V, fast and hot
 xmnci dn vcn ani vss sg13_hv_nmos w={k*2u} l=1u ng={ceil(k*2/8)} mm_ok={mm}
-xmnia ani dn sni1 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnib sni1 dn sni2 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnic sni2 dn sni3 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnid sni3 dn vss vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnoa cn dn sno1 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnob sno1 dn sno2 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnoc sno2 dn sno3 vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
-xmnod sno3 dn vss vss sg13_hv_nmos w={k*lz*0.25u} l={lz*0.25u} ng={ceil(k*lz*0.25/8)} mm_ok={mm}
+xmnia ani dn sni1 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnib sni1 dn sni2 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnic sni2 dn sni3 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnid sni3 dn vss vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnoa cn dn sno1 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnob sno1 dn sno2 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnoc sno2 dn sno3 vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
+xmnod sno3 dn vss vss sg13_hv_nmos w={k*lz*0.5u} l={lz*0.25u} ng={ceil(k*lz*0.5/8)} mm_ok={mm}
 xmnc z vcn cn vss sg13_hv_nmos w={k*2u} l=1u ng={ceil(k*2/8)} mm_ok={mm}
 
 * CASCODE BIAS AT A QUARTER OF IB

@@ -34,14 +34,14 @@ set cccfa_devices {
     mpob   p spo   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
     mpc    p z     vcp cp    vdd {$k*4}        1          {ceil($k*4/8)}
     mnci   n dn    vcn ani   vss {$k*2}        1          {ceil($k*2/8)}
-    mnia   n ani   dn  sni1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnib   n sni1  dn  sni2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnic   n sni2  dn  sni3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnid   n sni3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnoa   n cn    dn  sno1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnob   n sno1  dn  sno2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnoc   n sno2  dn  sno3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnod   n sno3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnia   n ani   dn  sni1  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnib   n sni1  dn  sni2  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnic   n sni2  dn  sni3  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnid   n sni3  dn  vss   vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnoa   n cn    dn  sno1  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnob   n sno1  dn  sno2  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnoc   n sno2  dn  sno3  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnod   n sno3  dn  vss   vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
     mnc    n z     vcn cn    vss {$k*2}        1          {ceil($k*2/8)}
     mcns   p vcn   pb  vdd   vdd {$k*2}        2          {ceil($k*2/8)}
     mcna   n vcn   vcn scn1  vss {$k*0.6}      10         {ceil($k*0.6/8)}
@@ -81,12 +81,12 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 8.6
-    xrc2 z2 t2 vss 2 8.6
+    xrc1 z1 t1 vss 2 7.86
+    xrc2 z2 t2 vss 2 7.86
 }
 set capacitors {
-    xc1 t1 vss 157.18 157.18 6
-    xc2 t2 vss 157.18 157.18 6
+    xc1 t1 vss 182.32 182.32 7
+    xc2 t2 vss 182.32 182.32 7
 }
 
 set ports {a vcm ib1 ib2 ibw1 ibw2 vdd vss}
