@@ -850,6 +850,7 @@ foreach net [lsort -unique [list y1 z1 w1 z2 t1 t2 {*}$well_nets]] {
 # OUTPUT
 select top cell
 puts "fdnr4 bounding box (um): [box values]"
+puts [format "fdnr4 rows (um): NMOS to %.2f, PMOS to %.2f" $xend_n $xend_p]
 foreach well $wells {
     puts [format "fdnr4 well %s box %.3f x %.3f um, hole %.3f x %.3f um" {*}$well]
 }
