@@ -73,11 +73,13 @@ The project adds rows of its own, from the same run:
 | D over the port window, fdnr2 / fdnr4 | 2 % | 80.5 / 68.9 % (ff, 85 C) | not met |
 | port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 74.4 / 74.1 mV | not met |
 
-The drawn fdnr4 (signoff/fdnr.toml) ends SIGNOFF PASS in the same run: DRC, LVS, extraction, the arm's D and Req on
-its extraction and its layout fault. Every unmet figure stands in signoff/pending with its cause.
+The drawn fdnr4 (signoff/fdnr.toml) is judged on DRC, extraction, the arm's D and Req on its extraction and its
+layout fault. signoff's LVS refuses the isolbox of its isolated p-wells and stands open in signoff/pending, and netgen
+by hand with a check of every drawn well against its isolbox stands in (`make lvs`). Every unmet figure stands in
+signoff/pending with its cause.
 
 Three faults are caught, each a patch that signoff applies to a copy (tests/faults/): in the layout, fdnr4's Z2
-mirror swapped (lvs, signoff/fdnr.toml); in circuits, a segment dropped from the lock's +I_test stack (lock_tracking
+mirror swapped (the netgen match of `make lvs-own`, signoff/fdnr.toml); in circuits, a segment dropped from the lock's +I_test stack (lock_tracking
 -12.7 to -11.6 %, limit -5 to 0 %) and fdnr2's C2 drawn at fdnr4's size (trim_window +2.75 to +3.10 %, limit +0.6 to
 +1.0 %), each outside its limit at all three corners in the same run. The model bench on the C2 copy shows the
 moved figure: at tt the model's D2 falls 9.7 % and its edge moves from 20.27 to 20.74 kHz (transistors 20.13 to
@@ -121,8 +123,8 @@ need beyond the tests.
 |---|---|
 | `make nodeset` | the operating point of the whole filter and of the lock-loop top at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset; every target that simulates runs it first |
 | `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default, judged at that corner by benches/verdict.py |
-| `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
-| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
+| `make test` | the measurement tests, the drawn fdnr4, its LVS and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
+| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC, signoff's LVS (open, signoff/pending) and in its place netgen against the schematic without its isolbox and the check of every isolated well (layout/isowell_check.py), then extracts it (C only) with the wells' isolbox added |
 | `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
 | `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C; draws docs/mc_histogram.png, then judges the yield row (Error 1 while it is missed) |

@@ -181,9 +181,9 @@ The model's edge over all 32 codes at each corner, three codes of it against the
 
 ## Layout
 
-![fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC, LVS and its extraction rows in signoff/fdnr.toml. The other cells are not drawn yet.](fdnr_layout.png)
+![fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in signoff/fdnr.toml, and netgen's match by hand (`make lvs`); signoff's own LVS refuses the isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.](fdnr_layout.png)
 
-fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC, LVS and its extraction rows in signoff/fdnr.toml. The other cells are not drawn yet.
+fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in signoff/fdnr.toml, and netgen's match by hand (`make lvs`); signoff's own LVS refuses the isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.
 
 ## Open items
 

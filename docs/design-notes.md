@@ -248,7 +248,9 @@ Each entry is a failure met while designing venladder, with its cause and the fi
 
 The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
 row, PMOS in the upper row, one Metal4 track per net between them, Metal3 straps up from the NMOS and Metal5 straps
-down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays of equal units on either side.
+down from the PMOS. Each MOS has its own guard ring, except in the eight isolated p-wells described at the end of
+this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um) on either side. At 182.32 um a side, 6 x 6 units
+would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -279,6 +281,78 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
 - **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
   (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
   reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+
+### Isolated p-wells
+
+Each NMOS follower stack of both cells (M1, M2, Mw1 and Mw2) is drawn in its own isolated p-well, as in the trial
+below. Its four fingers and a dummy at each end are generated devices without a ring, placed in one row 1.25 um
+apart for the Metal2 pads of their straps (M2.b). A p+ tap at each end is joined on Metal1 to the dummy's outer
+column, and the dummies are tied to the well net. The NWell ring (1.05 um, n+ tap to vdd), the nBuLay inset and the
+p+ substrate ring at vss are the trial's. cccfa's isolbox takes the drawn box: w is 32.09 um plus both taps, and l
+is 3.34 um plus the finger's width. The wells do not set the cell's length, which the PMOS row does (NMOS row
+1097 um, PMOS row 1239 um).
+
+| Stack | Well net | Box w x l (um) | Hole (um2) | isolbox at 1.5 V reverse, tt |
+|---|---|---|---|---|
+| M1, cell 1 | xcell1_n1 | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| M2, cell 1 | a | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| Mw1, cell 1 | xcell1_n1w | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| Mw2, cell 1 | w1 | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| M1, cell 2 | xcell2_n1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| M2, cell 2 | w1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| Mw1, cell 2 | xcell2_n1w | 33.13 x 3.84 | 54.0 | 54.4 fF |
+| Mw2, cell 2 | y1 | 33.13 x 3.84 | 54.0 | 54.4 fF |
+
+The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox) are below, against
+the same measure of signoff's extraction of the previous layout (94485cc). The 97, 54, 66 and 39 fF quoted above
+for y1, z1, z2 and w1 are not what this measure gives on that layout. Most of the rise comes from the wider PMOS of
+the new schematic: w1, for one, couples 47 fF to xcell2_n1 and 47 fF to xcell1_n1w, the gates of the M4 and Mw4
+whose NWell is w1.
+
+| Net | 94485cc | Now | Junctions added |
+|---|---|---|---|
+| y1 | 253 fF | 403 fF | 54 fF |
+| z1 | 128 fF | 177 fF | |
+| z2 | 154 fF | 193 fF | |
+| w1 | 152 fF | 317 fF | 171 fF |
+| a | 79 fF | 173 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 115, 123 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 141, 102 fF | 81, 54 fF |
+
+The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 69ba4bd.
+The arm rows on the extraction read D +2.26, +2.07 and +3.03 % and Req +0.51, +0.35 and +1.36 % at tt, ss and ff
+(`signoff sim signoff/fdnr.toml arm`, run of a683cac), against +0.01 and -0.15 % on the schematic at tt. Magic's
+DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
+
+- **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
+  0.5 um fingers and 0.3 um wide holds 0.15 um2 of pSD, against 0.25 um2. Fix: a tap is widened to 0.26 um2 over
+  its height where that is more than 0.3 um (0.52 um there), and the isolbox w follows.
+- **Magic gave each finger in a well its own substrate as bulk.** Extracted cell by cell, a device gets the substrate
+  node of its generated cell (xcell1_mw1b_1/sub), never the isolated well that the top cell draws round it. Fix:
+  layout/extract_magic.tcl flattens the cell first, as signoff does.
+- **signoff's LVS refuses fdnr4**, as it refused the trial: "in the schematic, xcell1/xiso1 uses isolbox, which is
+  neither a defined subcircuit nor a device of the kit", for all eight wells. Not fixed (signoff/pending,
+  fdnr:lvs:fdnr4). Standing in, `make lvs-own`: Magic's flat extraction against the schematic flattened by
+  layout/flat_schematic.py without its isolbox, sizes compared, and layout/isowell_check.py on every well.
+  `make pex` adds the eight isolbox to Magic's netlist, and signoff's pex check matches it with the whole schematic.
+- **netgen compared every cccfa device at k = 1.** It takes a subcircuit's default parameters, never the
+  instance's, so it read w = 2 um against the 1.92 um drawn for m1a of cell 1. It also reported mm_ok as a property
+  with no partner. Fix: layout/flat_schematic.py writes the schematic flat with each parameter evaluated, and leaves
+  out mm_ok, which only switches mismatch on in simulation.
+- **netgen counted nine more devices in the layout.** They were the dummies, whose drain, gate and source share one
+  net, merged by netgen into one for each net. signoff drops such dummies. Fix: layout/magic_netlist.py leaves them
+  out of the netlist that netgen reads (--drop-shorted), never out of the one simulated.
+- **The box check read the wrong nets.** KLayout joined the shapes of one layer only where they formed one polygon,
+  so four wells read as unnamed nets, and the undivided active of every PMOS shorted vdd, vss and four other nets.
+  Fix: every layer in layout/isowell_check.py's connectivity is joined to itself, and the gates are cut out of the
+  active.
+- **The layout fault would have been caught for the wrong reason.** signoff's LVS fails on the clean cell as well,
+  so fails = "lvs" no longer named a check that passes without the slip. Fix: the fault runs `make lvs-own`, which
+  passes on the clean copy and fails on the patched one with netgen's mismatch on dp, spo and cp of both cells.
+- **The wells are much larger than the schematic's estimate.** The v4-cell schematic held boxes of 9.17 x 9.17 to
+  10.42 um (41 to 47 fF of junction), and the drawn boxes are 32.7 x 3.8 to 5.6 um (54 to 90 fF), because the
+  fingers and dummies stand apart in a row. Not fixed: the trial's shared diffusion (s, mid, d, mid, s) with the
+  dummies as end fingers would take about a quarter off each well's length (estimated, not drawn).
 
 ## Isolated p-well trial (isowell)
 
