@@ -15,15 +15,15 @@ xmbpa pb pb sbp vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}
 xmbpb sbp pb vdd vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}
 
 * INPUT FOLLOWERS
-* NMOS at 2/3 um a device and PMOS at 12/3 um, so their gate drops match near the lock's current. Each NMOS stack
+* NMOS at 2/3 um a device and PMOS at 13.8/3 um, so their gate drops match near the lock's current. Each NMOS stack
 * sits in its own p-well on its lower source, which removes the body effect from beta and from its drift.
 xm1a vdd y s1 n1 sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
 xm1b s1 y n1 n1 sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
 xm1sa n1 ib s1s vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
 xm1sb s1s ib vss vss sg13_hv_nmos w={k*4u*2} l=2u ng={2*ceil(k*4/8)} mm_ok={mm}
 * wide enough that |Vtp| - Vtn is taken up by overdrive and X sits within 50 mV of Y
-xm3a vss y s3 p1 sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
-xm3b s3 y p1 p1 sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
+xm3a vss y s3 p1 sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
+xm3b s3 y p1 p1 sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
 xm3sa p1 pb s3s vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}
 xm3sb s3s pb vdd vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}
 
@@ -31,8 +31,8 @@ xm3sb s3s pb vdd vdd sg13_hv_pmos w={k*8u*2} l=2u ng={2*ceil(k*8/8)} mm_ok={mm}
 * M2 = M1 and M4 = M3, so the pair idles at IB; their gm sets Rx and their drains feed the Z mirrors.
 xm2a dp p1 s2 x sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
 xm2b s2 p1 x x sg13_hv_nmos w={k*1u*2} l=3u ng={2*ceil(k*1/8)} mm_ok={mm}
-xm4a dn n1 s4 x sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
-xm4b s4 n1 x x sg13_hv_pmos w={k*6u*2} l=3u ng={4*ceil(k*6/16)} mm_ok={mm}
+xm4a dn n1 s4 x sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
+xm4b s4 n1 x x sg13_hv_pmos w={k*6.9u*2} l=3u ng={4*ceil(k*6.9/16)} mm_ok={mm}
 
 * ISOLATED P-WELLS
 * The kit's junction of each p-well to its nBuLay, NWell ring at vdd. w and l are the drawn box of fdnr4 (the
@@ -90,14 +90,14 @@ xmw1a vdd z sw1 n1w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
 xmw1b sw1 z n1w n1w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
 xmw1sa n1w ibw sw1s vss sg13_hv_nmos w={kw*4u*2} l=2u ng={2*ceil(kw*4/8)} mm_ok={mm}
 xmw1sb sw1s ibw vss vss sg13_hv_nmos w={kw*4u*2} l=2u ng={2*ceil(kw*4/8)} mm_ok={mm}
-xmw3a vss z sw3 p1w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
-xmw3b sw3 z p1w p1w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
+xmw3a vss z sw3 p1w sg13_hv_pmos w={kw*6.9u*2} l=3u ng={4*ceil(kw*6.9/16)} mm_ok={mm}
+xmw3b sw3 z p1w p1w sg13_hv_pmos w={kw*6.9u*2} l=3u ng={4*ceil(kw*6.9/16)} mm_ok={mm}
 xmw3sa p1w pbw sw3s vdd sg13_hv_pmos w={kw*8u*2} l=2u ng={2*ceil(kw*8/8)} mm_ok={mm}
 xmw3sb sw3s pbw vdd vdd sg13_hv_pmos w={kw*8u*2} l=2u ng={2*ceil(kw*8/8)} mm_ok={mm}
 xmw2a vdd p1w sw2 w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
 xmw2b sw2 p1w w w sg13_hv_nmos w={kw*1u*2} l=3u ng={2*ceil(kw*1/8)} mm_ok={mm}
-xmw4a vss n1w sw4 w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
-xmw4b sw4 n1w w w sg13_hv_pmos w={kw*6u*2} l=3u ng={4*ceil(kw*6/16)} mm_ok={mm}
+xmw4a vss n1w sw4 w sg13_hv_pmos w={kw*6.9u*2} l=3u ng={4*ceil(kw*6.9/16)} mm_ok={mm}
+xmw4b sw4 n1w w w sg13_hv_pmos w={kw*6.9u*2} l=3u ng={4*ceil(kw*6.9/16)} mm_ok={mm}
 xisow1 n1w vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(kw/ceil(kw/8)))} l={3.34u+kw/ceil(kw/8)*1u}
 xisow2 w vdd vss isolbox w={32.09u+2*max(0.3u,0.26u/(kw/ceil(kw/8)))} l={3.34u+kw/ceil(kw/8)*1u}
 .ends cccfa

@@ -14,9 +14,9 @@ xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
 * tt. Rc (8.6 um) is set on the extracted layout, whose wiring adds about
 * 170 ns of lag: it centres the residual lag between -40 and 85 C at ss,
 * -57 and +8 ns. rhigh's tempco makes Rc C fall faster hot than the lag does.
-xrc1 z1 t1 vss rhigh w=2u l=7.86u b=0
+xrc1 z1 t1 vss rhigh w=2u l=8.2u b=0
 xc1 t1 vss cap_cmim w=182.32u l=182.32u
-xrc2 z2 t2 vss rhigh w=2u l=7.86u b=0
+xrc2 z2 t2 vss rhigh w=2u l=8.2u b=0
 xc2 t2 vss cap_cmim w=182.32u l=182.32u
 
 .ends fdnr4

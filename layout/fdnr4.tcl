@@ -19,14 +19,14 @@ set cccfa_devices {
     m1b    n s1    y   n1    n1  {$k*1*2}      3          {2*ceil($k*1/8)}
     m1sa   n n1    ib  s1s   vss {$k*4*2}      2          {2*ceil($k*4/8)}
     m1sb   n s1s   ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
-    m3a    p vss   y   s3    p1  {$k*6*2}      3          {4*ceil($k*6/16)}
-    m3b    p s3    y   p1    p1  {$k*6*2}      3          {4*ceil($k*6/16)}
+    m3a    p vss   y   s3    p1  {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
+    m3b    p s3    y   p1    p1  {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
     m3sa   p p1    pb  s3s   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
     m3sb   p s3s   pb  vdd   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
     m2a    n dp    p1  s2    x   {$k*1*2}      3          {2*ceil($k*1/8)}
     m2b    n s2    p1  x     x   {$k*1*2}      3          {2*ceil($k*1/8)}
-    m4a    p dn    n1  s4    x   {$k*6*2}      3          {4*ceil($k*6/16)}
-    m4b    p s4    n1  x     x   {$k*6*2}      3          {4*ceil($k*6/16)}
+    m4a    p dn    n1  s4    x   {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
+    m4b    p s4    n1  x     x   {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
     mpci   p dp    vcp api   vdd {$k*4}        1          {ceil($k*4/8)}
     mpia   p api   dp  spi   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
     mpib   p spi   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
@@ -61,14 +61,14 @@ set cccfa_devices {
     mw1b   n sw1   z   n1w   n1w {$kw*1*2}     3          {2*ceil($kw*1/8)}
     mw1sa  n n1w   ibw sw1s  vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
     mw1sb  n sw1s  ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
-    mw3a   p vss   z   sw3   p1w {$kw*6*2}     3          {4*ceil($kw*6/16)}
-    mw3b   p sw3   z   p1w   p1w {$kw*6*2}     3          {4*ceil($kw*6/16)}
+    mw3a   p vss   z   sw3   p1w {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
+    mw3b   p sw3   z   p1w   p1w {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
     mw3sa  p p1w   pbw sw3s  vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
     mw3sb  p sw3s  pbw vdd   vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
     mw2a   n vdd   p1w sw2   w   {$kw*1*2}     3          {2*ceil($kw*1/8)}
     mw2b   n sw2   p1w w     w   {$kw*1*2}     3          {2*ceil($kw*1/8)}
-    mw4a   p vss   n1w sw4   w   {$kw*6*2}     3          {4*ceil($kw*6/16)}
-    mw4b   p sw4   n1w w     w   {$kw*6*2}     3          {4*ceil($kw*6/16)}
+    mw4a   p vss   n1w sw4   w   {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
+    mw4b   p sw4   n1w w     w   {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
 }
 
 # Ports of the two instances: y x z w ib ibw vdd vss
@@ -81,8 +81,8 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 7.86
-    xrc2 z2 t2 vss 2 7.86
+    xrc1 z1 t1 vss 2 8.2
+    xrc2 z2 t2 vss 2 8.2
 }
 set capacitors {
     xc1 t1 vss 182.32 182.32 7
