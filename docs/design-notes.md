@@ -306,22 +306,22 @@ is 3.34 um plus the finger's width. The wells do not set the cell's length, whic
 The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox) are below, against
 the same measure of signoff's extraction of the previous layout (94485cc). The 97, 54, 66 and 39 fF quoted above
 for y1, z1, z2 and w1 are not what this measure gives on that layout. Most of the rise comes from the wider PMOS of
-the new schematic: w1, for one, couples 47 fF to xcell2_n1 and 47 fF to xcell1_n1w, the gates of the M4 and Mw4
-whose NWell is w1.
+the new schematic: w1, for one, couples about 47 fF each to xcell2_n1 and xcell1_n1w, the gates of the M4 and Mw4
+whose NWell is w1 (figures of the 69ba4bd schematic).
 
 | Net | 94485cc | Now | Junctions added |
 |---|---|---|---|
-| y1 | 253 fF | 403 fF | 54 fF |
-| z1 | 128 fF | 177 fF | |
-| z2 | 154 fF | 193 fF | |
-| w1 | 152 fF | 317 fF | 171 fF |
-| a | 79 fF | 173 fF | 63 fF |
-| xcell1_n1, xcell1_n1w | | 115, 123 fF | 63, 90 fF |
-| xcell2_n1, xcell2_n1w | | 141, 102 fF | 81, 54 fF |
+| y1 | 253 fF | 405 fF | 54 fF |
+| z1 | 128 fF | 180 fF | |
+| z2 | 154 fF | 194 fF | |
+| w1 | 152 fF | 324 fF | 171 fF |
+| a | 79 fF | 175 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 81, 54 fF |
 
-The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 69ba4bd.
-The arm rows on the extraction read D +2.26, +2.07 and +3.03 % and Req +0.51, +0.35 and +1.36 % at tt, ss and ff
-(`signoff sim signoff/fdnr.toml arm`, run of a683cac), against +0.01 and -0.15 % on the schematic at tt. Magic's
+The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
+The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
+(`signoff sim signoff/fdnr.toml arm`, run of COMMIT), against -0.04 and -0.14 % on the schematic at tt. Magic's
 DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
 
 - **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
