@@ -321,7 +321,7 @@ whose NWell is w1 (figures of the 69ba4bd schematic).
 
 The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
 The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
-(`signoff sim signoff/fdnr.toml arm`, run of COMMIT), against -0.04 and -0.14 % on the schematic at tt. Magic's
+(`signoff sim signoff/fdnr.toml arm`, run of efdc520), against -0.04 and -0.14 % on the schematic at tt. Magic's
 DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
 
 - **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
