@@ -334,7 +334,9 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
 
 The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
 row, PMOS in the upper row, one Metal4 track per net between them, Metal3 straps up from the NMOS and Metal5 straps
-down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays of equal units on either side.
+down from the PMOS. Each MOS has its own guard ring, except in the eight isolated p-wells described at the end of
+this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um) on either side. At 182.32 um a side, 6 x 6 units
+would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -365,6 +367,127 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
 - **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
   (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
   reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+
+### Isolated p-wells
+
+Each NMOS follower stack of both cells (M1, M2, Mw1 and Mw2) is drawn in its own isolated p-well, as in the trial
+below. Its four fingers and a dummy at each end are generated devices without a ring, placed in one row 1.25 um
+apart for the Metal2 pads of their straps (M2.b). A p+ tap at each end is joined on Metal1 to the dummy's outer
+column, and the dummies are tied to the well net. The NWell ring (1.05 um, n+ tap to vdd), the nBuLay inset and the
+p+ substrate ring at vss are the trial's. cccfa's isolbox takes the drawn box: w is 32.09 um plus both taps, and l
+is 3.34 um plus the finger's width. The wells do not set the cell's length, which the PMOS row does (NMOS row
+1097 um, PMOS row 1239 um).
+
+| Stack | Well net | Box w x l (um) | Hole (um2) | isolbox at 1.5 V reverse, tt |
+|---|---|---|---|---|
+| M1, cell 1 | xcell1_n1 | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| M2, cell 1 | a | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| Mw1, cell 1 | xcell1_n1w | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| Mw2, cell 1 | w1 | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| M1, cell 2 | xcell2_n1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| M2, cell 2 | w1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| Mw1, cell 2 | xcell2_n1w | 33.13 x 3.84 | 54.0 | 54.4 fF |
+| Mw2, cell 2 | y1 | 33.13 x 3.84 | 54.0 | 54.4 fF |
+
+The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox) are below, against
+the same measure of signoff's extraction of the previous layout (94485cc). The 97, 54, 66 and 39 fF quoted above
+for y1, z1, z2 and w1 are not what this measure gives on that layout. Most of the rise comes from the wider PMOS of
+the new schematic: w1, for one, couples about 47 fF each to xcell2_n1 and xcell1_n1w, the gates of the M4 and Mw4
+whose NWell is w1 (figures of the 69ba4bd schematic).
+
+| Net | 94485cc | Now | Junctions added |
+|---|---|---|---|
+| y1 | 253 fF | 405 fF | 54 fF |
+| z1 | 128 fF | 180 fF | |
+| z2 | 154 fF | 194 fF | |
+| w1 | 152 fF | 324 fF | 171 fF |
+| a | 79 fF | 175 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 81, 54 fF |
+
+The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
+The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
+(`signoff sim signoff/fdnr.toml arm`, run of efdc520), against -0.04 and -0.14 % on the schematic at tt. Magic's
+DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
+
+- **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
+  0.5 um fingers and 0.3 um wide holds 0.15 um2 of pSD, against 0.25 um2. Fix: a tap is widened to 0.26 um2 over
+  its height where that is more than 0.3 um (0.52 um there), and the isolbox w follows.
+- **Magic gave each finger in a well its own substrate as bulk.** Extracted cell by cell, a device gets the substrate
+  node of its generated cell (xcell1_mw1b_1/sub), never the isolated well that the top cell draws round it. Fix:
+  layout/extract_magic.tcl flattens the cell first, as signoff does.
+- **signoff's LVS refuses fdnr4**, as it refused the trial: "in the schematic, xcell1/xiso1 uses isolbox, which is
+  neither a defined subcircuit nor a device of the kit", for all eight wells. Not fixed (signoff/pending,
+  fdnr:lvs:fdnr4). Standing in, `make lvs-own`: Magic's flat extraction against the schematic flattened by
+  layout/flat_schematic.py without its isolbox, sizes compared, and layout/isowell_check.py on every well.
+  `make pex` adds the eight isolbox to Magic's netlist, and signoff's pex check matches it with the whole schematic.
+- **netgen compared every cccfa device at k = 1.** It takes a subcircuit's default parameters, never the
+  instance's, so it read w = 2 um against the 1.92 um drawn for m1a of cell 1. It also reported mm_ok as a property
+  with no partner. Fix: layout/flat_schematic.py writes the schematic flat with each parameter evaluated, and leaves
+  out mm_ok, which only switches mismatch on in simulation.
+- **netgen counted nine more devices in the layout.** They were the dummies, whose drain, gate and source share one
+  net, merged by netgen into one for each net. signoff drops such dummies. Fix: layout/magic_netlist.py leaves them
+  out of the netlist that netgen reads (--drop-shorted), never out of the one simulated.
+- **The box check read the wrong nets.** KLayout joined the shapes of one layer only where they formed one polygon,
+  so four wells read as unnamed nets, and the undivided active of every PMOS shorted vdd, vss and four other nets.
+  Fix: every layer in layout/isowell_check.py's connectivity is joined to itself, and the gates are cut out of the
+  active.
+- **The layout fault would have been caught for the wrong reason.** signoff's LVS fails on the clean cell as well,
+  so fails = "lvs" no longer named a check that passes without the slip. Fix: the fault runs `make lvs-own`, which
+  passes on the clean copy and fails on the patched one with netgen's mismatch on dp, spo and cp of both cells.
+- **The wells are much larger than the schematic's estimate.** The v4-cell schematic held boxes of 9.17 x 9.17 to
+  10.42 um (41 to 47 fF of junction), and the drawn boxes are 32.7 x 3.8 to 5.6 um (54 to 90 fF), because the
+  fingers and dummies stand apart in a row. Not fixed: the trial's shared diffusion (s, mid, d, mid, s) with the
+  dummies as end fingers would take about a quarter off each well's length (estimated, not drawn).
+
+## Isolated p-well trial (isowell)
+
+We drew one follower stack of cccfa (m1a over m1b, each 2 um as two fingers of 1 um, l = 3 um) in its own isolated
+p-well before any cell depends on the device. The four fingers share one n+ row (s, mid, d, mid, s), a p+ tap at
+each end ties the well to s on Metal1, and the NWell ring is 1.05 um wide with an n+ tap to vdd, as the kit's isolbox
+cell draws it and as diodes.lib assumes (aw = (w - 2.1u)(l - 2.1u)). nBuLay stops 0.4 um inside the ring's outer
+edge. A p+ ring outside ties the substrate to vss. The cell is layout/isowell.tcl, its schematic layout/isowell.spice
+and its configuration layout/isowell.toml, which sits outside signoff/ so that CI does not run it. `make
+isowell-trial` draws it and runs every check below.
+
+| Figure | Value |
+|---|---|
+| Isolated p-well (NWell hole) | 16.08 x 2.24 um, 36.0 um2 |
+| isolbox box (NWell outer edge), w x l | 18.18 x 4.34 um, 78.9 um2 |
+| Cell with the substrate ring | 19.26 x 5.42 um (signoff's area figure 105.9 um2) |
+| s in Magic's extraction (wiring and overlap only) | 4.3 fF |
+| isolbox, p-well to ring at 1.5 V reverse (tt, 27 C) | 33.9 fF |
+| isolbox, p-well to ring at 0 V | 49.5 fF |
+| isolbox, ring node to the well and the substrate (well 1.8 V, ring 3.3 V) | 51.8 fF |
+| Follower gain at 2 uA, tt / ss -40 C / ff 85 C, drawn stack | 0.9975 / 0.9976 / 0.9973 |
+| Same, bulk on the substrate as in cccfa | 0.8012 / 0.7927 / 0.8101 |
+
+Every margin inside the hole is at its HV minimum: 0.62 um from the n+ row and the p+ taps to the NWell (NW.d1,
+NW.f1), which also gives the 1.24 um nBuLay enclosure of nmosi.b. One tap instead of two would shorten the hole by
+0.51 um (not drawn). Magic's DRC (full) and the kit's KLayout deck (main and maximal, nmosi.b to nmosi.g included)
+pass, and netgen matches Magic's extraction once the isolbox is left out. The capacitances are from
+layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from layout/isowell_follower.sp run by
+`signoff sim` at each corner on the extracted netlist with its isolbox (`make isowell-trial` run of 00b3cc2).
+
+- **The isolbox nodes are easy to reverse.** In `isolbox isosub NWell bn`, isosub is the isolated p-well (the anode
+  of dpwdnw) and bn the substrate (the anode of ddnwpsub), so the instance is `xiso s vdd vss`. Written the other way
+  round, the 34 fF junction lands on vss and the substrate diode on s. Fix: layout/isowell_check.py names the nets
+  of the taps in the hole, in the ring and outside it, and fails when they differ from the schematic's.
+- **Magic's first DRC run found 71 errors.** The gate contacts' via1 pads came within 0.21 um of the Metal2 strap
+  that joins the two s columns (M2.b), and the tap contact strips had no Metal1 overlap at their ends (M1.c1). Fix:
+  the gates are strapped on Metal1 alone (viagate 0), and Metal1 runs 0.05 um past each contact strip on both sides.
+- **Magic extracts neither the isolbox nor its junction.** The well becomes the bulk net s, and s carries 4.3 fF of
+  wiring against 33.9 fF of junction, so `signoff extract` refuses the cell. Fix: layout/isowell_check.py matches
+  each drawn box (w, l, ring, nBuLay overlap, tap nets) with the schematic's isolbox and adds it to Magic's netlist,
+  which isowell.toml names as `extracted`. signoff's pex check matches that netlist with the whole schematic.
+- **signoff's LVS refuses a schematic that holds an isolbox.** It sends the cell to the kit's KLayout deck and stops
+  on "in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit", for an X
+  line, a D line and with diodes.lib among the cell's schematic files. Not fixed (a tool row in signoff/pending).
+  Standing in: netgen by hand on the schematic without the isolbox, with sizes compared, together with the box check
+  and the pex match above.
+- **The 1.05 um ring is wider than the rules need.** An n+ tap with 0.24 um of NWell on each side fits in 0.78 um,
+  which would take about 12 um2 off the box (not drawn), but the model's area and perimeter would then no longer
+  follow from one w and l. We keep the kit's ring.
 
 ## Model
 
