@@ -81,8 +81,8 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 8.2
-    xrc2 z2 t2 vss 2 8.2
+    xrc1 z1 t1 vss 2 10.66
+    xrc2 z2 t2 vss 2 10.66
 }
 set capacitors {
     xc1 t1 vss 182.32 182.32 7

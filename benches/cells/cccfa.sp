@@ -11,6 +11,9 @@ cccfa cell bench
 .param kdut=1
 .param kwdut=1
 .param kload=1.8
+* Code 0 asks 1.18 uA at ss with bcs rhigh, 3.0 V, 85 C (this bench at that crossing), the most of any point at
+* 3.0 V, so the knee sweep reaches at least 1.3 times that at every corner
+.param knee_ib_floor=1.54u
 
 * RHIGH REPLICA FOR THE LOCK EMULATION
 irep 0 rep 1u
@@ -86,6 +89,7 @@ xrw vdd ctl fix_rw lvl={vcm}
 
 .csparam kdut={kdut}
 .csparam ibunit={ibunit}
+.csparam knee_ib_floor={knee_ib_floor}
 
 .control
 set num_threads=1
@@ -205,9 +209,9 @@ meas ac f_beta_hz when betav=beta3 fall=1
 meas ac f_gamma_hz when gammav=gamma3 fall=1
 
 * KNEE
-* IB from the lock's own point up to 1.3 times the IB that code 0 asks (Rx 7.75 % below design, the DAC's end).
-* Beta's largest drop below its value at the lock's point, and the log slope of Rx against IB at the top, which
-* is negative while Rx still falls with IB.
+* IB from the lock's own point up to 1.3 times the IB that code 0 asks (Rx 7.75 % below design, the DAC's end),
+* and never below knee_ib_floor. Beta's largest drop below its value at the lock's point, and how fast Rx falls
+* with IB at the top (the log slope, negated: 0.5 in strong inversion, near zero past a knee).
 set refscale = $scale
 set betaref = $&beta
 let rxcode0 = $rxtarget*(1-0.0775)
@@ -220,7 +224,12 @@ repeat 3
   set codescale = $&newscale
   alter vctl dc = $codescale
 end
-let kneestep = (1.3*$codescale/$refscale)^(1/6)
+let kneetop = 1.3*$codescale
+if kneetop*ibunit*kdut < knee_ib_floor
+  let kneetop = knee_ib_floor/(ibunit*kdut)
+end
+set kneetop = $&kneetop
+let kneestep = ($kneetop/$refscale)^(1/6)
 set kneestep = $&kneestep
 set kneescale = $refscale
 set kneedrop = 0
@@ -246,11 +255,12 @@ end
 alter vctl dc = $refscale
 let knee_ib_ref_ua = $refscale*ibunit*kdut*1e6
 let knee_ib_code0_ua = $codescale*ibunit*kdut*1e6
-let knee_ib_top_ua = 1.3*knee_ib_code0_ua
+let knee_ib_top_ua = $kneetop*ibunit*kdut*1e6
+let knee_rx_fall = -$kneeslope
 echo "knee_ib_ref_ua = $&knee_ib_ref_ua"
 echo "knee_ib_code0_ua = $&knee_ib_code0_ua"
 echo "knee_ib_top_ua = $&knee_ib_top_ua"
 echo "knee_beta_drop_pct = $kneedrop"
-echo "knee_rx_slope = $kneeslope"
+echo "knee_rx_fall = $&knee_rx_fall"
 .endc
 .end
