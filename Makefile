@@ -13,7 +13,7 @@ LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
 
-.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules model-check model-curve
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex fdnr-picture layout-rules model-check model-curve lock-codes
 
 # The benches' nodesets: the op of benches/opdump.sp (the whole filter) and benches/opdump_stab.sp (the lock-loop
 # top) at the three corners on the current netlists (the drawn fdnr4 extracted), turned by benches/nodeset.py into
@@ -89,6 +89,19 @@ crossings: nodeset
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) \
 	    > build/crossings-$$bench.log 2>&1 || echo "crossings: $$bench failed, see build/crossings-$$bench.log"; \
 	done
+
+# The lock's balance on all 32 codes at the three corners, from the operating point and from a 10 us supply ramp,
+# on the lock alone (benches/lock_codes.py); writes docs/lock-codes.md and fails on any code off balance.
+# LOCK_CODES=0,16,31 runs some codes only, and the record then fails on the codes left out.
+LOCK_CODES ?=
+LOCK_CODES_JOBS ?= 2
+lock-codes:
+	rm -rf build/lock_codes && mkdir -p build/lock_codes
+	status=0; for corner in $(CORNERS); do \
+	  LOCK_CODES=$(LOCK_CODES) LOCK_CODES_JOBS=$(LOCK_CODES_JOBS) $(SIGNOFF) sim $(CONFIG) lock_codes --corner $$corner \
+	    --samples 0 --out build/lock_codes/$$corner -j 1 > build/lock_codes/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) benches/lock_codes_record.py build/lock_codes docs/lock-codes.md || status=1; exit $$status
 
 # The model against the transistors on the committed codes, the three corners in parallel
 model-check: nodeset
