@@ -8,6 +8,11 @@ venladder lockrx: a slave's Rx against the lock's law, the common Rx that the lo
 .control
 set num_threads=1
 let corner_key = @iref[dc]/5u
+* Where Newton fails, the transient op ramps the sources over 10 us with the start-up record's tolerances: with
+* the sources stepped at t = 0 it stopped on 'timestep too small' on code 31 at ss, -40 C. Once a ramped
+* transient op has run, later ops in the deck read IB = 0, so the hot pass below runs before the cold one.
+option trtol=1
+optran 1 1 1 0.2u 1m 10u
 
 * MID-SCALE CODE
 let code = 16
@@ -53,44 +58,14 @@ echo "rx_track_err_pct = $&rx_track_err_pct"
 echo "rx_common_pct = $&rx_common_pct"
 echo "idd_ua = $&idd_ua"
 
-* BALANCE AT THE ENDS OF THE CODE RANGE AND ON THE TRIM CODE
-* A lock more than 1 % off its balance sits on another balance of the loop, so the run is voided.
-let code = 0
-.include common/bits.inc
-op
-let lock_err_c0_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
-echo "lock_err_c0_pct = $&lock_err_c0_pct"
-if abs(lock_err_c0_pct) > 1
-  echo "Error: the Rx lock is off its balance on code 0"
-end
-let code = 31
-.include common/bits.inc
-op
-let lock_err_c31_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
-echo "lock_err_c31_pct = $&lock_err_c31_pct"
-if abs(lock_err_c31_pct) > 1
-  echo "Error: the Rx lock is off its balance on code 31"
-end
-.include common/code.inc
-op
-let lock_err_trim_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
-echo "lock_err_trim_pct = $&lock_err_trim_pct"
-if abs(lock_err_trim_pct) > 1
-  echo "Error: the Rx lock is off its balance on the trim code"
-end
-
 * TEMPERATURE ENDS ON THE SLOW CORNER
 * Only where iref_scale is the slow corner's 0.9. The chord factor is the masters' large-signal Rx, their twin
 * difference over 2 I_test, against the small-signal Rx of a k = 1 slave fed the masters' own mean IB. Its
-* change from -40 to 85 C is taken on codes 0, 16 and 31, and the slave's tracking error on code 16.
+* change from -40 to 85 C is taken on codes 0, 16 and 31, and the slave's tracking error on code 16. The values
+* are kept in shell variables, since every analysis makes a new plot.
 if abs(corner_key - 0.9) < 1e-6
-  let chord_cold = vector(3)
-  let chord_hot = vector(3)
-  let track_cold = 0
-  let track_hot = 0
-  foreach pass -40 85
+  foreach pass 85 -40
     option temp=$pass
-    let slot = 0
     foreach level 0 16 31
       let code = $level
       .include common/bits.inc
@@ -101,37 +76,72 @@ if abs(corner_key - 0.9) < 1e-6
       ac lin 1 100 100
       let chord = {$passplot}.rx_large/mag(v(xc))
       let track = 100*(mag(v(xs))/{$passplot}.law - 1)
-      if $pass < 0
-        let chord_cold[slot] = chord
-        if $level = 16
-          let track_cold = track
-        end
-      else
-        let chord_hot[slot] = chord
-        if $level = 16
-          let track_hot = track
-        end
-      end
-      let slot = slot + 1
+      set chord_{$pass}_$level = "$&chord"
+      set track_{$pass}_$level = "$&track"
     end
   end
-  let chord_change = 100*(chord_hot/chord_cold - 1)
-  let chord_drift_c0_pct = chord_change[0]
-  let chord_drift_c16_pct = chord_change[1]
-  let chord_drift_c31_pct = chord_change[2]
-  let chord_drift_pct = chord_change[0]
-  if abs(chord_change[1]) > abs(chord_drift_pct)
-    let chord_drift_pct = chord_change[1]
+  option temp=-40
+  let chord_drift_c0_pct = 100*($chord_85_0/$chord_-40_0 - 1)
+  let chord_drift_c16_pct = 100*($chord_85_16/$chord_-40_16 - 1)
+  let chord_drift_c31_pct = 100*($chord_85_31/$chord_-40_31 - 1)
+  let chord_drift_pct = chord_drift_c0_pct
+  if abs(chord_drift_c16_pct) > abs(chord_drift_pct)
+    let chord_drift_pct = chord_drift_c16_pct
   end
-  if abs(chord_change[2]) > abs(chord_drift_pct)
-    let chord_drift_pct = chord_change[2]
+  if abs(chord_drift_c31_pct) > abs(chord_drift_pct)
+    let chord_drift_pct = chord_drift_c31_pct
   end
-  let rx_track_drift_pct = track_hot - track_cold
+  let rx_track_drift_pct = $track_85_16 - $track_-40_16
+  echo "chord_cold_c16 = $chord_-40_16"
   echo "chord_drift_c0_pct = $&chord_drift_c0_pct"
   echo "chord_drift_c16_pct = $&chord_drift_c16_pct"
   echo "chord_drift_c31_pct = $&chord_drift_c31_pct"
   echo "chord_drift_pct = $&chord_drift_pct"
   echo "rx_track_drift_pct = $&rx_track_drift_pct"
+end
+
+* BALANCE FROM A SUPPLY RAMP ON CODES 0 AND 31 AND ON THE TRIM CODE
+* Every node starts at zero and the supply, vcm and iref ramp in 10 us. A lock more than 1 % off its balance at
+* the end of the record, or still moving, sits on another balance of the loop, so the run is voided.
+let vsup = @vdd[dc]
+let vmid = 0.45*vsup
+let iset = @iref[dc]
+alter @vdd[pwl] = [ 0 0 10u $&vsup ]
+alter @vcms[pwl] = [ 0 0 10u $&vmid ]
+alter @iref[pwl] = [ 0 0 10u $&iset ]
+save vgl xl.xp xl.xm xl.s1 idac
+foreach level 0 31
+  let code = $level
+  set name = c$level
+  .include common/bits.inc
+  tran 0.5u 600u 0 0.2u uic
+  let last = length(time) - 1
+  let lock_err = 100*((v(xl.xp)[last] - v(xl.xm)[last])/(v(xl.s1)[last] - v(idac)[last]) - 1)
+  meas tran gate_early find v(vgl) at=500u
+  let drift_mv = 1e3*abs(v(vgl)[last] - gate_early)
+  echo "lock_err_{$name}_pct = $&lock_err"
+  echo "lock_drift_{$name}_mv = $&drift_mv"
+  if abs(lock_err) > 1
+    echo "Error: the Rx lock is off its balance after the ramp on code $&code"
+  end
+  if drift_mv > 5
+    echo "Error: the Rx lock is still moving at the end of the ramp on code $&code"
+  end
+end
+.include common/code.inc
+set name = trim
+tran 0.5u 600u 0 0.2u uic
+let last = length(time) - 1
+let lock_err = 100*((v(xl.xp)[last] - v(xl.xm)[last])/(v(xl.s1)[last] - v(idac)[last]) - 1)
+meas tran gate_early find v(vgl) at=500u
+let drift_mv = 1e3*abs(v(vgl)[last] - gate_early)
+echo "lock_err_{$name}_pct = $&lock_err"
+echo "lock_drift_{$name}_mv = $&drift_mv"
+if abs(lock_err) > 1
+  echo "Error: the Rx lock is off its balance after the ramp on code $&code"
+end
+if drift_mv > 5
+  echo "Error: the Rx lock is still moving at the end of the ramp on code $&code"
 end
 .endc
 .end

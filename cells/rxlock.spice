@@ -56,6 +56,8 @@ xmbp14 mbp13 pb vdd vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_o
 
 * INPUT FOLLOWERS
 * M1 sits in an isolated p-well tied to its lower source n1
+* The isolbox's pins are the p-well, the NWell ring at vdd and the substrate, in the order that the kit's LVS
+* extracts them (S, I, Bn); its 0.97 fF/um2 junction sits between the first two.
 xm11 vdd y m11 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm12 m11 y m12 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm13 m12 y m13 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
@@ -401,8 +403,8 @@ xcc vgl vdd cap_cmim w=51.6u l=51.6u
 * IB = 0 is a resting state of the loop: the masters, I_test, I_src and I_dac all vanish with it. A unit from vgl
 * is compared with 0.09 uA from ibea; below that, su falls, sb rises and the NMOS pulls vgl down through a 1 uA
 * limiter, which is more than the amplifier can source. Locked, su sits at vdd and the NMOS gate at vss.
-* The pull-down is an NMOS after an inverter because a PMOS with its source on vgl left code 31 without an
-* operating point in some mismatch samples: Newton, gmin and source stepping and the transient op all failed.
+* The pull-down is an NMOS after an inverter: a PMOS with its source on vgl left code 31 on some tt mismatch
+* samples without an operating point, even from the transient op, although their supply ramps locked.
 xmspa su vgl msp1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
 xmspb msp1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
 xmsna su ibea msn1 vss sg13_hv_nmos w=0.5u l=10u              ; threshold, about 0.09 uA
