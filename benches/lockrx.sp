@@ -7,7 +7,6 @@ venladder lockrx: a slave's Rx against the lock's law, the common Rx that the lo
 
 .control
 set num_threads=1
-let corner_key = @iref[dc]/5u
 * Where Newton fails, the transient op ramps the sources over 10 us with the start-up record's tolerances: with
 * the sources stepped at t = 0 it stopped on 'timestep too small' on code 31 at ss, -40 C. Once a ramped
 * transient op has run, later ops in the deck read IB = 0, so the hot pass below runs before the cold one.
@@ -57,48 +56,6 @@ echo "rx_ref_kohm = $&rx_ref_kohm"
 echo "rx_track_err_pct = $&rx_track_err_pct"
 echo "rx_common_pct = $&rx_common_pct"
 echo "idd_ua = $&idd_ua"
-
-* TEMPERATURE ENDS ON THE SLOW CORNER
-* Only where iref_scale is the slow corner's 0.9. The chord factor is the masters' large-signal Rx, their twin
-* difference over 2 I_test, against the small-signal Rx of a k = 1 slave fed the masters' own mean IB. Its
-* change from -40 to 85 C is taken on codes 0, 16 and 31, and the slave's tracking error on code 16. The values
-* are kept in shell variables, since every analysis makes a new plot.
-if abs(corner_key - 0.9) < 1e-6
-  foreach pass 85 -40
-    option temp=$pass
-    foreach level 0 16 31
-      let code = $level
-      .include common/bits.inc
-      op
-      let rx_large = (v(xl.xp) - v(xl.xm))/(2*i(vpt))
-      let law = v(rrep)/1u*(1.0385*i(vpt) + i(vpd))/(2*i(vpt))
-      set passplot = $curplot
-      ac lin 1 100 100
-      let chord = {$passplot}.rx_large/mag(v(xc))
-      let track = 100*(mag(v(xs))/{$passplot}.law - 1)
-      set chord_{$pass}_$level = "$&chord"
-      set track_{$pass}_$level = "$&track"
-    end
-  end
-  option temp=-40
-  let chord_drift_c0_pct = 100*($chord_85_0/$chord_-40_0 - 1)
-  let chord_drift_c16_pct = 100*($chord_85_16/$chord_-40_16 - 1)
-  let chord_drift_c31_pct = 100*($chord_85_31/$chord_-40_31 - 1)
-  let chord_drift_pct = chord_drift_c0_pct
-  if abs(chord_drift_c16_pct) > abs(chord_drift_pct)
-    let chord_drift_pct = chord_drift_c16_pct
-  end
-  if abs(chord_drift_c31_pct) > abs(chord_drift_pct)
-    let chord_drift_pct = chord_drift_c31_pct
-  end
-  let rx_track_drift_pct = $track_85_16 - $track_-40_16
-  echo "chord_cold_c16 = $chord_-40_16"
-  echo "chord_drift_c0_pct = $&chord_drift_c0_pct"
-  echo "chord_drift_c16_pct = $&chord_drift_c16_pct"
-  echo "chord_drift_c31_pct = $&chord_drift_c31_pct"
-  echo "chord_drift_pct = $&chord_drift_pct"
-  echo "rx_track_drift_pct = $&rx_track_drift_pct"
-end
 
 * BALANCE FROM A SUPPLY RAMP ON CODES 0 AND 31 AND ON THE TRIM CODE
 * Every node starts at zero and the supply, vcm and iref ramp in 10 us. A lock more than 1 % off its balance at

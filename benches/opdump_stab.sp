@@ -5,10 +5,16 @@ venladder opdump_stab: the lock-loop bench's operating point on the corner's cod
 .control
 set num_threads=1
 .include common/code.inc
-* Where Newton fails, the op is a 20 ms transient: the 10 MOhm bleeders and the lock settle well within
-* it, so the nodesets start every bench near its settled op. Its step is held to 2 us: at tt on code 10 the
-* lock-loop deck's transient stopped on 'timestep too small' at 5 and 10 us and finished at 1, 2 and 3 us.
-optran 1 1 1 2u 20m 0
+* Where Newton fails, the op is a 20 ms transient: the 10 MOhm bleeders and the lock settle well within it, so the
+* nodesets start every bench near its settled op. The sources ramp over its first 10 us. With the isolated wells
+* and the rebuilt masters a stepped start stopped on 'timestep too small' at tt and ff, a 1 us step at ff (on an
+* isolbox junction of fdnr2), and 0.5 us finished there.
+option trtol=1
+set optran_step = 1u
+if corner_key > 1.05
+  set optran_step = 0.5u
+end
+optran 1 1 1 $optran_step 20m 10u
 set width=256
 echo "iref_scale = $&corner_key" > nodes.txt
 op

@@ -4,9 +4,9 @@
 * The k = 1 slave's own units (cells/cccfa.spice), where every loop, follower and bias device is two of them in
 * series. Each master device is par units in parallel (as fingers) and 2 par in series, so it keeps the slave's
 * W/L and current at par^2 times its area. Edit these lines when the slave's units change.
-.param par=7 unit_ng=2
+.param par=7 unit_ng=2 pf_ng=4
 .param nb_w=8u nb_l=2u pb_w=16u pb_l=2u
-.param m1_w=2u m3_w=1u m2_w=1.4u m4_w=3u mf_l=3u
+.param m1_w=2u m3_w=13.8u m2_w=2u m4_w=13.8u mf_l=3u
 * Smallest p-well round each array, about four times its gate area as round the slave's stacks
 .param well_n1=50u well_x=42u
 
@@ -86,20 +86,20 @@ xm1s11 m1s10 ib m1s11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm
 xm1s12 m1s11 ib m1s12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s13 m1s12 ib m1s13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s14 m1s13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
-xm31 vss y m31 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm32 m31 y m32 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm33 m32 y m33 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm34 m33 y m34 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm35 m34 y m35 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm36 m35 y m36 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm37 m36 y m37 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm38 m37 y m38 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm39 m38 y m39 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm310 m39 y m310 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm311 m310 y m311 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm312 m311 y m312 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm313 m312 y m313 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm314 m313 y p1 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm31 vss y m31 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm32 m31 y m32 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm33 m32 y m33 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm34 m33 y m34 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm35 m34 y m35 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm36 m35 y m36 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm37 m36 y m37 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm38 m37 y m38 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm39 m38 y m39 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm310 m39 y m310 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm311 m310 y m311 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm312 m311 y m312 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm313 m312 y m313 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm314 m313 y p1 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm3s1 p1 pb m3s1 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s2 m3s1 pb m3s2 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s3 m3s2 pb m3s3 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
@@ -132,20 +132,20 @@ xm211 m210 p1 m211 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={
 xm212 m211 p1 m212 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm213 m212 p1 m213 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm214 m213 p1 x x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm41 dn n1 m41 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm42 m41 n1 m42 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm43 m42 n1 m43 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm44 m43 n1 m44 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm45 m44 n1 m45 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm46 m45 n1 m46 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm47 m46 n1 m47 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm48 m47 n1 m48 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm49 m48 n1 m49 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm410 m49 n1 m410 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm411 m410 n1 m411 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm412 m411 n1 m412 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm413 m412 n1 m413 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
-xm414 m413 n1 x x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm41 dn n1 m41 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm42 m41 n1 m42 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm43 m42 n1 m43 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm44 m43 n1 m44 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm45 m44 n1 m45 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm46 m45 n1 m46 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm47 m46 n1 m47 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm48 m47 n1 m48 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm49 m48 n1 m49 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm410 m49 n1 m410 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm411 m410 n1 m411 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm412 m411 n1 m412 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm413 m412 n1 m413 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm414 m413 n1 x x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xwx x vdd vss isolbox w={well_x} l={well_x}
 
 * MIRROR INPUTS
@@ -154,10 +154,10 @@ xmpci dp vcp api vdd sg13_hv_pmos w=4u l=1u mm_ok={mm}
 xmpia api dp spi vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
 xmpib spi dp vdd vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
 xmnci dn vcn ani vss sg13_hv_nmos w=2u l=1u mm_ok={mm}
-xmnia ani dn sni1 vss sg13_hv_nmos w=8u l=8u mm_ok={mm}
-xmnib sni1 dn sni2 vss sg13_hv_nmos w=8u l=8u mm_ok={mm}
-xmnic sni2 dn sni3 vss sg13_hv_nmos w=8u l=8u mm_ok={mm}
-xmnid sni3 dn vss vss sg13_hv_nmos w=8u l=8u mm_ok={mm}
+xmnia ani dn sni1 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnib sni1 dn sni2 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnic sni2 dn sni3 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnid sni3 dn vss vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
 
 * CASCODE BIAS AT A QUARTER OF IB
 xmcns vcn pb vdd vdd sg13_hv_pmos w=2u l=2u mm_ok={mm}

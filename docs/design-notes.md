@@ -330,6 +330,37 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
   and the model's curve records such codes without modelling them. Not fixed: the balance itself; the trim range at
   ff holds codes 0 to 26 (signoff/pending, lock_second_balance).
 
+The entries below come from the masters rebuilt from the slave's unit devices (plan v4, V2, V3 and V5), on the
+schematic without mismatch unless stated.
+
+- **The second balance on the top codes at ff is the amplifier's pair starving at the IB limit.** On the lock top at
+  ff_3v6_85, code 27 rested at IB 3.31 uA (the limit) with I_dac 3.95 uA: I_dac - I_src was 0.64 uA against
+  0.66 uA of tails, so the pair carried almost nothing and only the limit held vgl (-29 %, gate 2.25 V). With
+  I_src = I_test the difference runs from +0.078 to -0.232 IB over the codes, so the pair starves on code 31 above
+  2.6 uA x iref_scale, below the 3 uA limit. Fix: I_src is 1.0385 I_test and the DAC's fixed part 1.767 x input,
+  so the sum and the law are unchanged and the difference stays within +-0.155 IB; the tails are 0.45 uA and the
+  fold sinks 0.6 uA (+0.6 uA x iref_scale). The lockrx bench now ramps the supply on codes 0, 31 and the committed
+  code and voids a run that ends more than 1 % off balance: on the new cell all three lock within 0.006 % at tt, ss
+  and ff.
+- **Masters built like the slaves.** Each master device is seven of the k = 1 slave's unit devices in parallel (as
+  fingers) and fourteen in series, so it keeps the slave's W/L, finger widths, bulk ties and current at 49 times the
+  slave's area (four times the old masters' gate area); M1 and M2 sit in isolated p-wells with their isolbox. The
+  unit sizes stand in one place at the top of rxmaster and follow cells/cccfa.spice. On the lockrx bench a k = 1
+  slave reads -2.48, -1.05 and -3.82 % against the law at tt, ss and ff (lock_tracking, -5 to 0 %).
+- **The lock's common spread is 0.82 %, not the 0.6 % of the budget** (20 samples at tt, on the masters built from
+  the old slave's units; lockrx bench). Cause not separated: mirrors, DAC, R_lock and the amplifier were not
+  broken down. Not fixed; the row's own limit (1.0 %) is what CI judges.
+- **The chord factor and a slave's tracking still move with temperature.** On the lockrx_temp bench at ss, 3.0 V
+  the chord factor (the masters' twin difference over 2 I_test against a k = 1 slave on the masters' own IB) moves
+  +0.73 % on code 0 and +0.69 % on code 16 from -40 to 85 C (limit +-0.15 %), and a slave's error against the law
+  moves -0.63 % on code 16 (limit +-0.3 %). Not fixed. Code 31 read a chord factor of 2e-5 at both ends, so its
+  chord reference (a slave fed the masters' mean IB through current-controlled sources) was not biased there; the
+  bench now refuses a chord factor outside 0.8 to 1.25.
+- **One op after another found the dead state.** In one deck, an op that followed a ramped transient op converged to
+  IB = 0, so the temperature points voided. Fix: the lockrx_temp bench runs every point (temperature, code) as its
+  own ngspice run. The code 31 op still needs the transient fallback on 7 of 20 tt mismatch samples and at ss; every
+  ramp locks. Cause not traced.
+
 ## fdnr4 layout
 
 The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
