@@ -401,18 +401,14 @@ xcc vgl vdd cap_cmim w=51.6u l=51.6u
 
 * START-UP
 * IB = 0 is a resting state of the loop: the masters, I_test, I_src and I_dac all vanish with it. A unit from vgl
-* is compared with 0.09 uA from ibea; below that, su falls, sb rises and the NMOS pulls vgl down through a 1 uA
-* limiter, which is more than the amplifier can source. Locked, su sits at vdd and the NMOS gate at vss.
-* The pull-down is an NMOS after an inverter: a PMOS with its source on vgl left code 31 on some tt mismatch
-* samples without an operating point, even from the transient op, although their supply ramps locked.
+* is compared with 0.09 uA from ibea; below that, su falls and the PMOS pulls vgl down through a 1 uA limiter,
+* which is more than the amplifier can source. Locked, su sits at vdd and the PMOS is off.
 xmspa su vgl msp1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
 xmspb msp1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
 xmsna su ibea msn1 vss sg13_hv_nmos w=0.5u l=10u              ; threshold, about 0.09 uA
 xmsnb msn1 ibea msn2 vss sg13_hv_nmos w=0.5u l=10u
 xmsnc msn2 ibea vss vss sg13_hv_nmos w=0.5u l=10u
-xmsip sb su vdd vdd sg13_hv_pmos w=0.5u l=2u
-xmsin sb su vss vss sg13_hv_nmos w=0.5u l=2u
-xmsd vgl sb pd vss sg13_hv_nmos w=0.5u l=2u                   ; pull-down
+xmsd pd su vgl vdd sg13_hv_pmos w=0.5u l=2u             ; pull-down, source at vgl
 xmsla pd ibea msl1 vss sg13_hv_nmos w=3.9u l=10u              ; limiter, 1 uA
 xmslb msl1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
 
