@@ -267,3 +267,116 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
      - ``make model-curve`` (lock deck on all 32 codes at each corner); lock_err_pct in every filter bench
      - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff (69.5 kOhm on code 26); every other code within
        0.012 % of the balance at tt, ss and ff; the committed codes at 0.002 % (``make model-curve`` on 40b9cea)
+
+Review of the second landing and of plan v4
+-------------------------------------------
+
+Figures marked 23efcd6 are from ``signoff sim`` of the named bench on that commit, on the plan-v3 cells (schematic,
+fdnr4 extracted). Figures marked 6cbec06 are from the plan-v4 cell, masters and isolated-well fdnr4, which stand in
+that commit of the history and are not the design yet (signoff/pending, plan_v4_cell); they are bench figures of
+those cells, schematic unless the row names the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covered by
+     - figure seen
+   * - L1
+     - the passband row judged DC to 0.8 of the corner-scaled ladder's edge (9.98 kHz at ss), not DC to 16 kHz
+     - major
+     - fixed in the bench: pass_dev_db covers DC to 16 kHz at every corner; the scaled band is printed beside it
+       and judges nothing. The row is now missed at ss and stands in signoff/pending
+     - row passband_dev (ac bench, every corner); tests/test_figures.py
+     - 2.32 dB at ss against 0.5 dB (0.311 dB on the old band), 0.313 dB at tt, 0.316 dB at ff (23efcd6)
+   * - L2
+     - a lock on its second balance passed the start-up row, whose figure is out settling to its own end
+     - major
+     - the startup bench voids a run that ends more than 1 % off the lock's balance or with out more than 5 mV from
+       the operating point's level; project row startup_fast_3v0 at ff, 3.0 V, 85 C
+     - rows startup and startup_fast_3v0 (startup bench)
+     - 4.21 / 6.73 / 2.51 ms at tt / ss / ff and 2.46 ms at ff, 3.0 V; lock error within 0.006 % and out within
+       0.004 mV of the op at the end of every record (23efcd6)
+   * - L3
+     - the step row divided by the 100 mV input step, not by the ladder's 50 mV output step
+     - major
+     - fixed in the bench: the divisor is the ladder's final value less its initial one. The row is missed at ss
+       and stands in signoff/pending
+     - row step_stability (step bench); tests/test_figures.py
+     - 3.89 / 5.39 / 4.24 % at tt / ss / ff against 5 % (23efcd6)
+   * - L4
+     - ss with bcs rhigh, 3.0 V, 85 C: beta 0.41; the IB clamp sits above the cell's failing current
+     - major
+     - not in the design: the plan-v4 cell keeps beta within 0.56 % up to 1.54 uA (1.3 times code 0's largest IB)
+       with its knee rows; the clamp (3 uA x iref_scale) still sits above the new cell's 1 % beta knee (2.15 uA at
+       ss with bcs rhigh, 2.85 uA at ff), and 2 uA x iref_scale is the proposal
+     - rows cell_knee_beta and cell_knee_rx on the cccfa bench (6cbec06)
+     - beta drop 0.56 %, Rx fall 0.58 at ss, 3.0 V, 85 C; cell window 13.9 % at vcm - 0.4 V at the ss, bcs, 85 C
+       crossing (not a row) (6cbec06)
+   * - L5
+     - ss, -40 C yield leg: all failures edge-high, a cold deviation baseline 0.24 dB above the hot one
+     - major
+     - not run: the comparison of fdnr4's schematic and extraction at ss, -40 C comes with the trim on the ladder
+     - yield row; ac bench
+     - none yet
+   * - L6
+     - the edge moves 2.8 % from 3.0 to 3.6 V on one code at ss, -40 C; +3.52 % at the ss_3v6_m40 crossing
+     - major
+     - not built: the supply row comes with a cell whose D is flat over the port window or a vcm that does not follow
+       the supply
+     - none yet
+     - none yet
+   * - L7
+     - the common Rx spread of the lock is 1.18 % against 1.0 %
+     - major
+     - not in the design: masters of seven unit devices in parallel and fourteen in series (four times the old gate
+       area) read 0.82 % over 20 samples at tt, short of the 0.6 % budget; the contributors were not separated
+     - row lock_common_mismatch (lockrx bench, 20 samples, tt)
+     - 1.18 % on the design (b3ead16); 0.82 % on the plan-v4 masters with the old slave's units (329f2eb)
+   * - R6
+     - I_test = 2 IB moves the chord factor 1.6 to 1.8 % with temperature
+     - major
+     - I_test = IB kept; a chord row on codes 0, 16 and 31 at ss is built with the plan-v4 masters, not in the design
+     - row lock_chord_drift (lockrx_temp bench, one ngspice run a point) (3f2ed69)
+     - +0.73 % on code 0 and +0.69 % on code 16 against +-0.15 %; code 31's chord reference was not biased
+   * - R7
+     - without body effect both Z nodes of an arm leave vcm by up to two offsets
+     - major
+     - not in the design: the offset is cancelled in the cell by sizing (NMOS 2/3 um, PMOS 13.8/3 um, M2 = M1,
+       M4 = M3); Y and vcm stay where they were
+     - cccfa and fdnr benches print X, Z and drain levels (6cbec06)
+     - X - Y +43 mV cold to -54 mV hot; Z1 within 2 mV of vcm, Z2 within 88 mV at ss and ff, 3.0 and 3.6 V
+   * - R8
+     - a knee between 0.53 and 0.75 uA puts the low codes on a second balance
+     - major
+     - as L4: M2's drain room is 0.69 V or more at every corner end, and beta holds up to 1.54 uA
+     - rows cell_knee_beta and cell_knee_rx (6cbec06)
+     - as L4
+   * - R9
+     - isolated wells add 36 to 46 fF a net and slow n1 and n1w; 30 fF of wiring cannot hold w1
+     - major
+     - not in the design: the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2,
+       schematic) and 10.66 um (fdnr4, extraction). signoff's LVS refuses the isolbox (signoff/pending, a tool row);
+       netgen by hand and the box check stand in
+     - rows fdnr2_loop_lag and fdnr4_loop_lag (fdnr_mismatch, ss, -40 and 85 C); make lvs (6cbec06)
+     - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted; drawn wells 54 to 90 fF (6cbec06)
+   * - R10
+     - a trim target of +0.6 to +1.0 % costs 0.75 to 1.24 dB at 16 kHz at ss
+     - major
+     - not built: the trim on the ladder comes next; the passband row stands in signoff/pending (see L1)
+     - rows passband_dev and trim_window
+     - as L1
+   * - smaller
+     - the offset was read at n5; supply current at the op; the vcm loop on a replica with ideal bias; the
+       acquisition level 1.8 us after connection
+     - minor
+     - the offset is read at out against a mismatch-free buffer; supply current in the last millisecond of a 15 ms
+       start-up; the vcm loop opened at the vcm cell's own sense pin with a 10 pF pin load, then none; the
+       acquisition level is the mean of the last 12 us of a 60 us record, which must stay within 0.1 mV
+     - offset, supply, stab and outbuf benches
+     - 125.9 uA at tt; vcm loop 81.6 to 88.4 deg; acquisition 157.8 to 166.5 ns and 46.2 to 52.8 ns, tails within
+       0.001 mV (23efcd6)
