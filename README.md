@@ -26,10 +26,10 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 
 ## Results
 
-Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from `make signoff` on
-commit 127e057 (`signoff run signoff/venladder.toml`; SIGNOFF OPEN, 21.3 minutes on 8 cores with the layout drawn and
-the nodesets made); clean-clone `.ci/run` of 9a4c192 read the same figures and ended EXIT 0 in 26.4 minutes, with
-`make model-curve` on five cores beside it. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
+Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from the clean-clone
+`.ci/run` of 34d4ad7 (EXIT 0 in 27 minutes on 8 cores: fdnr SIGNOFF PASS, venladder SIGNOFF OPEN with 24 of 39 rows
+met and both faults caught; 167 tests passed); the rows that no bench change touched read as in `make signoff` on
+127e057. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
 schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and
 ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) gives every corner.
 
@@ -48,11 +48,11 @@ ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) giv
 | step response against the ladder, in % of its output step | 5 % | 5.39 % (ss); 3.89 at tt, 4.24 at ff | not met | step |
 | start-up | 10 ms | 6.73 ms (ss) | met | startup |
 | start-up at 3.0 V, ff, 85 C (project row) | 10 ms | 2.46 ms | met | startup |
-| output offset, 3 sigma (stretch) | 15 mV | -225 / +212 mV (100 samples, tt) | not met | offset |
+| output offset at out, 3 sigma (stretch) | 15 mV | -225 / +214 mV (100 samples, tt) | not met | offset |
 | output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
 | model edge against the transistors (model: model/venladder.sv) | +-2 % | +0.85 % (ss); +0.71 % at tt, +0.73 % at ff | met | model |
 
-The passband and step rows, and the start-up row at ff, 3.0 V, come from `signoff sim` of the ac, step and startup benches on 23efcd6 (schematic, fdnr4 extracted), where the passband row became judged from DC to 16 kHz as it reads and the step row against the ladder's own 50 mV output step; on the earlier figures (0.316 dB and 2.69 %) they had judged DC to 0.8 of each corner's ladder edge and the 100 mV input step.
+Since 23efcd6 the passband row is judged from DC to 16 kHz as it reads, and the step row against the ladder's own 50 mV output step (the same figures in `signoff sim` of those benches on 23efcd6 and in the run above); before, they had judged DC to 0.8 of each corner's ladder edge and the 100 mV input step (0.316 dB and 2.69 %).
 
 The project adds rows of its own, from the same run:
 

@@ -10,15 +10,15 @@ Cs = CL = 39.79 pF, and two grounded lossy FDNRs of two CC-CFAs each. The DC gai
 filter node, and the output follower adds a designed DC shift of about 0.7 V. The IP runs from one 3.0 to 3.6 V rail
 on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim and rhigh, over -40 to 85 C.
 
-Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
+Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
 
-![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
+![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
 
-Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
+![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
 
-Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Pins
 
@@ -29,7 +29,7 @@ Passband detail: each corner on its own ladder's edge, relative to the ladder's 
 | out | output | filter node + 0.57 to 0.80 V | the ADC's 2 pF sampling capacitor and 0.1 pF of wire |
 | iref | input | 5 uA into the pin, 4.5 to 5.5 uA over the corners | the microcontroller's reference current, 10 MOhm // 1 pF source |
 | code4..code0 | input | 0 or vdd | trim code, code4 the MSB, set once per part |
-| vcm | output | 0.450 to 0.451 vdd | reference for the ADC driver; 11.6 to 12.6 kOhm at 1 kHz |
+| vcm | output | 0.450 to 0.451 vdd | reference for the ADC driver; 11.6 to 12.6 kOhm at 1 kHz; load at most 10 pF and no DC current, the load at which the stab bench shows the vcm loop's margin |
 
 The levels of out, vcm and their impedance come from the blocks deck (benches/blocks.sp, through benches/datasheet.toml) that `make datasheet` runs at each corner on the committed code, schematic, with fdnr4 extracted from its drawn layout.
 
@@ -44,7 +44,7 @@ The levels of out, vcm and their impedance come from the blocks deck (benches/bl
 Over the three corners the DC level of out spreads by 40 mV (2.151 to 2.191 V), mostly because vcm and in follow 0.45 vdd. Mismatch adds the offset of the offset row below. Run: the blocks deck (benches/blocks.sp, through benches/datasheet.toml) that `make datasheet` runs at each corner on the committed code, schematic, with fdnr4 extracted from its drawn layout.
 
 The ADC's sampling capacitor may be connected to out while it is still precharged to 0 V or to vdd. The output must
-be back within 0.5 mV of its level within 200 ns, so the ADC's acquisition time must be at least 200 ns. The output was back within 158 to 167 ns from 0 V and 47 to 53 ns from vdd over the three corners (outbuf bench, whole run).
+be back within 0.5 mV of its level within 200 ns, so the ADC's acquisition time must be at least 200 ns. The output was back within 158 to 167 ns from 0 V and 46 to 53 ns from vdd over the three corners (outbuf bench, whole run).
 
 The reference current iref is 5 uA into the pin. The corners take it at 0.9, 1.0 and 1.1 times that (4.5, 5.0 and 5.5 uA), and the trim code absorbs the change of Rx that follows.
 
@@ -67,65 +67,66 @@ The codes are from `make trim` on the schematic, with fdnr4 extracted from its d
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).
+Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).
 
 ### Specification
 
-| row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status |
-|---|---|---|---|---|---|---|
-| `edge_typ` | passband edge, 20 kHz +-3 %: highest frequency below the lower zero within 1 dB of the DC gain | 19.4 to 20.6 kHz | 20.13 [+0.472] |  |  | met on the schematic |
-| `edge_vs_ladder` | passband edge against the corner-scaled reference ladder | +-3 % | 0.6714 [+2.33] | 0.7391 [+2.26] | 0.6845 [+2.32] | met on the schematic |
-| `passband_dev` | largest magnitude difference from the corner-scaled ladder, DC to 16 kHz | at most 0.5 dB | 0.3125 [+0.187] | 0.3109 [+0.189] | 0.316 [+0.184] | met on the schematic |
-| `zero_low_atten` | attenuation below DC gain at the corner-scaled lower transmission zero | at least 35 dB | 65.13 [+30.1] | 57.23 [+22.2] | 58.75 [+23.7] | met on the schematic |
-| `zero_high_atten` | attenuation below DC gain at the corner-scaled upper transmission zero | at least 35 dB | 76.94 [+41.9] | 69.18 [+34.2] | 74.18 [+39.2] | met on the schematic |
-| `yield_cold_hot` | share of mismatch samples within 1 dB of the corner-scaled ladder from DC to its passband edge | at least 0.95 |  | 0.93 (-40 C, mean of 100 samples); 0.81 (85 C, mean of 100 samples) [-0.14] |  | missed on the schematic, pending |
-| `thd` | THD at the output for 200 mVpp at 2 kHz at the input | at most -45 dBc | -67.13 [+22.1] | -66.44 [+21.4] | -71.87 [+26.9] | met on the schematic |
-| `supply_current` | current into vdd, idle, from a transient after start-up | at most 200 uA | 125.9 [+74.1] |  |  | met on the schematic |
-| `offset` | output DC offset from mismatch, 3 sigma, before any offset trim (stretch) | at most 15 mV | -224.8 / 212.4 [-197] | no value | no value | missed on the schematic (stretch) |
-| `noise` | output noise integrated from 1 Hz to 20 kHz, estimated from .noise (stretch) | at most 150 uVrms | 694.2 [-544] | 561.4 [-411] | 871.3 [-721] | missed on the schematic (stretch) |
-| `model_edge` | passband edge of the SystemVerilog model against the transistors at the same corner | +-2 % | 0.7102 [+1.29] | 0.8469 [+1.15] | 0.7291 [+1.27] | met on the schematic |
-| `main_typ` | 2 kHz gain from a transient of the whole filter against the ladder's | +-0.5 dB | -0.3076 [+0.192] |  |  | met on the schematic |
-| `main_corners` | 2 kHz gain from a transient of the whole filter against the ladder's, every corner | +-0.5 dB | -0.3076 [+0.192] | -0.2944 [+0.206] | -0.3159 [+0.184] | met on the schematic |
-| `loop_stability` | smallest phase margin of the IP's feedback amplifiers: the Rx lock loop and any other loop the design adds | at least 45 deg | 68.74 [+23.7] | 63.72 [+18.7] | 73.75 [+28.7] | met on the schematic |
-| `step_stability` | largest difference of the step response from the ladder's over 2 ms, in % of the step | at most 5 % | 1.946 [+3.05] | 2.695 [+2.31] | 2.122 [+2.88] | met on the schematic |
-| `startup` | from a 10 us supply ramp until out stays within 5 mV of its final DC | at most 10 ms | 4.21 [+5.79] | 6.732 [+3.27] | 2.512 [+7.49] | met on the schematic |
+| row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status | view |
+|---|---|---|---|---|---|---|---|
+| `edge_typ` | passband edge, 20 kHz +-3 %: highest frequency below the lower zero within 1 dB of the DC gain | 19.4 to 20.6 kHz | 20.13 [+0.472] |  |  | met | schematic, fdnr4 extracted |
+| `edge_vs_ladder` | passband edge against the corner-scaled reference ladder | +-3 % | 0.6714 [+2.33] | 0.7391 [+2.26] | 0.6845 [+2.32] | met | schematic, fdnr4 extracted |
+| `passband_dev` | largest magnitude difference from the corner-scaled ladder, DC to 16 kHz | at most 0.5 dB | 0.3125 [+0.187] | 2.32 [-1.82] | 0.316 [+0.184] | missed, pending | schematic, fdnr4 extracted |
+| `zero_low_atten` | attenuation below DC gain at the corner-scaled lower transmission zero | at least 35 dB | 65.13 [+30.1] | 57.23 [+22.2] | 58.75 [+23.7] | met | schematic, fdnr4 extracted |
+| `zero_high_atten` | attenuation below DC gain at the corner-scaled upper transmission zero | at least 35 dB | 76.94 [+41.9] | 69.18 [+34.2] | 74.18 [+39.2] | met | schematic, fdnr4 extracted |
+| `yield_cold_hot` | share of mismatch samples within 1 dB of the corner-scaled ladder from DC to its passband edge | at least 0.95 |  | 0.93 (-40 C, mean of 100 samples); 0.81 (85 C, mean of 100 samples) [-0.14] |  | missed, pending | schematic, fdnr4 extracted |
+| `thd` | THD at the output for 200 mVpp at 2 kHz at the input | at most -45 dBc | -67.13 [+22.1] | -66.44 [+21.4] | -71.87 [+26.9] | met | schematic, fdnr4 extracted |
+| `supply_current` | current into vdd, idle, from a transient after start-up | at most 200 uA | 125.9 [+74.1] |  |  | met | schematic, fdnr4 extracted |
+| `offset` | output DC offset from mismatch, 3 sigma, before any offset trim (stretch) | at most 15 mV | -225.1 / 213.7 [-199] | no value | no value | missed (stretch) | schematic, fdnr4 extracted |
+| `noise` | output noise integrated from 1 Hz to 20 kHz, estimated from .noise (stretch) | at most 150 uVrms | 694.2 [-544] | 561.4 [-411] | 871.3 [-721] | missed (stretch) | schematic, fdnr4 extracted |
+| `model_edge` | passband edge of the SystemVerilog model against the transistors at the same corner | +-2 % | 0.7102 [+1.29] | 0.8469 [+1.15] | 0.7291 [+1.27] | met | model against the schematic with fdnr4 extracted |
+| `main_typ` | 2 kHz gain from a transient of the whole filter against the ladder's | +-0.5 dB | -0.3076 [+0.192] |  |  | met | schematic, fdnr4 extracted |
+| `main_corners` | 2 kHz gain from a transient of the whole filter against the ladder's, every corner | +-0.5 dB | -0.3076 [+0.192] | -0.2944 [+0.206] | -0.3159 [+0.184] | met | schematic, fdnr4 extracted |
+| `loop_stability` | smallest phase margin of the IP's feedback amplifiers: the Rx lock loop and any other loop the design adds | at least 45 deg | 68.74 [+23.7] | 63.72 [+18.7] | 73.75 [+28.7] | met | schematic, fdnr4 extracted |
+| `step_stability` | largest difference of the step response from the ladder's over 2 ms, in % of the ladder's own output step (its final value less its initial value) | at most 5 % | 3.893 [+1.11] | 5.39 [-0.39] | 4.245 [+0.755] | missed, pending | schematic, fdnr4 extracted |
+| `startup` | from a 10 us supply ramp until out stays within 5 mV of its final DC | at most 10 ms | 4.21 [+5.79] | 6.732 [+3.27] | 2.512 [+7.49] | met | schematic, fdnr4 extracted |
 
 ### Project rows
 
-| row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status |
-|---|---|---|---|---|---|---|
-| `trim_window` | passband edge on the committed trim code against the corner-scaled ladder, inside the trim window | 0.6 to 1 % | 0.6714 [+0.0714] | 0.7391 [+0.139] | 0.6845 [+0.0845] | met on the schematic |
-| `cell_window` | change of the CC-CFA's Rx at the ends of the +-0.4 V port window, 3.0 V, -40 and 85 C | at most 5 % | 5.062 (-40 C); 14.23 (85 C) [-9.23] | 6.456 (-40 C); 10.93 (85 C) [-5.93] | 3.942 (-40 C); 25.57 (85 C) [-20.6] | missed on the schematic, pending |
-| `lock_mismatch` | sigma of the Rx lock error over mismatch samples, typical corner | at most 0.4 % | 0.09278 [+0.307] | no value | no value | met on the schematic |
-| `acquisition_low` | out back within 0.5 mV after a 2 pF sampling capacitor at 0 V is connected | at most 200 ns | 162.3 [+37.7] | 167 [+33] | 158.3 [+41.7] | met on the schematic |
-| `acquisition_high` | out back within 0.5 mV after a 2 pF sampling capacitor at vdd is connected | at most 200 ns | 50.71 [+149] | 46.76 [+153] | 53.32 [+147] | met on the schematic |
-| `edge_drift` | passband edge against the corner-scaled ladder at 85 C less the same at -40 C, slow corner's code | +-0.3 % |  | -2.31 [-2.01] |  | missed on the schematic, pending |
-| `fdnr2_d_mismatch` | sigma of fdnr2's D over mismatch samples | at most 1.5 % | 1.096 [+0.404] |  |  | met on the schematic |
-| `fdnr4_d_mismatch` | sigma of fdnr4's D over mismatch samples | at most 1.5 % | 1.268 [+0.232] |  |  | met on the schematic |
-| `fdnr2_req_mismatch` | sigma of fdnr2's Req over mismatch samples | at most 2.5 % | 1.674 [+0.826] |  |  | met on the schematic |
-| `fdnr4_req_mismatch` | sigma of fdnr4's Req over mismatch samples | at most 2.5 % | 2.221 [+0.279] |  |  | met on the schematic |
-| `fdnr2_gain_drift` | change of fdnr2's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.654 [-3.05] |  | missed on the schematic, pending |
-| `fdnr4_gain_drift` | change of fdnr4's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.662 [-3.06] |  | missed on the schematic, pending |
-| `fdnr2_loop_lag` | lag of fdnr2's D term after Rc | -50 to 0 ns |  | -35.59 (-40 C); -14.2 (85 C) [+14.2] |  | met on the schematic |
-| `fdnr4_loop_lag` | lag of fdnr4's D term after Rc | -50 to 0 ns |  | -57.45 (-40 C); 7.848 (85 C) [-7.85] |  | missed on the schematic, pending |
-| `fdnr2_window_req` | change of fdnr2's Req with its port at vcm +- 0.25 V | at most 2 % | 3.493 (-40 C); 5.001 (85 C) [-3] | 4.25 (-40 C); 3.628 (85 C) [-2.25] | 2.812 (-40 C); 12.21 (85 C) [-10.2] | missed on the schematic, pending |
-| `fdnr2_window_d` | change of fdnr2's D with its port at vcm +- 0.25 V | at most 2 % | 4.777 (-40 C); 38 (85 C) [-36] | 8.149 (-40 C); 27.93 (85 C) [-25.9] | 4.165 (-40 C); 80.48 (85 C) [-78.5] | missed on the schematic, pending |
-| `fdnr4_window_req` | change of fdnr4's Req with its port at vcm +- 0.25 V | at most 2 % | 3.516 (-40 C); 5.035 (85 C) [-3.04] | 4.304 (-40 C); 3.596 (85 C) [-2.3] | 2.809 (-40 C); 12.16 (85 C) [-10.2] | missed on the schematic, pending |
-| `fdnr4_window_d` | change of fdnr4's D with its port at vcm +- 0.25 V | at most 2 % | 3.848 (-40 C); 31.78 (85 C) [-29.8] | 5.999 (-40 C); 23.97 (85 C) [-22] | 3.477 (-40 C); 68.9 (85 C) [-66.9] | missed on the schematic, pending |
-| `fdnr2_port_offset` | sigma of fdnr2's port DC offset in the whole filter (node na), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.35 [-11.9] |  |  | missed on the schematic, pending |
-| `fdnr4_port_offset` | sigma of fdnr4's port DC offset in the whole filter (node nb), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.06 [-11.6] |  |  | missed on the schematic, pending |
-| `lock_tracking` | small-signal Rx of a k = 1 slave on a tracking unit against R_lock (ibt + I_dac)/(2 ibt), no mismatch | -5 to 0 % | -2.809 [+2.19] | -2.331 [+2.33] | -1.839 [+1.84] | met on the schematic |
-| `lock_gate_margin` | distance of the lock amplifier's output vgl from either rail | at least 0.2 V | 0.9901 [+0.79] | 1.014 [+0.814] | 1.05 [+0.85] | met on the schematic |
-| `lock_common_mismatch` | sigma of the common Rx that the lock sets, over mismatch samples, typical corner | at most 1 % | 1.184 [-0.184] | no value | no value | missed on the schematic, pending |
-| `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 63.04; 63.58; 64.01; 63.72; 63.17; 63.37; 63.47; 63.6; 64.08; 64.15; 63.32; 64.24; 64.16; 63.4; 64.39; 63.32; 63.52; 64.2; 63.61; 63.72 [+18] |  | met on the schematic |
+| row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status | view |
+|---|---|---|---|---|---|---|---|
+| `trim_window` | passband edge on the committed trim code against the corner-scaled ladder, inside the trim window | 0.6 to 1 % | 0.6714 [+0.0714] | 0.7391 [+0.139] | 0.6845 [+0.0845] | met | schematic, fdnr4 extracted |
+| `cell_window` | change of the CC-CFA's Rx at the ends of the +-0.4 V port window, 3.0 V, -40 and 85 C | at most 5 % | 5.062 (-40 C); 14.23 (85 C) [-9.23] | 6.456 (-40 C); 10.93 (85 C) [-5.93] | 3.942 (-40 C); 25.57 (85 C) [-20.6] | missed, pending | schematic |
+| `lock_mismatch` | sigma of the Rx lock error over mismatch samples, typical corner | at most 0.4 % | 0.09278 [+0.307] | no value | no value | met | schematic, fdnr4 extracted |
+| `acquisition_low` | out back within 0.5 mV after a 2 pF sampling capacitor at 0 V is connected | at most 200 ns | 161.8 [+38.2] | 166.5 [+33.5] | 157.8 [+42.2] | met | schematic |
+| `acquisition_high` | out back within 0.5 mV after a 2 pF sampling capacitor at vdd is connected | at most 200 ns | 50.16 [+150] | 46.23 [+154] | 52.81 [+147] | met | schematic |
+| `startup_fast_3v0` | from a 10 us supply ramp until out stays within 5 mV of its final DC, ff, 3.0 V, 85 C | at most 10 ms |  |  | 2.457 [+7.54] | met | schematic, fdnr4 extracted |
+| `edge_drift` | passband edge against the corner-scaled ladder at 85 C less the same at -40 C, slow corner's code | +-0.3 % |  | -2.31 [-2.01] |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_d_mismatch` | sigma of fdnr2's D over mismatch samples | at most 1.5 % | 1.096 [+0.404] |  |  | met | schematic |
+| `fdnr4_d_mismatch` | sigma of fdnr4's D over mismatch samples | at most 1.5 % | 1.268 [+0.232] |  |  | met | schematic, fdnr4 extracted |
+| `fdnr2_req_mismatch` | sigma of fdnr2's Req over mismatch samples | at most 2.5 % | 1.674 [+0.826] |  |  | met | schematic |
+| `fdnr4_req_mismatch` | sigma of fdnr4's Req over mismatch samples | at most 2.5 % | 2.221 [+0.279] |  |  | met | schematic, fdnr4 extracted |
+| `fdnr2_gain_drift` | change of fdnr2's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.654 [-3.05] |  | missed, pending | schematic |
+| `fdnr4_gain_drift` | change of fdnr4's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.662 [-3.06] |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_loop_lag` | lag of fdnr2's D term after Rc | -50 to 0 ns |  | -35.59 (-40 C); -14.2 (85 C) [+14.2] |  | met | schematic |
+| `fdnr4_loop_lag` | lag of fdnr4's D term after Rc | -50 to 0 ns |  | -57.45 (-40 C); 7.848 (85 C) [-7.85] |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_window_req` | change of fdnr2's Req with its port at vcm +- 0.25 V | at most 2 % | 3.493 (-40 C); 5.001 (85 C) [-3] | 4.25 (-40 C); 3.628 (85 C) [-2.25] | 2.812 (-40 C); 12.21 (85 C) [-10.2] | missed, pending | schematic |
+| `fdnr2_window_d` | change of fdnr2's D with its port at vcm +- 0.25 V | at most 2 % | 4.777 (-40 C); 38 (85 C) [-36] | 8.149 (-40 C); 27.93 (85 C) [-25.9] | 4.165 (-40 C); 80.48 (85 C) [-78.5] | missed, pending | schematic |
+| `fdnr4_window_req` | change of fdnr4's Req with its port at vcm +- 0.25 V | at most 2 % | 3.516 (-40 C); 5.035 (85 C) [-3.04] | 4.304 (-40 C); 3.596 (85 C) [-2.3] | 2.809 (-40 C); 12.16 (85 C) [-10.2] | missed, pending | schematic, fdnr4 extracted |
+| `fdnr4_window_d` | change of fdnr4's D with its port at vcm +- 0.25 V | at most 2 % | 3.848 (-40 C); 31.78 (85 C) [-29.8] | 5.999 (-40 C); 23.97 (85 C) [-22] | 3.477 (-40 C); 68.9 (85 C) [-66.9] | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_port_offset` | sigma of fdnr2's port DC offset in the whole filter (node na), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.35 [-11.9] |  |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr4_port_offset` | sigma of fdnr4's port DC offset in the whole filter (node nb), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.06 [-11.6] |  |  | missed, pending | schematic, fdnr4 extracted |
+| `lock_tracking` | small-signal Rx of a k = 1 slave on a tracking unit against R_lock (ibt + I_dac)/(2 ibt), no mismatch | -5 to 0 % | -2.809 [+2.19] | -2.331 [+2.33] | -1.839 [+1.84] | met | schematic |
+| `lock_gate_margin` | distance of the lock amplifier's output vgl from either rail | at least 0.2 V | 0.9901 [+0.79] | 1.014 [+0.814] | 1.05 [+0.85] | met | schematic |
+| `lock_common_mismatch` | sigma of the common Rx that the lock sets, over mismatch samples, typical corner | at most 1 % | 1.184 [-0.184] | no value | no value | missed, pending | schematic |
+| `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 63.04; 63.58; 64.01; 63.72; 63.18; 63.37; 63.47; 63.6; 64.08; 64.15; 63.32; 64.24; 64.16; 63.4; 64.39; 63.32; 63.52; 64.2; 63.61; 63.72 [+18] |  | met | schematic, fdnr4 extracted |
 
-![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
+![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
 
-Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; step bench, schematic, with fdnr4 extracted from its drawn layout.
+Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; step bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
+![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
 
-Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; thd bench, schematic, with fdnr4 extracted from its drawn layout.
+Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; thd bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ![Largest deviation of each mismatch sample from the corner-scaled ladder, DC to its edge, on the slow corner's code at 3.0 V, -40 and 85 C. Run: `make mc` (`signoff sim signoff/venladder.toml yield --samples 100`, fixed seeds, into build/mc); yield bench, schematic, with fdnr4 extracted from its drawn layout. The whole run draws the same seeds for the yield row.](mc_histogram.png)
 
@@ -133,7 +134,7 @@ Largest deviation of each mismatch sample from the corner-scaled ladder, DC to i
 
 ## Noise
 
-The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 04:41 UTC, read on commit e933d2a; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
+The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
 
 | rank | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
@@ -189,8 +190,10 @@ fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/p
 
 What stays open, one line for each entry of signoff/pending, in the file's own words (their figures are from the runs that each line names).
 
-- `yield_cold_hot` (specification row): 0.93 of 100 samples within 1 dB at -40 C and 0.81 at 85 C (limit 0.95 at each), `make test` run of c2d2040. Three attempts recorded: 0.11/0.11 (plan-v2 lock), 0.98/0.67 (plan-v3 lock and stacked cells), 0.93/0.81 (fdnr4's Rc for the extracted lag, codes searched again; the same in the clean-clone run of 8d72f2f and after the settled operating point, since the slow corner's op converged by Newton in both). Every failing sample fails on the edge: at -40 C 7 sit 1.6 to 2.8 % above the ladder, at 85 C 19 sit 1.9 to 4.6 % below it (edge mean +0.63 and -1.47 %, sigma 0.95 and 0.84 %). Causes left: the edge drift on one code (edge_drift, the NMOS followers' body effect) and the edge spread from mismatch (lock_common_mismatch, the port offsets)
-- `cell_window` (project row): 25.6 % at vcm + 0.4 V at ff, 3.0 V, 85 C on the stacked cells (limit 5 %; 3.9 % at tt, 27 C alone within it), `make test` run of c2d2040: the followers' PMOS sources leave saturation at the top of the window hot
+- `yield_cold_hot` (specification row): 0.93 of 100 samples within 1 dB at -40 C and 0.81 at 85 C (limit 0.95 at each), `make test` run of c2d2040. Three attempts recorded: 0.11/0.11 (plan-v2 lock), 0.98/0.67 (plan-v3 lock and stacked cells), 0.93/0.81 (fdnr4's Rc for the extracted lag, codes searched again; the same in the clean-clone `.ci/run` of b3ead16). Every failing sample fails on the edge: at -40 C 7 sit 1.6 to 2.8 % above the ladder, at 85 C 19 sit 1.9 to 4.6 % below it (edge mean +0.63 and -1.47 %, sigma 0.95 and 0.84 %). Causes left: the edge drift on one code (edge_drift, the NMOS followers' body effect) and the edge spread from mismatch (lock_common_mismatch, the port offsets)
+- `passband_dev` (specification row): 2.32 dB at ss_3v0_m40 from DC to 16 kHz as the row reads (limit 0.5 dB; 0.313 dB at tt, 0.316 dB at ff), ac bench, `signoff sim` on 23efcd6 (schematic, fdnr4 extracted). At ss the ladder's edge is 12.5 kHz, so 16 kHz lies on its skirt at 1.28 times the edge, where 1 % of edge error costs about 1.24 dB, and the committed code puts the edge +0.74 % above the ladder. The trim target on the ladder itself is the fix left
+- `step_stability` (specification row): 5.39 % of the ladder's own 50 mV output step at ss_3v0_m40 (limit 5 %; 3.89 % at tt, 4.24 % at ff), step bench, `signoff sim` on 23efcd6 (schematic, fdnr4 extracted); the figure had been divided by the 100 mV input step. The largest difference comes 0.11 ms after the step, with the filter's output below the ladder's; its cause was not separated
+- `cell_window` (project row): 25.6 % at vcm + 0.4 V at ff, 3.0 V, 85 C on the stacked cells (limit 5 %); every other point is over 5 % too but ff at -40 C (3.9 %): 5.1 / 14.2 % at tt and 6.5 / 10.9 % at ss, -40 / 85 C, `make test` run of c2d2040: the followers' PMOS sources leave saturation at the top of the window hot
 - `edge_drift` (project row): -2.31 % between -40 and 85 C at ss, 3.0 V on the slow corner's code (limit +-0.3 %), `make test` run of c2d2040. The gain product's body-effect drift alone is -3.65 % of D
 - `fdnr2_gain_drift` (project row): -3.65 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), `make test` run of c2d2040: gmb/gm of the NMOS followers rises with temperature; an NMOS with its bulk on its source (isolated p-well) is the fix left
 - `fdnr4_gain_drift` (project row): -3.66 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), fdnr4 extracted, `make test` run of c2d2040; same cause as fdnr2
@@ -206,3 +209,5 @@ What stays open, one line for each entry of signoff/pending, in the file's own w
 - `offset_stretch` (project item): stretch row, printed only: the 3-sigma bounds read -225 and +212 mV (mean -6.2 mV, sigma 72.9 mV of the output node) over 100 samples at tt (limit 15 mV), `make test` run of c2d2040; the Z1 mirror imbalance into the 10 MOhm bleeder path
 - `lock_second_balance` (project item): codes 27 to 31 at ff_3v6_85: the lock's op sits on a second balance, lock error -29 %, gate 2.25 V, unit Rx 49.0 kOhm against 69.5 kOhm on code 26 (model bench's lock deck in `make model-curve`, and the whole filter's ac on code 28), so the trim range there holds codes 0 to 26; the start-up transient on those codes was not run, and every filter bench voids a run more than 1 % off balance
 - `port_servo` (project item): a DC servo on the FDNR ports is not built; if it is, it compares each port with a replica bleeder divider from in to vcm, never with vcm, so the DC response stays
+- `isowell:lvs:isowell` (project item): tool: signoff 1.6c sends a schematic that holds the kit's isolbox to the kit's KLayout deck and then refuses it ("in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit"), for xiso written as an X line or a D line and with diodes.lib among the cell's schematic files; with the isolbox left out, Magic and netgen match the two NMOS (2 devices and 5 ports). Standing in, `make isowell-trial`: netgen by hand on the schematic without the isolbox (sizes compared), layout/isowell_check.py matching the drawn box (w, l, ring, nBuLay, tap nets) with the schematic's isolbox and adding it to Magic's netlist, and signoff's pex match of that netlist with the whole schematic (run of 00b3cc2)
+- `plan_v4_cell` (project item): the CC-CFA with its NMOS followers in isolated p-wells and their isolbox (plan v4, V1, V4), the lock masters from its unit devices (V2, V3), the lock's single balance on every code (V5) and fdnr4 drawn with eight isolated wells are designed but not in the design: they stand in commit 6cbec06, merged into the history with the design left as it was. On their own benches (schematic; fdnr4 extracted where named): gain drift +0.22 / +0.21 % (fdnr4 extracted), cell_window 0.74 to 1.23 %, the four window rows 0.59 % at most, knee beta 0.56 % and Rx fall 0.58 up to 1.54 uA at ss, 85 C, fdnr2 lag -12 / -11 ns, fdnr4 lag -47.5 / +3.9 ns extracted, and on 3f2ed69, whose start-up pull-down 6cbec06 set back to the PMOS on vgl without a run since, lock_tracking -1.05 to -3.82 %, codes 0, 31 and the committed code locked from a ramp at every corner, chord drift +0.73 % and tracking drift -0.63 % at ss (limits 0.15 and 0.3 %). Left: the whole filter's Newton op fails at tt and ff from its nodesets (the slow corner converges), so the trim search and the sign-off benches there hang on the transient fallback; the trim codes were not searched again on the new cell

@@ -352,7 +352,9 @@ stays on the plan-v3 cells. Its own design notes carry every figure; the main fi
   source stepping fail there (the slow corner converges), and the fallback transient op is slow or stops on
   'timestep too small' at an isolbox junction unless the sources ramp and the step is 0.5 us at ff. The trim search
   and the sign-off benches then cannot run in CI's time, so the design was not switched. Cause not traced; the lock
-  top and the cell benches converge on their own.
+  top and the cell benches converge on their own. One ac bench at tt finished on the fallback after 17 minutes and
+  read a DC gain of -40 dB, both ports 183 mV off their division and 21 dB at the zeros: an arm rests in a wrong DC
+  state there, which is the next thing to look at.
 
 ## Model
 
