@@ -12,23 +12,21 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
+NODESET_DUMPS = $(foreach c,$(CORNERS),$(NODESET_DIR)/opdump/$(c)/spec/opdump/$(c)/nodes.txt)
 
-.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout lvs pex isowell-trial fdnr-picture layout-rules model-check model-curve
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout fdnr-extract lvs lvs-own pex isowell-trial fdnr-picture layout-rules model-check model-curve lock-codes
 
-# The benches' nodesets: the op of benches/opdump.sp (the whole filter) and benches/opdump_stab.sp (the lock-loop
-# top) at the three corners on the current netlists (the drawn fdnr4 extracted), turned by benches/nodeset.py into
-# build/nodeset/filter.inc and stab.inc
-NODESET_DECKS := opdump:filter opdump_stab:stab
+# The benches' nodesets: the op of benches/opdump.sp (the whole filter, the drawn fdnr4 extracted) at the three
+# corners, turned by benches/nodeset.py into build/nodeset/filter.inc and, under the lock-loop top's names, stab.inc
 nodeset: fdnr-layout
+	$(MAKE) --no-print-directory pex
 	rm -rf $(NODESET_DIR) && mkdir -p $(NODESET_DIR)
-	for deck in $(NODESET_DECKS); do for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $${deck%%:*} --corner $$corner --samples 0 --out $(NODESET_DIR)/$${deck%%:*}/$$corner -j 1 \
-	    > $(NODESET_DIR)/$${deck%%:*}-$$corner.log 2>&1 & \
-	done; done; wait
-	for deck in $(NODESET_DECKS); do \
-	  $(PYTHON) benches/nodeset.py $(NODESET_DIR)/$${deck##*:}.inc \
-	    $(foreach c,$(CORNERS),$(NODESET_DIR)/$${deck%%:*}/$(c)/spec/$${deck%%:*}/$(c)/nodes.txt) || exit 1; \
-	done
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --samples 0 --out $(NODESET_DIR)/opdump/$$corner -j 1 \
+	    > $(NODESET_DIR)/opdump-$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/nodeset.py $(NODESET_DIR)/filter.inc $(NODESET_DUMPS)
+	$(PYTHON) benches/nodeset.py --lock-loop $(NODESET_DIR)/stab.inc $(NODESET_DUMPS)
 
 # AC, step and 2 kHz transient of the whole filter at one corner. signoff sim judges every row at the corner given;
 # benches/verdict.py reads its table and fails on a failed simulation or on a missed row that applies at that corner
@@ -90,6 +88,19 @@ crossings: nodeset
 	    > build/crossings-$$bench.log 2>&1 || echo "crossings: $$bench failed, see build/crossings-$$bench.log"; \
 	done
 
+# The lock's balance on all 32 codes at the three corners, from the operating point and from a 10 us supply ramp,
+# on the lock alone (benches/lock_codes.py); writes docs/lock-codes.md and fails on any code off balance.
+# LOCK_CODES=0,16,31 runs some codes only, and the record then fails on the codes left out.
+LOCK_CODES ?=
+LOCK_CODES_JOBS ?= 2
+lock-codes:
+	rm -rf build/lock_codes && mkdir -p build/lock_codes
+	status=0; for corner in $(CORNERS); do \
+	  LOCK_CODES=$(LOCK_CODES) LOCK_CODES_JOBS=$(LOCK_CODES_JOBS) $(SIGNOFF) sim $(CONFIG) lock_codes --corner $$corner \
+	    --samples 0 --out build/lock_codes/$$corner -j 1 > build/lock_codes/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) benches/lock_codes_record.py build/lock_codes docs/lock-codes.md || status=1; exit $$status
+
 # The model against the transistors on the committed codes, the three corners in parallel
 model-check: nodeset
 	mkdir -p build
@@ -123,24 +134,58 @@ model-curve: nodeset
 fdnr-layout:
 	mkdir -p build
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/fdnr4.tcl > build/fdnr-layout.log 2>&1 || (cat build/fdnr-layout.log; exit 1)
-	@grep "bounding box" build/fdnr-layout.log
+	@grep "bounding box\|fdnr4 well" build/fdnr-layout.log
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $(LAYOUT_DIR)/fdnr4_magic.gds build/gds/fdnr4.gds
 
-# Magic's DRC, then the kit's KLayout deck and netgen's match through signoff
+# Magic's flat extraction of the built GDS: the netlist for netgen (build/extract/fdnr4_lvs.spice) and the C-only
+# one (fdnr4.spice), both given the schematic's subcircuit line
+EXTRACT_DIR := build/extract
+FDNR_SCHEMATIC := cells/fdnr4.spice cells/cccfa.spice
+fdnr-extract:
+	mkdir -p $(EXTRACT_DIR) build/lvs
+	CELL=fdnr4 EXTRACT_DIR=$(EXTRACT_DIR) $(MAGIC) layout/extract_magic.tcl > build/fdnr-extract.log 2>&1 \
+	  || (tail -20 build/fdnr-extract.log; exit 1)
+	$(PYTHON) layout/magic_netlist.py $(EXTRACT_DIR)/fdnr4_lvs.spice $(FDNR_SCHEMATIC) --cell fdnr4 --drop-shorted \
+	  -o build/lvs/fdnr4_layout.spice
+	$(PYTHON) layout/magic_netlist.py $(EXTRACT_DIR)/fdnr4.spice $(FDNR_SCHEMATIC) --cell fdnr4 -o $(EXTRACT_DIR)/fdnr4_ports.spice
+
+# Magic's DRC, the kit's KLayout deck and signoff's LVS, then the own match. signoff's LVS refuses a schematic with
+# an isolbox (signoff/pending), so netgen matches the layout with the flattened schematic less its isolbox, and
+# layout/isowell_check.py matches every drawn well with the schematic's isolbox
 lvs:
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/drc_magic.tcl > build/fdnr-drc-magic.log 2>&1
 	@grep "^DRC:" build/fdnr-drc-magic.log || true
 	@grep -q "^magic_drc_errors = 0$$" build/fdnr-drc-magic.log || (grep magic_drc_errors build/fdnr-drc-magic.log; exit 1)
 	$(SIGNOFF) run signoff/fdnr.toml --only drc,lvs
+	$(MAKE) --no-print-directory lvs-own
 
-# C-only extraction, written to build/extracted/fdnr4.spice
-pex:
-	$(SIGNOFF) extract signoff/fdnr.toml fdnr4
+lvs-own: fdnr-extract
+	$(KLAYOUT_PYTHON) layout/flat_schematic.py $(FDNR_SCHEMATIC) --cell fdnr4 --no-isolbox -o build/lvs/fdnr4_noiso.spice
+	cd build/lvs && netgen -batch lvs "fdnr4_layout.spice fdnr4" "fdnr4_noiso.spice fdnr4" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl netgen.out > netgen.log 2>&1
+	@grep -q "^Final result: Circuits match uniquely.$$" build/lvs/netgen.out && \
+	  ! grep -q "Property errors were found" build/lvs/netgen.out \
+	  || (grep -A12 "^Subcircuit summary" build/lvs/netgen.out; grep "^Final result" build/lvs/netgen.out; \
+	      echo "fdnr4: netgen finds the layout unlike the schematic without its isolbox"; exit 1)
+	@echo "fdnr4: netgen matches the layout with the schematic without its isolbox"
+	$(KLAYOUT_PYTHON) layout/isowell_check.py build/gds/fdnr4.gds $(FDNR_SCHEMATIC) --cell fdnr4 \
+	  > build/lvs/isowell_check.log || (grep "mismatch" build/lvs/isowell_check.log; exit 1)
+	@grep "^isowell_mismatches" build/lvs/isowell_check.log
+
+# C-only extraction with the isolbox of every drawn well added (Magic extracts none), the netlist that
+# signoff/fdnr.toml and signoff/venladder.toml name as fdnr4's extracted; signoff's pex check matches it
+pex: fdnr-extract
+	$(KLAYOUT_PYTHON) layout/isowell_check.py build/gds/fdnr4.gds $(FDNR_SCHEMATIC) --cell fdnr4 \
+	  --ext $(EXTRACT_DIR)/fdnr4.ext --extracted $(EXTRACT_DIR)/fdnr4_ports.spice --write $(EXTRACT_DIR)/fdnr4_own.spice \
+	  > $(EXTRACT_DIR)/isowell_check.log || (grep "mismatch" $(EXTRACT_DIR)/isowell_check.log; exit 1)
+	@grep "^extracted_\|^isowell_mismatches" $(EXTRACT_DIR)/isowell_check.log
+	$(SIGNOFF) run signoff/fdnr.toml --only pex
 
 # Isolated p-well trial on one follower stack (layout/isowell.toml, outside signoff/). Magic extracts no isolbox,
 # so layout/isowell_check.py matches the drawn box with the schematic's and adds it to Magic's netlist, which
-# isowell.toml signs off as its own extraction; netgen also matches the schematic without the isolbox by hand
+# isowell.toml signs off as its own extraction. signoff's LVS refuses the isolbox (the fdnr4 row in signoff/pending),
+# so netgen matches the schematic without the isolbox by hand in its place
 ISO_DIR := build/isowell
 isowell-trial:
 	mkdir -p $(ISO_DIR) build/gds
@@ -162,7 +207,7 @@ isowell-trial:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(ISO_DIR)/
 	cd $(ISO_DIR) && PDK=ihp-sg13g2 ngspice -b ../../layout/isolbox_cap.sp > isolbox_cap.log 2>&1
 	@grep "_ff = " $(ISO_DIR)/isolbox_cap.log
-	$(SIGNOFF) run layout/isowell.toml --only drc,lvs,pex
+	$(SIGNOFF) run layout/isowell.toml --only drc,pex
 	$(SIGNOFF) extract layout/isowell.toml isowell
 
 # The project's own measure of LU.b and the wide-metal spacing rules on the drawn cell
@@ -183,7 +228,7 @@ signoff:
 pending:
 	@cat signoff/pending
 
-test: meas-test fdnr-layout layout-rules nodeset signoff pending
+test: meas-test fdnr-layout lvs layout-rules nodeset signoff pending
 
 clean:
 	rm -rf build

@@ -1,15 +1,24 @@
 """Nodesets for the benches, from the operating points that benches/opdump.sp prints at each corner.
 
-    python3 benches/nodeset.py OUT.inc NODES.txt [NODES.txt ...]
+    python3 benches/nodeset.py [--lock-loop] OUT.inc NODES.txt [NODES.txt ...]
 
 Each NODES.txt is one corner's op of one deck: it starts with "iref_scale = K" (the corner's key, as in
 trim/codes.inc) and lists "node = volts".
-Nodes inside the kit's devices are left out: the models' own (n.*, or names with #), cap_cmim's inner node 1
-and rhigh's thermal node dt, which the extracted netlist's names do not reach in every deck. OUT.inc gets one
+Nodes inside the kit's devices are left out: the models' own (n.*, such as n.x.xm1.nsg13_hv_nmos#bi), cap_cmim's
+inner node 1 and rhigh's thermal node dt, which the extracted netlist's names do not reach in every deck. The nets
+that Magic names in the drawn fdnr4 (a_183012_210#, w_104016_19664#) are circuit nodes and stay: without them
+Newton starts those nets at zero and needs about 1000 iterations at tt. OUT.inc gets one
 .nodeset line a node, for the decks that hold the same circuit as the deck that printed the dumps. A deck sees
 its corner only through its parameters, so every value is chosen by iref_scale, with the boundaries halfway
 between the corners' keys. A nodeset is a starting guess for Newton, nothing more; a dump that cannot be read
 whole, or a node that some corner lacks, stops the script.
+
+With --lock-loop the dumps of the whole filter (benches/opdump.sp) give the nodesets of the lock-loop top
+(benches/common/lockloop.inc), which holds the same blocks under the same instance names: the blocks' nodes and the
+bias lines lose the filter's xdut. prefix, the lock's gate line vgl sets both sides of the opened gate (vgla, vglb),
+vcm sets the vcm cell's opened sense input (vcms), and each port sets its damping node (nad, nbd). The ladder's own
+nodes and the filter bench's sources are left out. From these Newton converges in 12 iterations at tt, where the
+lock-loop top's own 20 ms transient op had taken over 25 minutes.
 """
 
 import re
@@ -24,7 +33,7 @@ class NodesetError(Exception):
 
 
 def device_internal(name):
-    return name.startswith("n.") or "#" in name or name.rsplit(".", 1)[-1] in ("1", "dt")
+    return name.startswith("n.") or name.rsplit(".", 1)[-1] in ("1", "dt")
 
 
 def read_dump(path):
@@ -78,6 +87,31 @@ def nodesets(dumps):
     return {node: expression([(key, nodes[node]) for key, nodes in dumps]) for node in sorted(common)}
 
 
+LOCK_LOOP_BLOCKS = ("xf2.", "xf4.", "xbias.", "xdac.", "xlock.", "xvcm.", "xbuf.")
+LOCK_LOOP_LINES = ("na", "nb", "idac", "ibma", "ibmb", "ibea", "ibt", "ibdac", "ib_vcm", "ib_out",
+                   "ib1_2", "ib2_2", "ibw1_2", "ibw2_2", "ib1_4", "ib2_4", "ibw1_4", "ibw2_4")
+LOCK_LOOP_TOP = ("vdd", "iref", "vcm", "out", "code0", "code1", "code2", "code3", "code4",
+                 "c0s", "c1s", "c2s", "c3s", "c4s")
+LOCK_LOOP_ALIASES = {"vgl": ("vgla", "vglb"), "vcm": ("vcm", "vcms"), "na": ("na", "nad"), "nb": ("nb", "nbd")}
+
+
+def lock_loop_nodes(nodes):
+    """The filter's {node: volts} under the lock-loop top's names."""
+    out = {}
+    for name, volts in nodes.items():
+        if name.startswith("xdut."):
+            inner = name[len("xdut."):]
+            if inner.startswith(LOCK_LOOP_BLOCKS) or inner in LOCK_LOOP_LINES or inner == "vgl":
+                for alias in LOCK_LOOP_ALIASES.get(inner, (inner,)):
+                    out[alias] = volts
+        elif name in LOCK_LOOP_TOP:
+            for alias in LOCK_LOOP_ALIASES.get(name, (name,)):
+                out[alias] = volts
+    if "vgla" not in out or not any(node.startswith("xlock.") for node in out):
+        raise NodesetError("the dump holds no lock (xdut.vgl, xdut.xlock.*): not the whole filter's")
+    return out
+
+
 def write(path, sets, about):
     lines = [f"* {about}", "* Written by benches/nodeset.py (make nodeset); not edited, not committed."]
     lines += [f".nodeset v({node})={value}" for node, value in sets.items()]
@@ -85,11 +119,19 @@ def write(path, sets, about):
 
 
 def main(argv):
+    argv = list(argv)
+    lock_loop = "--lock-loop" in argv
+    if lock_loop:
+        argv.remove("--lock-loop")
     if len(argv) < 3:
-        raise NodesetError("usage: nodeset.py OUT.inc NODES.txt [NODES.txt ...]")
+        raise NodesetError("usage: nodeset.py [--lock-loop] OUT.inc NODES.txt [NODES.txt ...]")
     out = Path(argv[1])
-    sets = nodesets([read_dump(path) for path in argv[2:]])
-    write(out, sets, f"Nodesets by corner, from {', '.join(argv[2:])}.")
+    dumps = [read_dump(path) for path in argv[2:]]
+    if lock_loop:
+        dumps = [(key, lock_loop_nodes(nodes)) for key, nodes in dumps]
+    sets = nodesets(dumps)
+    view = "the lock-loop top's nodesets by corner" if lock_loop else "Nodesets by corner"
+    write(out, sets, f"{view[0].upper()}{view[1:]}, from {', '.join(argv[2:])}.")
     print(f"nodeset: {len(sets)} nodes from {len(argv) - 2} corners into {out}")
 
 

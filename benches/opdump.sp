@@ -9,10 +9,22 @@ Vlad lin 0 dc 0 ac 1
 .control
 set num_threads=1
 .include common/code.inc
-* Where Newton fails, the op is a 20 ms transient: the 10 MOhm bleeders and the lock settle well within
-* it, so the nodesets start every bench near its settled op. Its step is held to 2 us: at tt on code 10 the
-* lock-loop deck's transient stopped on 'timestep too small' at 5 and 10 us and finished at 1, 2 and 3 us.
-optran 1 1 1 2u 20m 0
+* Where Newton fails, the op is a 20 ms transient: the 10 MOhm bleeders and the lock settle well within it, so the
+* nodesets start every bench near its settled op. The sources ramp over its first 10 us. With the isolated wells
+* and the rebuilt masters a stepped start stopped on 'timestep too small' at tt and ff, a 1 us step at ff (on an
+* isolbox junction of fdnr2), and 0.5 us finished there.
+* Without nodesets Newton, gmin and source stepping fail at tt and ff and cost about four minutes there, so those
+* corners go to the transient at once; the slow corner converges on gmin stepping.
+option trtol=1
+if corner_key > 1.05
+  optran 0 0 0 0.5u 20m 10u
+else
+  if corner_key > 0.95
+    optran 0 0 0 1u 20m 10u
+  else
+    optran 1 1 1 1u 20m 10u
+  end
+end
 set width=256
 echo "iref_scale = $&corner_key" > nodes.txt
 op

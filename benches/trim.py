@@ -1,7 +1,12 @@
-"""Trim search at one corner, on the circuit without mismatch: the code whose passband edge lies 0.6 to 1.0 % above
-the corner-scaled ladder's, nearest to 0.75 %. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so the
-search bisects and then looks at the neighbours. Run by signoff as a command bench; writes trim.json in
-$SIGNOFF_DIR for benches/trim_collect.py and prints the chosen code's figures.
+"""Trim search at one corner, on the circuit without mismatch: the code whose passband edge lies -0.2 to +0.2 %
+about the corner-scaled ladder's, nearest to it. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so
+the search walks from the corner's committed code, on whose op the nodesets were made, one code at a time towards
+the target until the error changes side, and keeps the nearer of the two codes. Newton converges from the nodesets
+on the committed code; on another code it may not (at tt and ff even the next code fails), and then the op is a
+20 ms transient with the sources ramped over 10 us, as benches/opdump.sp makes the nodesets, which settles the
+bleeders and the lock, not signoff's 1 ms fallback.
+Run by signoff as a command bench; writes trim.json in $SIGNOFF_DIR for benches/trim_collect.py and prints the
+chosen code's figures.
 """
 
 import json
@@ -19,8 +24,10 @@ from figures import filter_edge, ladder_reference, record  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
 
 CODES = range(32)
-WINDOW_PCT = (0.6, 1.0)
-TARGET_PCT = 0.8
+WINDOW_PCT = (-0.2, 0.2)
+TARGET_PCT = 0.0
+# the transient op's step: 1 us stopped on 'timestep too small' at ff (an isolbox junction of fdnr2)
+OPTRAN_STEP = {"ff": "0.5u"}
 
 # The header comes after dut.inc, whose default .params it must override: the last .param wins.
 DECK = """* trim search at {corner}
@@ -35,6 +42,8 @@ Vlad lin 0 dc 0 ac 1
 set num_threads=1
 let code = {code}
 .include {root}/benches/common/bits.inc
+option trtol=1
+optran 1 0 0 {optran_step} 20m 10u
 op
 .include {root}/benches/common/lock.inc
 ac lin 1 100k 100k
@@ -56,7 +65,8 @@ def simulate(folder, code):
     """The ac record of the whole filter on one code, from its own ngspice run in folder."""
     deck = folder / f"trim_{code}.sp"
     deck.write_text(DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, code=code))
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, code=code,
+                                optran_step=OPTRAN_STEP.get(os.environ["SIGNOFF_CORNER"][:2], "1u")))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"trim_{code}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -72,20 +82,17 @@ def run(folder, code):
     return edge_error(simulate(folder, code))
 
 
-def search(measure):
-    """{code: edge error} of the codes tried: bisection on the monotonic error, then both neighbours."""
-    errors = {}
-    low, high = CODES[0], CODES[-1]
-    while low <= high:
-        middle = (low + high) // 2
-        errors[middle] = measure(middle)
-        if errors[middle] > TARGET_PCT:
-            low = middle + 1
-        else:
-            high = middle - 1
-    for code in (low - 1, low, low + 1):
-        if CODES[0] <= code <= CODES[-1] and code not in errors:
-            errors[code] = measure(code)
+def search(measure, start):
+    """{code: edge error} of the codes tried: from start one code at a time towards the target, until the error
+    changes side or the range ends."""
+    errors = {start: measure(start)}
+    step = 1 if errors[start] > TARGET_PCT else -1
+    code = start
+    while CODES[0] <= code + step <= CODES[-1]:
+        code += step
+        errors[code] = measure(code)
+        if (errors[code] > TARGET_PCT) != (errors[start] > TARGET_PCT):
+            break
     return errors
 
 
@@ -97,10 +104,20 @@ def choose(errors):
     return code, bool(inside)
 
 
+def committed_code(iref_scale, path=ROOT / "trim" / "codes.inc"):
+    """The code that trim/codes.inc gives the corner of iref_scale, the one its nodesets were made on."""
+    lines = Path(path).read_text().splitlines()
+    for condition, assignment in zip(lines, lines[1:]):
+        if condition.startswith("if abs(corner_key - ") and abs(float(condition.split(" - ")[1].split(")")[0])
+                                                                   - iref_scale) < 1e-6:
+            return int(assignment.split("=")[1])
+    raise MeasError(f"{path} has no code for iref_scale {iref_scale}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        errors = search(lambda code: run(folder, code))
+        errors = search(lambda code: run(folder, code), committed_code(float(os.environ["SIGNOFF_IREF_SCALE"])))
     except MeasError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

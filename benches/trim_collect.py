@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from trim import WINDOW_PCT
+
 
 def main(folders):
     records = []
@@ -17,7 +19,7 @@ def main(folders):
         sys.exit("trim_collect: two corners share an iref_scale, so the decks could not tell them apart")
     lines = ["* Trim codes, one a corner, keyed by the corner's iref_scale (a deck sees its corner only through the",
              "* parameters it is given). Written by `make trim` (benches/trim.py, benches/trim_collect.py); not edited.",
-             "* corner  iref_scale  code  edge_err_pct  in the 0.6..1.0 % window"]
+             f"* corner  iref_scale  code  edge_err_pct  in the {WINDOW_PCT[0]:+g}..{WINDOW_PCT[1]:+g} % window"]
     for record in records:
         lines.append(f"* {record['corner']}  {record['iref_scale']:g}  {record['code']}  {record['edge_err_pct']:.3f}"
                      f"  {'yes' if record['in_window'] else 'no'}")

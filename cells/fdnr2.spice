@@ -11,11 +11,11 @@ xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
 
 * INTEGRATING CAPACITORS WITH LEAD RESISTORS
 * C1 and C2 carry the measured gain product, so D sits on its design value at
-* tt. Rc puts the residual lag near -30 ns at ss, -40 C.
-xrc1 z1 t1 vss rhigh w=2u l=7.66u b=0
-xc1 t1 vss cap_cmim w=165.39u l=165.39u
-xrc2 z2 t2 vss rhigh w=2u l=7.66u b=0
-xc2 t2 vss cap_cmim w=165.39u l=165.39u
+* tt. Rc puts the residual lag near -12 and -11 ns at ss, 3.0 V, -40 and 85 C.
+xrc1 z1 t1 vss rhigh w=2u l=10.1u b=0
+xc1 t1 vss cap_cmim w=191.95u l=191.95u
+xrc2 z2 t2 vss rhigh w=2u l=10.1u b=0
+xc2 t2 vss cap_cmim w=191.95u l=191.95u
 
 * WIRE LOADS
 * Estimated, as fdnr2 is not drawn (the drawn fdnr4's extraction reads 19 to 97 fF on these nets).

@@ -11,12 +11,13 @@ xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
 
 * INTEGRATING CAPACITORS WITH LEAD RESISTORS
 * C1 and C2 carry the measured gain product, so D sits on its design value at
-* tt. Rc (8.6 um) is set on the extracted layout, whose wiring adds about
-* 170 ns of lag: it centres the residual lag between -40 and 85 C at ss,
-* -57 and +8 ns. rhigh's tempco makes Rc C fall faster hot than the lag does.
-xrc1 z1 t1 vss rhigh w=2u l=8.6u b=0
-xc1 t1 vss cap_cmim w=157.18u l=157.18u
-xrc2 z2 t2 vss rhigh w=2u l=8.6u b=0
-xc2 t2 vss cap_cmim w=157.18u l=157.18u
+* tt. Rc is set on the extraction, whose wiring and wells add about 250 ns of
+* lag at ss: 10.66 um puts the residual near -47 and +4 ns at ss, 3.0 V, -40
+* and 85 C. rhigh's tempco makes Rc C fall faster hot than the lag does, so no
+* length brings both ends inside -50 to 0 ns on this layout.
+xrc1 z1 t1 vss rhigh w=2u l=10.66u b=0
+xc1 t1 vss cap_cmim w=182.32u l=182.32u
+xrc2 z2 t2 vss rhigh w=2u l=10.66u b=0
+xc2 t2 vss cap_cmim w=182.32u l=182.32u
 
 .ends fdnr4

@@ -1,8 +1,8 @@
 .subckt idac5 out ib code4 code3 code2 code1 code0 vdd vss
 
-* The lock averages I_dac with an equal fixed source current, so the bits carry twice the weight
+* The lock averages I_dac with a fixed source current, so the bits carry twice the weight
 * that the Rx step needs: 1 % of I_dac a step, +-15.5 % over the range.
-* The fixed part carries 86 % of the output and sets the lock's ratio, so it is mirrored
+* The fixed part carries 85 % of the output and sets the lock's ratio, so it is mirrored
 * from the input at Vov about 0.3 V with L = 100 um (ten 10 um segments): sigma near 0.1 %
 * a device. The five bits need only LSB accuracy and run from their own low-density diode.
 
@@ -19,17 +19,18 @@ xmd9 d8 ib d9 vss sg13_hv_nmos w=10u l=10u
 xmd10 d9 ib vss vss sg13_hv_nmos w=10u l=10u
 
 * FIXED PART
-* 1.844 x input; trim takes up its mismatch
-xmf1 fc ib f1 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf2 f1 ib f2 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf3 f2 ib f3 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf4 f3 ib f4 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf5 f4 ib f5 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf6 f5 ib f6 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf7 f6 ib f7 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf8 f7 ib f8 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf9 f8 ib f9 vss sg13_hv_nmos w=18.44u l=10u ng=2
-xmf10 f9 ib vss vss sg13_hv_nmos w=18.44u l=10u ng=2
+* 1.767 x input; trim takes up its mismatch. With the bits at mid-range the output equals the lock's
+* source current (1.0385 units), so the lock amplifier's pair carries the least difference of the two.
+xmf1 fc ib f1 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf2 f1 ib f2 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf3 f2 ib f3 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf4 f3 ib f4 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf5 f4 ib f5 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf6 f5 ib f6 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf7 f6 ib f7 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf8 f7 ib f8 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf9 f8 ib f9 vss sg13_hv_nmos w=17.67u l=10u ng=2
+xmf10 f9 ib vss vss sg13_hv_nmos w=17.67u l=10u ng=2
 * Cascode holds the stack's drain at the diode's own Vds, whatever the lock node does
 xmfc out vcn fc vss sg13_hv_nmos w=11.5u l=2u ng=2
 

@@ -1,54 +1,171 @@
 .subckt rxmaster y x ib vdd vss mm=1
 
-* The translinear input cell of a k = 1 cccfa with W and L both x7 at the same current. Every 3 um device is
-* three 7 um segments and every 2 um device two; the mirror diodes and cascode bias keep the cell's own sizes,
-* since they only set the drains of M2 and M4. Z is not brought out.
+* UNIT DEVICES
+* The k = 1 slave's own units (cells/cccfa.spice), where every loop, follower and bias device is two of them in
+* series. Each master device is par units in parallel (as fingers) and 2 par in series, so it keeps the slave's
+* W/L and current at par^2 times its area. Edit these lines when the slave's units change.
+.param par=7 unit_ng=2 pf_ng=4
+.param nb_w=8u nb_l=2u pb_w=16u pb_l=2u
+.param m1_w=2u m3_w=13.8u m2_w=2u m4_w=13.8u mf_l=3u
+* Smallest p-well round each array, about four times its gate area as round the slave's stacks
+.param well_n1=50u well_x=42u
 
 * BIAS FROM IB
-xmbna ib ib mbn1 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xmbnb mbn1 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xmbp1a pb ib mbp11 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xmbp1b mbp11 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xmbpa pb pb mbp1 vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
-xmbpb mbp1 pb vdd vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+xmbn1 ib ib mbn1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn2 mbn1 ib mbn2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn3 mbn2 ib mbn3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn4 mbn3 ib mbn4 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn5 mbn4 ib mbn5 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn6 mbn5 ib mbn6 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn7 mbn6 ib mbn7 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn8 mbn7 ib mbn8 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn9 mbn8 ib mbn9 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn10 mbn9 ib mbn10 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn11 mbn10 ib mbn11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn12 mbn11 ib mbn12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn13 mbn12 ib mbn13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbn14 mbn13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq1 pb ib mbq1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq2 mbq1 ib mbq2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq3 mbq2 ib mbq3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq4 mbq3 ib mbq4 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq5 mbq4 ib mbq5 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq6 mbq5 ib mbq6 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq7 mbq6 ib mbq7 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq8 mbq7 ib mbq8 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq9 mbq8 ib mbq9 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq10 mbq9 ib mbq10 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq11 mbq10 ib mbq11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq12 mbq11 ib mbq12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq13 mbq12 ib mbq13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbq14 mbq13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp1 pb pb mbp1 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp2 mbp1 pb mbp2 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp3 mbp2 pb mbp3 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp4 mbp3 pb mbp4 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp5 mbp4 pb mbp5 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp6 mbp5 pb mbp6 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp7 mbp6 pb mbp7 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp8 mbp7 pb mbp8 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp9 mbp8 pb mbp9 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp10 mbp9 pb mbp10 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp11 mbp10 pb mbp11 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp12 mbp11 pb mbp12 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp13 mbp12 pb mbp13 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xmbp14 mbp13 pb vdd vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 
 * INPUT FOLLOWERS
-xm1a vdd y m11 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
-xm1b m11 y m12 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
-xm1c m12 y n1 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
-xm1sa n1 ib m1s1 vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xm1sb m1s1 ib vss vss sg13_hv_nmos w=28u l=7u ng=4 mm_ok={mm}
-xm3a vss y m31 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
-xm3b m31 y m32 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
-xm3c m32 y p1 p1 sg13_hv_pmos w=3.5u l=7u mm_ok={mm}
-xm3sa p1 pb m3s1 vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
-xm3sb m3s1 pb vdd vdd sg13_hv_pmos w=56u l=7u ng=7 mm_ok={mm}
+* M1 sits in an isolated p-well tied to its lower source n1
+* The isolbox's pins are the p-well, the NWell ring at vdd and the substrate, in the order that the kit's LVS
+* extracts them (S, I, Bn); its 0.97 fF/um2 junction sits between the first two.
+xm11 vdd y m11 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm12 m11 y m12 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm13 m12 y m13 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm14 m13 y m14 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm15 m14 y m15 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm16 m15 y m16 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm17 m16 y m17 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm18 m17 y m18 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm19 m18 y m19 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm110 m19 y m110 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm111 m110 y m111 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm112 m111 y m112 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm113 m112 y m113 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm114 m113 y n1 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm1s1 n1 ib m1s1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s2 m1s1 ib m1s2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s3 m1s2 ib m1s3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s4 m1s3 ib m1s4 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s5 m1s4 ib m1s5 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s6 m1s5 ib m1s6 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s7 m1s6 ib m1s7 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s8 m1s7 ib m1s8 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s9 m1s8 ib m1s9 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s10 m1s9 ib m1s10 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s11 m1s10 ib m1s11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s12 m1s11 ib m1s12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s13 m1s12 ib m1s13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm1s14 m1s13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+xm31 vss y m31 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm32 m31 y m32 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm33 m32 y m33 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm34 m33 y m34 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm35 m34 y m35 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm36 m35 y m36 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm37 m36 y m37 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm38 m37 y m38 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm39 m38 y m39 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm310 m39 y m310 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm311 m310 y m311 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm312 m311 y m312 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm313 m312 y m313 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm314 m313 y p1 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm3s1 p1 pb m3s1 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s2 m3s1 pb m3s2 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s3 m3s2 pb m3s3 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s4 m3s3 pb m3s4 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s5 m3s4 pb m3s5 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s6 m3s5 pb m3s6 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s7 m3s6 pb m3s7 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s8 m3s7 pb m3s8 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s9 m3s8 pb m3s9 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s10 m3s9 pb m3s10 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s11 m3s10 pb m3s11 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s12 m3s11 pb m3s12 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s13 m3s12 pb m3s13 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xm3s14 m3s13 pb vdd vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+xwn1 n1 vdd vss isolbox w={well_n1} l={well_n1}
 
 * OUTPUT PAIR AT X
-xm2a dp p1 m21 vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
-xm2b m21 p1 m22 vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
-xm2c m22 p1 x vss sg13_hv_nmos w=4.9u l=7u mm_ok={mm}
-xm4a dn n1 m41 x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
-xm4b m41 n1 m42 x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
-xm4c m42 n1 x x sg13_hv_pmos w=10.5u l=7u ng=2 mm_ok={mm}
+* M2 sits in an isolated p-well tied to X
+xm21 dp p1 m21 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm22 m21 p1 m22 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm23 m22 p1 m23 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm24 m23 p1 m24 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm25 m24 p1 m25 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm26 m25 p1 m26 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm27 m26 p1 m27 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm28 m27 p1 m28 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm29 m28 p1 m29 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm210 m29 p1 m210 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm211 m210 p1 m211 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm212 m211 p1 m212 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm213 m212 p1 m213 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm214 m213 p1 x x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+xm41 dn n1 m41 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm42 m41 n1 m42 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm43 m42 n1 m43 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm44 m43 n1 m44 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm45 m44 n1 m45 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm46 m45 n1 m46 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm47 m46 n1 m47 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm48 m47 n1 m48 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm49 m48 n1 m49 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm410 m49 n1 m410 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm411 m410 n1 m411 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm412 m411 n1 m412 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm413 m412 n1 m413 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xm414 m413 n1 x x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+xwx x vdd vss isolbox w={well_x} l={well_x}
 
 * MIRROR INPUTS
+* The slave's own at k = 1 and lz = 32; they only set the drains of M2 and M4
 xmpci dp vcp api vdd sg13_hv_pmos w=4u l=1u mm_ok={mm}
 xmpia api dp spi vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
 xmpib spi dp vdd vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
 xmnci dn vcn ani vss sg13_hv_nmos w=2u l=1u mm_ok={mm}
-xmnia ani dn sni vss sg13_hv_nmos w=8u l=16u mm_ok={mm}
-xmnib sni dn vss vss sg13_hv_nmos w=8u l=16u mm_ok={mm}
+xmnia ani dn sni1 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnib sni1 dn sni2 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnic sni2 dn sni3 vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
+xmnid sni3 dn vss vss sg13_hv_nmos w=16u l=8u ng=2 mm_ok={mm}
 
 * CASCODE BIAS AT A QUARTER OF IB
-xmcnsa vcn pb mcns1 vdd sg13_hv_pmos w=14u l=7u ng=2 mm_ok={mm}
-xmcnsb mcns1 pb vdd vdd sg13_hv_pmos w=14u l=7u ng=2 mm_ok={mm}
+xmcns vcn pb vdd vdd sg13_hv_pmos w=2u l=2u mm_ok={mm}
 xmcna vcn vcn scn1 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
 xmcnb scn1 vcn scn2 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
 xmcnc scn2 vcn scn3 vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
 xmcnd scn3 vcn vss vss sg13_hv_nmos w=0.6u l=10u mm_ok={mm}
-xmcpsa vcp ib mcps1 vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
-xmcpsb mcps1 ib vss vss sg13_hv_nmos w=7u l=7u mm_ok={mm}
+xmcps vcp ib vss vss sg13_hv_nmos w=1u l=2u mm_ok={mm}
 xmcpa vcp vcp scp vdd sg13_hv_pmos w=0.6u l=8u mm_ok={mm}
 xmcpb scp vcp vdd vdd sg13_hv_pmos w=0.6u l=8u mm_ok={mm}
 .ends rxmaster
@@ -65,6 +182,8 @@ xmb vcm xm ibmb vdd vss rxmaster
 * ibt is one tracking unit. The NMOS diode and the -I_test sink set I_test of master B, and the +I_test
 * source and the source current into s1 share the PMOS diode, so only those four devices set the ratio;
 * the turn-around pair cancels out of it.
+* I_src is 1.0385 units, the DAC's current at mid-range, so that I_src - I_dac stays within +-0.155 IB over the
+* codes and the amplifier's pair keeps its current at every IB up to the limit.
 xmtda ibt ibt mtd1 vss sg13_hv_nmos w=13.4u l=10u ng=2        ; input diode, Vov 0.3 V at 0.69 uA
 xmtdb mtd1 ibt mtd2 vss sg13_hv_nmos w=13.4u l=10u ng=2
 xmtdc mtd2 ibt mtd3 vss sg13_hv_nmos w=13.4u l=10u ng=2
@@ -107,12 +226,12 @@ xmtqc mtq2 tp mtq3 vdd sg13_hv_pmos w=27u l=10u ng=3
 xmtqd mtq3 tp mtq4 vdd sg13_hv_pmos w=27u l=10u ng=3
 xmtqe mtq4 tp mtq5 vdd sg13_hv_pmos w=27u l=10u ng=3
 xmtqf mtq5 tp vdd vdd sg13_hv_pmos w=27u l=10u ng=3
-xmtra s1 tp mtr1 vdd sg13_hv_pmos w=27u l=10u ng=3            ; I_src into s1
-xmtrb mtr1 tp mtr2 vdd sg13_hv_pmos w=27u l=10u ng=3
-xmtrc mtr2 tp mtr3 vdd sg13_hv_pmos w=27u l=10u ng=3
-xmtrd mtr3 tp mtr4 vdd sg13_hv_pmos w=27u l=10u ng=3
-xmtre mtr4 tp mtr5 vdd sg13_hv_pmos w=27u l=10u ng=3
-xmtrf mtr5 tp vdd vdd sg13_hv_pmos w=27u l=10u ng=3
+xmtra s1 tp mtr1 vdd sg13_hv_pmos w=28.04u l=10u ng=3         ; I_src into s1, 1.0385 I_test
+xmtrb mtr1 tp mtr2 vdd sg13_hv_pmos w=28.04u l=10u ng=3
+xmtrc mtr2 tp mtr3 vdd sg13_hv_pmos w=28.04u l=10u ng=3
+xmtrd mtr3 tp mtr4 vdd sg13_hv_pmos w=28.04u l=10u ng=3
+xmtre mtr4 tp mtr5 vdd sg13_hv_pmos w=28.04u l=10u ng=3
+xmtrf mtr5 tp vdd vdd sg13_hv_pmos w=28.04u l=10u ng=3
 
 * LOCK RESISTOR
 * Rs = 2 R_lock between the pair's sources, 8 in series x 4 in parallel of the R1 segment (rhigh 1 x 66.76 um),
@@ -182,66 +301,68 @@ xmcp3 cp2 vcpa cp3 vdd sg13_hv_pmos w=1u l=10u
 xmcp4 cp3 vcpa vdd vdd sg13_hv_pmos w=1u l=10u
 
 * INPUT PAIR
-* At balance each side carries its own tail, whatever I_src and I_dac are: the lock current passes through Rs
-* from source to sink. A current error d at the drains moves the balance by d (1/gm + Rs/2), so tails, fold
-* sinks and top mirror carry 0.3, 0.45 and 0.15 uA, small against I_src + I_dac.
-xmt1a s1 ptl mt11 vdd sg13_hv_pmos w=13.2u l=10u ng=2         ; tails 0.3 uA, 792 um2 each
-xmt1b mt11 ptl mt12 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt1c mt12 ptl mt13 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt1d mt13 ptl mt14 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt1e mt14 ptl mt15 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt1f mt15 ptl vdd vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2a idac ptl mt21 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2b mt21 ptl mt22 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2c mt22 ptl mt23 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2d mt23 ptl mt24 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2e mt24 ptl mt25 vdd sg13_hv_pmos w=13.2u l=10u ng=2
-xmt2f mt25 ptl vdd vdd sg13_hv_pmos w=13.2u l=10u ng=2
+* At balance each side carries its tail and half of I_src - I_dac, and the lock current passes through Rs from
+* source to sink. A current error d at the drains moves the balance by d (1/gm + Rs/2), so tails, fold sinks
+* and top mirror carry only 0.45, 0.6 and 0.15 uA. The tails must still exceed the largest share of
+* I_src - I_dac (0.0775 IB a side on codes 0 and 31) up to the IB limit, and the fold sinks must exceed the tails
+* by as much, or the pair starves on the top codes at high IB and the loop rests at the IB limit.
+xmt1a s1 ptl mt11 vdd sg13_hv_pmos w=19.8u l=10u ng=2         ; tails 0.45 uA, 1188 um2 each
+xmt1b mt11 ptl mt12 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt1c mt12 ptl mt13 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt1d mt13 ptl mt14 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt1e mt14 ptl mt15 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt1f mt15 ptl vdd vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2a idac ptl mt21 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2b mt21 ptl mt22 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2c mt22 ptl mt23 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2d mt23 ptl mt24 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2e mt24 ptl mt25 vdd sg13_hv_pmos w=19.8u l=10u ng=2
+xmt2f mt25 ptl vdd vdd sg13_hv_pmos w=19.8u l=10u ng=2
 xm1 d1 xp s1 s1 sg13_hv_pmos w=240u l=10u ng=24          ; 2400 um2 a side, wells on their sources
 xm2 d2 xm idac idac sg13_hv_pmos w=240u l=10u ng=24
 
 * FOLDING SINKS
-* 0.45 uA each at the input diode's density, L = 200 um
-xmf1a d1 ibea mf11 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1b mf11 ibea mf12 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1c mf12 ibea mf13 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1d mf13 ibea mf14 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1e mf14 ibea mf15 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1f mf15 ibea mf16 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1g mf16 ibea mf17 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1h mf17 ibea mf18 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1i mf18 ibea mf19 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1j mf19 ibea mf110 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1k mf110 ibea mf111 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1l mf111 ibea mf112 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1m mf112 ibea mf113 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1n mf113 ibea mf114 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1o mf114 ibea mf115 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1p mf115 ibea mf116 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1q mf116 ibea mf117 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1r mf117 ibea mf118 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1s mf118 ibea mf119 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf1t mf119 ibea vss vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2a d2 ibea mf21 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2b mf21 ibea mf22 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2c mf22 ibea mf23 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2d mf23 ibea mf24 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2e mf24 ibea mf25 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2f mf25 ibea mf26 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2g mf26 ibea mf27 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2h mf27 ibea mf28 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2i mf28 ibea mf29 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2j mf29 ibea mf210 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2k mf210 ibea mf211 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2l mf211 ibea mf212 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2m mf212 ibea mf213 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2n mf213 ibea mf214 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2o mf214 ibea mf215 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2p mf215 ibea mf216 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2q mf216 ibea mf217 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2r mf217 ibea mf218 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2s mf218 ibea mf219 vss sg13_hv_nmos w=17.56u l=10u ng=2
-xmf2t mf219 ibea vss vss sg13_hv_nmos w=17.56u l=10u ng=2
+* 0.6 uA each at the input diode's density, L = 200 um
+xmf1a d1 ibea mf11 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1b mf11 ibea mf12 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1c mf12 ibea mf13 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1d mf13 ibea mf14 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1e mf14 ibea mf15 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1f mf15 ibea mf16 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1g mf16 ibea mf17 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1h mf17 ibea mf18 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1i mf18 ibea mf19 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1j mf19 ibea mf110 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1k mf110 ibea mf111 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1l mf111 ibea mf112 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1m mf112 ibea mf113 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1n mf113 ibea mf114 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1o mf114 ibea mf115 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1p mf115 ibea mf116 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1q mf116 ibea mf117 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1r mf117 ibea mf118 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1s mf118 ibea mf119 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf1t mf119 ibea vss vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2a d2 ibea mf21 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2b mf21 ibea mf22 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2c mf22 ibea mf23 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2d mf23 ibea mf24 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2e mf24 ibea mf25 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2f mf25 ibea mf26 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2g mf26 ibea mf27 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2h mf27 ibea mf28 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2i mf28 ibea mf29 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2j mf29 ibea mf210 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2k mf210 ibea mf211 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2l mf211 ibea mf212 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2m mf212 ibea mf213 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2n mf213 ibea mf214 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2o mf214 ibea mf215 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2p mf215 ibea mf216 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2q mf216 ibea mf217 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2r mf217 ibea mf218 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2s mf218 ibea mf219 vss sg13_hv_nmos w=23.41u l=10u ng=2
+xmf2t mf219 ibea vss vss sg13_hv_nmos w=23.41u l=10u ng=2
 xmc1 vgl vcn d1 vss sg13_hv_nmos w=3.2u l=2u              ; fold cascodes
 xmc2 e2 vcn d2 vss sg13_hv_nmos w=3.2u l=2u
 
@@ -280,14 +401,18 @@ xcc vgl vdd cap_cmim w=51.6u l=51.6u
 
 * START-UP
 * IB = 0 is a resting state of the loop: the masters, I_test, I_src and I_dac all vanish with it. A unit from vgl
-* is compared with 0.09 uA from ibea; below that, su falls and the PMOS pulls vgl down through a 1 uA limiter,
-* which is more than the amplifier can source. Locked, su sits at vdd and the PMOS is off.
+* is compared with 0.09 uA from ibea; below that, su falls, sb rises and the NMOS pulls vgl down through a 1 uA
+* limiter, which is more than the amplifier can source. Locked, su sits at vdd and the NMOS gate at vss.
+* The pull-down is an NMOS after an inverter: a PMOS with its source on vgl left code 31 on some tt mismatch
+* samples without an operating point, even from the transient op, although their supply ramps locked.
 xmspa su vgl msp1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
 xmspb msp1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
 xmsna su ibea msn1 vss sg13_hv_nmos w=0.5u l=10u              ; threshold, about 0.09 uA
 xmsnb msn1 ibea msn2 vss sg13_hv_nmos w=0.5u l=10u
 xmsnc msn2 ibea vss vss sg13_hv_nmos w=0.5u l=10u
-xmsd pd su vgl vdd sg13_hv_pmos w=0.5u l=2u             ; pull-down, source at vgl
+xmsip sb su vdd vdd sg13_hv_pmos w=0.5u l=2u
+xmsin sb su vss vss sg13_hv_nmos w=0.5u l=2u
+xmsd vgl sb pd vss sg13_hv_nmos w=0.5u l=2u                   ; pull-down
 xmsla pd ibea msl1 vss sg13_hv_nmos w=3.9u l=10u              ; limiter, 1 uA
 xmslb msl1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
 

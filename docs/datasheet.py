@@ -475,8 +475,9 @@ def build(args):
     out.append("## Layout\n")
     out.append(picture(LAYOUT_PICTURE,
                        "fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py "
-                       "(`make fdnr-picture`); view: layout. It passes DRC, LVS and its extraction rows in "
-                       "signoff/fdnr.toml. The other cells are not drawn yet.") + "\n")
+                       "(`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in "
+                       "signoff/fdnr.toml, and netgen's match by hand (`make lvs`); signoff's own LVS refuses the "
+                       "isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.") + "\n")
 
     # OPEN ITEMS
     out.append("## Open items\n")

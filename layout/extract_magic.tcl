@@ -6,11 +6,18 @@ set gds [file normalize build/gds/$cell.gds]
 file mkdir $outdir
 cd $outdir
 
+# The cell is flattened first. Extracted in its subcell, a transistor gets
+# that subcell's own substrate node as its bulk, never the isolated p-well
+# drawn around it in the top cell.
 drc off
 gds read $gds
 load $cell
+flatten -dotoplabels ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
-expand
+
 extract do local
 extract no resistance
 extract do aliases

@@ -15,18 +15,18 @@ set cccfa_devices {
     mbp1b  n sbp1  ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
     mbpa   p pb    pb  sbp   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
     mbpb   p sbp   pb  vdd   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
-    m1a    n vdd   y   s1    vss {$k*1*2}      3          {2*ceil($k*1/8)}
-    m1b    n s1    y   n1    vss {$k*1*2}      3          {2*ceil($k*1/8)}
+    m1a    n vdd   y   s1    n1  {$k*1*2}      3          {2*ceil($k*1/8)}
+    m1b    n s1    y   n1    n1  {$k*1*2}      3          {2*ceil($k*1/8)}
     m1sa   n n1    ib  s1s   vss {$k*4*2}      2          {2*ceil($k*4/8)}
     m1sb   n s1s   ib  vss   vss {$k*4*2}      2          {2*ceil($k*4/8)}
-    m3a    p vss   y   s3    p1  {$k*0.5*2}    3          {2*ceil($k*0.5/8)}
-    m3b    p s3    y   p1    p1  {$k*0.5*2}    3          {2*ceil($k*0.5/8)}
+    m3a    p vss   y   s3    p1  {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
+    m3b    p s3    y   p1    p1  {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
     m3sa   p p1    pb  s3s   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
     m3sb   p s3s   pb  vdd   vdd {$k*8*2}      2          {2*ceil($k*8/8)}
-    m2a    n dp    p1  s2    vss {$k*0.7*2}    3          {2*ceil($k*0.7/8)}
-    m2b    n s2    p1  x     vss {$k*0.7*2}    3          {2*ceil($k*0.7/8)}
-    m4a    p dn    n1  s4    x   {$k*1.5*2}    3          {2*ceil($k*1.5/8)}
-    m4b    p s4    n1  x     x   {$k*1.5*2}    3          {2*ceil($k*1.5/8)}
+    m2a    n dp    p1  s2    x   {$k*1*2}      3          {2*ceil($k*1/8)}
+    m2b    n s2    p1  x     x   {$k*1*2}      3          {2*ceil($k*1/8)}
+    m4a    p dn    n1  s4    x   {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
+    m4b    p s4    n1  x     x   {$k*6.9*2}    3          {4*ceil($k*6.9/16)}
     mpci   p dp    vcp api   vdd {$k*4}        1          {ceil($k*4/8)}
     mpia   p api   dp  spi   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
     mpib   p spi   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
@@ -34,14 +34,14 @@ set cccfa_devices {
     mpob   p spo   dp  vdd   vdd {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
     mpc    p z     vcp cp    vdd {$k*4}        1          {ceil($k*4/8)}
     mnci   n dn    vcn ani   vss {$k*2}        1          {ceil($k*2/8)}
-    mnia   n ani   dn  sni1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnib   n sni1  dn  sni2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnic   n sni2  dn  sni3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnid   n sni3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnoa   n cn    dn  sno1  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnob   n sno1  dn  sno2  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnoc   n sno2  dn  sno3  vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
-    mnod   n sno3  dn  vss   vss {$k*$lz*0.25} {$lz*0.25} {ceil($k*$lz*0.25/8)}
+    mnia   n ani   dn  sni1  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnib   n sni1  dn  sni2  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnic   n sni2  dn  sni3  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnid   n sni3  dn  vss   vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnoa   n cn    dn  sno1  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnob   n sno1  dn  sno2  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnoc   n sno2  dn  sno3  vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
+    mnod   n sno3  dn  vss   vss {$k*$lz*0.5}  {$lz*0.25} {ceil($k*$lz*0.5/8)}
     mnc    n z     vcn cn    vss {$k*2}        1          {ceil($k*2/8)}
     mcns   p vcn   pb  vdd   vdd {$k*2}        2          {ceil($k*2/8)}
     mcna   n vcn   vcn scn1  vss {$k*0.6}      10         {ceil($k*0.6/8)}
@@ -57,18 +57,18 @@ set cccfa_devices {
     mwbp1b n swbp1 ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
     mwbpa  p pbw   pbw swbp  vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
     mwbpb  p swbp  pbw vdd   vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
-    mw1a   n vdd   z   sw1   vss {$kw*1*2}     3          {2*ceil($kw*1/8)}
-    mw1b   n sw1   z   n1w   vss {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw1a   n vdd   z   sw1   n1w {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw1b   n sw1   z   n1w   n1w {$kw*1*2}     3          {2*ceil($kw*1/8)}
     mw1sa  n n1w   ibw sw1s  vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
     mw1sb  n sw1s  ibw vss   vss {$kw*4*2}     2          {2*ceil($kw*4/8)}
-    mw3a   p vss   z   sw3   p1w {$kw*0.5*2}   3          {2*ceil($kw*0.5/8)}
-    mw3b   p sw3   z   p1w   p1w {$kw*0.5*2}   3          {2*ceil($kw*0.5/8)}
+    mw3a   p vss   z   sw3   p1w {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
+    mw3b   p sw3   z   p1w   p1w {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
     mw3sa  p p1w   pbw sw3s  vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
     mw3sb  p sw3s  pbw vdd   vdd {$kw*8*2}     2          {2*ceil($kw*8/8)}
-    mw2a   n vdd   p1w sw2   vss {$kw*0.7*2}   3          {2*ceil($kw*0.7/8)}
-    mw2b   n sw2   p1w w     vss {$kw*0.7*2}   3          {2*ceil($kw*0.7/8)}
-    mw4a   p vss   n1w sw4   w   {$kw*1.5*2}   3          {2*ceil($kw*1.5/8)}
-    mw4b   p sw4   n1w w     w   {$kw*1.5*2}   3          {2*ceil($kw*1.5/8)}
+    mw2a   n vdd   p1w sw2   w   {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw2b   n sw2   p1w w     w   {$kw*1*2}     3          {2*ceil($kw*1/8)}
+    mw4a   p vss   n1w sw4   w   {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
+    mw4b   p sw4   n1w w     w   {$kw*6.9*2}   3          {4*ceil($kw*6.9/16)}
 }
 
 # Ports of the two instances: y x z w ib ibw vdd vss
@@ -81,12 +81,12 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 8.6
-    xrc2 z2 t2 vss 2 8.6
+    xrc1 z1 t1 vss 2 10.66
+    xrc2 z2 t2 vss 2 10.66
 }
 set capacitors {
-    xc1 t1 vss 157.18 157.18 6
-    xc2 t2 vss 157.18 157.18 6
+    xc1 t1 vss 182.32 182.32 7
+    xc2 t2 vss 182.32 182.32 7
 }
 
 set ports {a vcm ib1 ib2 ibw1 ibw2 vdd vss}
@@ -97,14 +97,18 @@ set ports {a vcm ib1 ib2 ibw1 ibw2 vdd vss}
 # The series halves of the Z mirrors and of the translinear devices sit in
 # common-centroid order between dummies (input, output, output, input, and
 # for the four-device NMOS mirror the same pattern twice over).
+# A group in braces is one follower stack in its own isolated p-well, whose
+# net is the devices' bulk; its dummies are tied to that net.
 set nmos_order {
-    [m1a] m1a m2a m2b m1b [m1b]
+    {[m1a] m1a m1b [m1b]}
+    {[m2a] m2a m2b [m2b]}
     mbna mbnb mbp1a mbp1b m1sa m1sb mcps
     [mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid]
     mnci mnc
     mcna mcnb mcnc mcnd
     mwbna mwbnb mwbp1a mwbp1b mw1sa mw1sb
-    [mw1a] mw1a mw2a mw2b mw1b [mw1b]
+    {[mw1a] mw1a mw1b [mw1b]}
+    {[mw2a] mw2a mw2b [mw2b]}
 }
 set pmos_order {
     mbpa mbpb m3sa m3sb
@@ -126,6 +130,18 @@ set strap_width 0.2
 set via_size 0.2
 set row_margin 3.0     ;# device rows to the nearest track
 set mim_margin 8.0     ;# rows and channel to a MIM array
+
+# Isolated p-wells, as layout/isowell.tcl
+set well_gap 1.25           ;# between devices in a well, for their Metal2 pads (M2.b)
+set tap_width 0.3
+set contact_width 0.16
+set contact_enclosure 0.07
+set metal_overlap 0.05      ;# Metal1 past a contact strip's sides (M1.c1)
+set tap_to_diff 0.21
+set iso_active_to_nwell 0.62 ;# NW.d1 and NW.f1, HV active inside ThickGateOx
+set ring_width 1.05         ;# the isolbox model's ring (aw = (w - 2.1u)(l - 2.1u))
+set nbulay_inset 0.4
+set nwell_to_tie 0.24       ;# NW.f, substrate tie outside ThickGateOx
 
 set outdir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set outdir $env(LAYOUT_DIR)}
@@ -204,23 +220,27 @@ proc leftmost {info layer} {
 # DEVICE CELLS
 # One generated cell for each kind and size; the pins are the points where
 # a strap meets the device: drain, gate (top contact in the NMOS row, bottom
-# in the PMOS row), source and the left side of the guard ring.
+# in the PMOS row), source and the left side of the guard ring. A device in
+# an isolated p-well has no ring of its own.
 set devcells [dict create]
 
-proc device_cell {kind w l} {
+proc device_cell {kind w l {guard 1}} {
     global devcells
-    set name [string map {. p} "${kind}_w[format %.3f $w]_l[format %.3f $l]"]
+    set prefix [expr {$guard ? $kind : "${kind}i"}]
+    set name [string map {. p} "${prefix}_w[format %.3f $w]_l[format %.3f $l]"]
     if {[dict exists $devcells $name]} {return $name}
     load $name -silent
     box values 0 0 0 0
     if {$kind == "n"} {
         set type sg13_hv_nmos
         set tap hvpsubdiffcont
+        set diff {hvndiff hvndiffc}
     } else {
         set type sg13_hv_pmos
         set tap hvnsubdiffcont
+        set diff {hvpdiff hvpdiffc}
     }
-    set params [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf 1 m 1 guard 1]]
+    set params [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf 1 m 1 guard $guard]]
     sg13g2::${type}_draw $params
     save $name
     set info [read_mag $name [list $tap]]
@@ -233,17 +253,32 @@ proc device_cell {kind w l} {
         paint_box metal1 [expr {$lx + 0.05 * $side}] [expr {$ly - 0.15}] [expr {$lx + 0.25 * $side}] [expr {$ly + 0.15}]
     }
     save $name
-    set info [read_mag $name [list $tap]]
+    set info [read_mag $name [list $tap {*}$diff]]
     lassign [label_point $info G] gx gy
     if {$kind == "p"} {set gy [expr {-abs($gy)}]}
     lassign [label_point $info D] dx dy
     lassign [label_point $info S] sx sy
     set out_d [expr {$dx < $sx ? -1 : 1}]
-    lassign [leftmost $info $tap] bx by
-    dict set info pins [list D [list $dx $dy $out_d] G [list $gx $gy 0] \
-                             S [list $sx $sy [expr {-$out_d}]] B [list $bx $by 0]]
+    set pins [list D [list $dx $dy $out_d] G [list $gx $gy 0] S [list $sx $sy [expr {-$out_d}]]]
+    if {$guard} {
+        lappend pins B [list {*}[leftmost $info $tap] 0]
+    }
+    dict set info pins $pins
+    dict set info diffusion [extent [dict get $info rects] $diff]
     dict set devcells $name $info
     return $name
+}
+
+proc extent {rects layers} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        if {[lsearch $layers [lindex $rect 0]] < 0} continue
+        lappend xs [lindex $rect 1] [lindex $rect 3]
+        lappend ys [lindex $rect 2] [lindex $rect 4]
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 proc resistor_cell {w l} {
@@ -298,19 +333,23 @@ proc expand_cell {inst} {
     foreach order [list $nmos_order $pmos_order] {
         set row {}
         foreach item $order {
-            if {[regexp {^\[(\S+)\]$} $item -> ref]} {
-                lassign [dict get $devices $ref] kind w l ng
-                set tie [expr {$kind == "n" ? "vss" : "vdd"}]
-                set cell [device_cell $kind [expr {$w / $ng}] $l]
-                lappend row [list "${inst}_dummy_$ref" $cell [list D $tie G $tie S $tie B $tie]]
+            if {[llength $item] > 1} {
+                set well ""
+                foreach member $item {
+                    if {[regexp {^\[} $member]} continue
+                    set bulk [lindex [dict get $devices $member] 4 3]
+                    if {$well != "" && $bulk != $well} {error "$inst: $item has bulks $well and $bulk"}
+                    set well $bulk
+                    dict set placed $member 1
+                }
+                set group {}
+                foreach member $item {
+                    lappend group {*}[place_items $inst $devices $member $well 0]
+                }
+                lappend row [list well $well $group]
                 continue
             }
-            lassign [dict get $devices $item] kind w l ng nets
-            lassign $nets d g s b
-            set cell [device_cell $kind [expr {$w / $ng}] $l]
-            for {set finger 0} {$finger < $ng} {incr finger} {
-                lappend row [list "${inst}_${item}_$finger" $cell [list D $d G $g S $s B $b]]
-            }
+            lappend row {*}[place_items $inst $devices $item "" 1]
             dict set placed $item 1
         }
         lappend rows $row
@@ -319,6 +358,29 @@ proc expand_cell {inst} {
         if {![dict exists $placed $name]} {error "$inst: $name is not placed"}
     }
     return $rows
+}
+
+# The fingers of one table entry, or a dummy of its size; a dummy is tied to
+# the well net in an isolated p-well, else to its rail
+proc place_items {inst devices item well guard} {
+    set items {}
+    if {[regexp {^\[(\S+)\]$} $item -> ref]} {
+        lassign [dict get $devices $ref] kind w l ng
+        set tie [expr {$well != "" ? $well : ($kind == "n" ? "vss" : "vdd")}]
+        set cell [device_cell $kind [expr {$w / $ng}] $l $guard]
+        set pins [list D $tie G $tie S $tie]
+        if {$guard} {lappend pins B $tie}
+        return [list [list "${inst}_dummy_$ref" $cell $pins]]
+    }
+    lassign [dict get $devices $item] kind w l ng nets
+    lassign $nets d g s b
+    set cell [device_cell $kind [expr {$w / $ng}] $l $guard]
+    for {set finger 0} {$finger < $ng} {incr finger} {
+        set pins [list D $d G $g S $s]
+        if {$guard} {lappend pins B $b}
+        lappend items [list "${inst}_${item}_$finger" $cell $pins]
+    }
+    return $items
 }
 
 set res_devices [dict create]
@@ -413,6 +475,137 @@ file delete -force fdnr4.mag
 load fdnr4 -silent
 box values 0 0 0 0
 
+# Ring of diffusion with a contact strip along its middle; x1 y1 x2 y2 is
+# the outer edge of the diffusion
+proc tap_ring {diff contact x1 y1 x2 y2} {
+    global tap_width contact_width metal_overlap
+    set inset [expr {($tap_width - $contact_width) / 2.0}]
+    foreach {type d} [list $diff 0 metal1 [expr {$inset - $metal_overlap}] $contact $inset] {
+        set w [expr {$tap_width - 2 * $d}]
+        set a1 [expr {$x1 + $d}]
+        set b1 [expr {$y1 + $d}]
+        set a2 [expr {$x2 - $d}]
+        set b2 [expr {$y2 - $d}]
+        paint_box $type $a1 $b1 $a2 [expr {$b1 + $w}]
+        paint_box $type $a1 [expr {$b2 - $w}] $a2 $b2
+        paint_box $type $a1 $b1 [expr {$a1 + $w}] $b2
+        paint_box $type [expr {$a2 - $w}] $b1 $a2 $b2
+    }
+}
+
+# A well tap as tall as a narrow finger is widened to pSD's minimum area (pSD.k)
+proc well_tap_width {height} {
+    global tap_width
+    return [expr {max($tap_width, ceil(0.26 / $height / 0.01) * 0.01)}]
+}
+
+# Margins of an isolated p-well from its outer tie to the devices' diffusion
+proc well_margins {height} {
+    global tap_width nwell_to_tie ring_width iso_active_to_nwell tap_to_diff
+    set y [expr {$tap_width + $nwell_to_tie + $ring_width + $iso_active_to_nwell}]
+    return [list [expr {$y + [well_tap_width $height] + $tap_to_diff}] $y]
+}
+
+# Size of a row element: a device cell, or a well of equal devices
+proc element_size {element} {
+    global devcells well_gap
+    if {[lindex $element 0] == "well"} {
+        set items [lindex $element 2]
+        lassign [dict get [dict get $devcells [lindex $items 0 1]] diffusion] dx1 dy1 dx2 dy2
+        lassign [well_margins [expr {$dy2 - $dy1}]] mx my
+        set count [llength $items]
+        return [list [expr {2 * $mx + $count * ($dx2 - $dx1) + ($count - 1) * $well_gap}] \
+                     [expr {2 * $my + $dy2 - $dy1}]]
+    }
+    lassign [dict get [dict get $devcells [lindex $element 1]] bbox] bx1 by1 bx2 by2
+    return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+}
+
+# Places one follower stack in its own isolated p-well with its lower-left
+# corner (the outer edge of the substrate tie) at x0 y0, in the NMOS row.
+# The p+ taps at the row's ends are joined on Metal1 to the dummies' outer
+# columns, which carry the well net. Returns the straps.
+set wells {}
+proc place_well {net items x0 y0} {
+    global devcells well_gap tap_width contact_width contact_enclosure metal_overlap tap_to_diff \
+        iso_active_to_nwell ring_width nbulay_inset nwell_to_tie wells
+    set cell [lindex $items 0 1]
+    set info [dict get $devcells $cell]
+    lassign [dict get $info diffusion] dx1 dy1 dx2 dy2
+    lassign [dict get $info fixed] fx1 fy1
+    lassign [well_margins [expr {$dy2 - $dy1}]] mx my
+    set well_tap [well_tap_width [expr {$dy2 - $dy1}]]
+    set straps {}
+    set columns {}
+    set xa [expr {$x0 + $mx}]
+    set ya [expr {$y0 + $my}]
+    set yb [expr {$ya + $dy2 - $dy1}]
+    set x $xa
+    foreach device $items {
+        lassign $device inst item_cell pins
+        if {$item_cell != $cell} {error "$inst: devices of one well differ in size"}
+        set cx [expr {$x - $dx1}]
+        set cy [expr {$ya - $dy1}]
+        box position [snap [expr {$cx + $fx1}]]um [snap [expr {$cy + $fy1}]]um
+        getcell $cell
+        identify $inst
+        foreach {pin pin_net} $pins {
+            lassign [dict get [dict get $info pins] $pin] px py side
+            lappend straps [list $pin_net [snap [expr {$cx + $px}]] [snap [expr {$cy + $py}]] $pin $side]
+            if {$pin != "G"} {lappend columns [snap [expr {$cx + $px}]]}
+        }
+        set x [expr {$x + $dx2 - $dx1 + $well_gap}]
+    }
+    set xb [expr {$x - $well_gap}]
+
+    # WELL TAPS
+    set inset [expr {($tap_width - $contact_width) / 2.0}]
+    set tap_x1 [expr {$xa - $tap_to_diff - $well_tap}]
+    set tap_x2 [expr {$xb + $tap_to_diff + $well_tap}]
+    foreach {tx side column} [list $tap_x1 1 [tcl::mathfunc::min {*}$columns] \
+                                   $tap_x2 -1 [tcl::mathfunc::max {*}$columns]] {
+        set inner [expr {$tx + $well_tap * $side}]
+        paint_box hvpsd $tx $ya $inner $yb
+        paint_box hvpsc [expr {$tx + $inset * $side}] [expr {$ya + $contact_enclosure}] \
+            [expr {$inner - $inset * $side}] [expr {$yb - $contact_enclosure}]
+        paint_box metal1 [expr {$tx + ($inset - $metal_overlap) * $side}] [expr {$ya + $contact_enclosure}] \
+            $column [expr {$yb - $contact_enclosure}]
+    }
+
+    # RING AND NBULAY
+    set hole_x1 [expr {$tap_x1 - $iso_active_to_nwell}]
+    set hole_x2 [expr {$tap_x2 + $iso_active_to_nwell}]
+    set hole_y1 [expr {$ya - $iso_active_to_nwell}]
+    set hole_y2 [expr {$yb + $iso_active_to_nwell}]
+    set well_x1 [expr {$hole_x1 - $ring_width}]
+    set well_x2 [expr {$hole_x2 + $ring_width}]
+    set well_y1 [expr {$hole_y1 - $ring_width}]
+    set well_y2 [expr {$hole_y2 + $ring_width}]
+    paint_box nwell $well_x1 $well_y1 $well_x2 $hole_y1
+    paint_box nwell $well_x1 $hole_y2 $well_x2 $well_y2
+    paint_box nwell $well_x1 $well_y1 $hole_x1 $well_y2
+    paint_box nwell $hole_x2 $well_y1 $well_x2 $well_y2
+    paint_box dnwell [expr {$well_x1 + $nbulay_inset}] [expr {$well_y1 + $nbulay_inset}] \
+        [expr {$well_x2 - $nbulay_inset}] [expr {$well_y2 - $nbulay_inset}]
+    set ring_in [expr {($ring_width - $tap_width) / 2.0}]
+    tap_ring nsd nsc [expr {$hole_x1 - $ring_in - $tap_width}] [expr {$hole_y1 - $ring_in - $tap_width}] \
+        [expr {$hole_x2 + $ring_in + $tap_width}] [expr {$hole_y2 + $ring_in + $tap_width}]
+
+    # SUBSTRATE TIE
+    set tie_x1 [expr {$well_x1 - $nwell_to_tie - $tap_width}]
+    set tie_y1 [expr {$well_y1 - $nwell_to_tie - $tap_width}]
+    set tie_x2 [expr {$well_x2 + $nwell_to_tie + $tap_width}]
+    set tie_y2 [expr {$well_y2 + $nwell_to_tie + $tap_width}]
+    tap_ring psd psc $tie_x1 $tie_y1 $tie_x2 $tie_y2
+
+    set mid [expr {($ya + $yb) / 2.0}]
+    lappend straps [list vdd [snap [expr {$hole_x1 - $ring_in - $tap_width / 2.0}]] [snap $mid] V 0]
+    lappend straps [list vss [snap [expr {$tie_x1 + $tap_width / 2.0}]] [snap $mid] V 0]
+    lappend wells [list $net [expr {$well_x2 - $well_x1}] [expr {$well_y2 - $well_y1}] \
+                       [expr {$hole_x2 - $hole_x1}] [expr {$hole_y2 - $hole_y1}]]
+    return $straps
+}
+
 # Places a row with its bottom (NMOS) or top (PMOS) edge on y_edge and
 # returns its straps: {net x y_pin}
 proc place_row {row x0 y_edge align gap} {
@@ -420,6 +613,12 @@ proc place_row {row x0 y_edge align gap} {
     set straps {}
     set x $x0
     foreach device $row {
+        if {[lindex $device 0] == "well"} {
+            if {$align != "bottom"} {error "isolated p-wells are drawn in the NMOS row only"}
+            lappend straps {*}[place_well [lindex $device 1] [lindex $device 2] $x $y_edge]
+            set x [expr {$x + [lindex [element_size $device] 0] + $gap}]
+            continue
+        }
         lassign $device inst cell pins
         set info [dict get $devcells $cell]
         lassign [dict get $info bbox] bx1 by1 bx2 by2
@@ -446,12 +645,15 @@ proc place_row {row x0 y_edge align gap} {
 lassign [place_row $row_n 0 0 bottom $gap_n] straps_n xend_n
 set row_n_top 0
 foreach device $row_n {
-    lassign [dict get [dict get $devcells [lindex $device 1]] bbox] bx1 by1 bx2 by2
-    set row_n_top [expr {max($row_n_top, $by2 - $by1)}]
+    set row_n_top [expr {max($row_n_top, [lindex [element_size $device] 1])}]
 }
 
 # Tracks: one per net, in order of first use
 set nets {}
+set well_nets {}
+foreach device $row_n {
+    if {[lindex $device 0] == "well"} {lappend well_nets [lindex $device 1]}
+}
 foreach strap $straps_n {
     if {[lsearch $nets [lindex $strap 0]] < 0} {lappend nets [lindex $strap 0]}
 }
@@ -511,6 +713,11 @@ proc pin_via {x y pin side} {
         }
         G - P - N {
             set xs $x
+        }
+        V {
+            set xs $x
+            paint_at metal2 $xs $y 0.2 0.8
+            paint_at via1 $xs $y $via $via
         }
         default {
             set xs [expr {$x + 0.45 * $side}]
@@ -632,7 +839,8 @@ foreach port $ports {
     port make $index
     incr index
 }
-foreach net {y1 z1 w1 z2 t1 t2} {
+foreach net [lsort -unique [list y1 z1 w1 z2 t1 t2 {*}$well_nets]] {
+    if {[lsearch $ports $net] >= 0} continue
     set ty [dict get $track_y $net]
     set xa [lindex [dict get $track_x $net] 0]
     box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
@@ -642,6 +850,10 @@ foreach net {y1 z1 w1 z2 t1 t2} {
 # OUTPUT
 select top cell
 puts "fdnr4 bounding box (um): [box values]"
+puts [format "fdnr4 rows (um): NMOS to %.2f, PMOS to %.2f" $xend_n $xend_p]
+foreach well $wells {
+    puts [format "fdnr4 well %s box %.3f x %.3f um, hole %.3f x %.3f um" {*}$well]
+}
 save fdnr4
 gds write fdnr4_magic.gds
 quit -noprompt

@@ -24,7 +24,9 @@ def pick(expression, iref_scale):
 
 def test_each_corner_gets_its_own_value():
     sets = nodesets([read_dump(path) for path in (TT, SS, FF)])
-    assert sorted(sets) == ["vcm", "xf4.x1"]  # device-internal nodes are left out
+    # device-internal nodes are left out; a net that Magic named in the drawn fdnr4 stays
+    assert sorted(sets) == ["vcm", "xdut.xf4.a_183012_210#", "xf4.x1"]
+    assert pick(sets["xdut.xf4.a_183012_210#"], 1.0) == 1.1
     assert pick(sets["vcm"], 0.9) == 1.35
     assert pick(sets["vcm"], 1.0) == 1.485
     assert pick(sets["vcm"], 1.1) == 1.62
@@ -52,7 +54,7 @@ def test_writes_one_line_a_node(tmp_path):
     main(["nodeset.py", str(out), str(TT), str(SS), str(FF)])
     lines = [line for line in out.read_text().splitlines() if line.startswith(".nodeset")]
     assert lines[0] == ".nodeset v(vcm)={iref_scale < 0.95 ? 1.35 : iref_scale < 1.05 ? 1.485 : 1.62}"
-    assert len(lines) == 2
+    assert len(lines) == 3
 
 
 @pytest.mark.parametrize("name", ["nodes_garbled.txt", "nodes_no_key.txt", "missing.txt", "../cases"])
@@ -81,3 +83,25 @@ def test_two_dumps_of_one_corner_fail():
 def test_no_dump_fails(tmp_path):
     with pytest.raises(NodesetError):
         main(["nodeset.py", str(tmp_path / "out.inc")])
+
+
+def write_dump(path, key, nodes):
+    path.write_text(f"iref_scale = {key}\n" + "".join(f"{name} = {volts}\n" for name, volts in nodes.items()))
+    return path
+
+
+def test_lock_loop_names_from_the_filter(tmp_path):
+    nodes = {"xdut.vgl": 2.388, "xdut.xlock.xp": 1.52, "xdut.xf4.a_183012_210#": 1.1, "xdut.ns": 1.48,
+             "xdut.ib1_2": 0.61, "xdut.na": 1.4856, "vcm": 1.487, "src": 1.485, "vdd": 3.3}
+    out = tmp_path / "stab.inc"
+    main(["nodeset.py", "--lock-loop", str(out), str(write_dump(tmp_path / "tt.txt", 1.0, nodes))])
+    sets = {line[len(".nodeset v("):].split(")=")[0]: float(line.split(")=")[1].strip("{}"))
+            for line in out.read_text().splitlines() if line.startswith(".nodeset")}
+    assert sets == {"vgla": 2.388, "vglb": 2.388, "xlock.xp": 1.52, "xf4.a_183012_210#": 1.1, "ib1_2": 0.61,
+                    "na": 1.4856, "nad": 1.4856, "vcm": 1.487, "vcms": 1.487, "vdd": 3.3}
+
+
+def test_lock_loop_refuses_a_dump_without_the_lock(tmp_path):
+    dump = write_dump(tmp_path / "tt.txt", 1.0, {"xdut.na": 1.4856, "vcm": 1.487})
+    with pytest.raises(NodesetError):
+        main(["nodeset.py", "--lock-loop", str(tmp_path / "stab.inc"), str(dump)])

@@ -5,46 +5,69 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from trim import choose, search  # noqa: E402
+from trim import choose, committed_code, search  # noqa: E402
+from meas.wrdata import MeasError  # noqa: E402
 
 
 def falling(slope, offset):
     return lambda code: offset - slope * code
 
 
-def test_search_finds_the_code_nearest_the_target():
+def test_search_walks_up_from_the_committed_code():
     tried = []
 
     def measure(code):
         tried.append(code)
-        return 4.0 - 0.25 * code  # 0.75 % at code 13
+        return 4.0 - 0.25 * code  # 0 % at code 16
 
-    errors = search(measure)
-    assert choose(errors) == (13, True)
-    assert len(tried) <= 8
+    errors = search(measure, 10)
+    assert tried == [10, 11, 12, 13, 14, 15, 16]  # stops where the error reaches the target's side
+    assert choose(errors) == (16, True)
+
+
+def test_search_walks_down_from_the_committed_code():
+    tried = []
+
+    def measure(code):
+        tried.append(code)
+        return 4.0 - 0.25 * code
+
+    errors = search(measure, 20)  # -1.0 % there: the code must fall
+    assert tried == [20, 19, 18, 17, 16, 15]
+    assert choose(errors) == (16, True)
 
 
 def test_search_takes_the_nearer_neighbour():
-    errors = search(falling(0.4, 6.0))  # 0.8 at 13, 0.4 at 14
-    assert choose(errors) == (13, True)
-    errors = search(falling(0.4, 5.85))  # 0.65 at 13, 1.05 at 12
-    assert choose(errors) == (13, True)
+    errors = search(falling(0.3, 3.05), 5)  # +0.05 at 10, -0.25 at 11
+    assert choose(errors) == (10, True)
+    errors = search(falling(0.3, 3.25), 5)  # +0.25 at 10, -0.05 at 11
+    assert choose(errors) == (11, True)
 
 
 def test_search_at_the_end_of_the_range():
-    code, inside = choose(search(falling(0.25, 12.0)))  # needs code 45
+    code, inside = choose(search(falling(0.25, 12.0), 20))  # needs code 48
     assert (code, inside) == (31, False)
-    code, inside = choose(search(falling(0.25, -3.0)))  # needs code -15
+    code, inside = choose(search(falling(0.25, -3.0), 3))  # needs code -12
     assert (code, inside) == (0, False)
 
 
+def test_committed_code_reads_the_corner(tmp_path):
+    codes = tmp_path / "codes.inc"
+    codes.write_text("* header\nif abs(corner_key - 1) < 1e-6\n  let code = 10\nend\n"
+                     "if abs(corner_key - 0.9) < 1e-6\n  let code = 3\nend\n")
+    assert committed_code(1.0, codes) == 10
+    assert committed_code(0.9, codes) == 3
+    with pytest.raises(MeasError):
+        committed_code(1.1, codes)
+
+
 def test_choose_prefers_the_window():
-    assert choose({3: 0.55, 4: 0.98}) == (4, True)
-    assert choose({4: 0.98, 3: 0.55}) == (4, True)
-    assert choose({3: 0.62, 4: 1.02}) == (3, True)
-    assert choose({4: 1.02, 3: 0.62}) == (3, True)
-    assert choose({3: 1.5, 4: -0.1}) == (3, False)
-    assert choose({4: -0.1, 3: 1.5}) == (3, False)
+    assert choose({3: 0.25, 4: -0.15}) == (4, True)  # -0.15 lies in the window, 0.25 does not
+    assert choose({4: -0.15, 3: 0.25}) == (4, True)
+    assert choose({3: 0.18, 4: -0.22}) == (3, True)
+    assert choose({4: -0.22, 3: 0.18}) == (3, True)
+    assert choose({3: 0.5, 4: -0.3}) == (4, False)
+    assert choose({4: -0.3, 3: 0.5}) == (4, False)
 
 
 def test_choose_needs_a_record():

@@ -11,6 +11,9 @@ cccfa cell bench
 .param kdut=1
 .param kwdut=1
 .param kload=1.8
+* Code 0 asks 1.18 uA at ss with bcs rhigh, 3.0 V, 85 C (this bench at that crossing), the most of any point at
+* 3.0 V, so the knee sweep reaches at least 1.3 times that at every corner
+.param knee_ib_floor=1.54u
 
 * RHIGH REPLICA FOR THE LOCK EMULATION
 irep 0 rep 1u
@@ -86,6 +89,7 @@ xrw vdd ctl fix_rw lvl={vcm}
 
 .csparam kdut={kdut}
 .csparam ibunit={ibunit}
+.csparam knee_ib_floor={knee_ib_floor}
 
 .control
 set num_threads=1
@@ -138,6 +142,21 @@ echo "xy_offset_mv = $&xy"
 echo "wz_shift_mv = $&wz"
 echo "zy_shift_mv = $&zy"
 
+* HEADROOM AT VCM AND AT THE WINDOW ENDS
+* Drain room of the output pair (dp - X, X - dn) and of the follower sources (vdd - p1, n1), in V
+let m2_room_v = v(xbeta.xdut.dp)-v(xbeta.x)
+let m4_room_v = v(xbeta.x)-v(xbeta.xdut.dn)
+let m3s_room_v = v(vdd)-v(xbeta.xdut.p1)
+let m1s_room_v = v(xbeta.xdut.n1)
+let mw3s_room_v = v(vdd)-v(xgamma.xdut.p1w)
+let mw1s_room_v = v(xgamma.xdut.n1w)
+let m2_room_hi_v = v(xrxhi.xdut.dp)-v(xrxhi.x)
+let m4_room_lo_v = v(xrxlo.x)-v(xrxlo.xdut.dn)
+let m3s_room_hi_v = v(vdd)-v(xrxhi.xdut.p1)
+let m1s_room_lo_v = v(xrxlo.xdut.n1)
+print m2_room_v m4_room_v m3s_room_v m1s_room_v mw3s_room_v mw1s_room_v
+print m2_room_hi_v m4_room_lo_v m3s_room_hi_v m1s_room_lo_v
+
 * SMALL SIGNAL
 ac dec 20 10 1g
 let rxv = mag(v(xrx.x))
@@ -188,5 +207,60 @@ let gamma3 = gamma/sqrt(2)
 meas ac f_alpha_hz when alphav=alpha3 fall=1
 meas ac f_beta_hz when betav=beta3 fall=1
 meas ac f_gamma_hz when gammav=gamma3 fall=1
+
+* KNEE
+* IB from the lock's own point up to 1.3 times the IB that code 0 asks (Rx 7.75 % below design, the DAC's end),
+* and never below knee_ib_floor. Beta's largest drop below its value at the lock's point, and how fast Rx falls
+* with IB at the top (the log slope, negated: 0.5 in strong inversion, near zero past a knee).
+set refscale = $scale
+set betaref = $&beta
+let rxcode0 = $rxtarget*(1-0.0775)
+set rxcode0 = $&rxcode0
+set codescale = $scale
+repeat 3
+  ac lin 1 1k 1k
+  let rxnow = real(mag(v(xrx.x)))
+  let newscale = $codescale*(rxnow/$rxcode0)^(1/$slope)
+  set codescale = $&newscale
+  alter vctl dc = $codescale
+end
+let kneetop = 1.3*$codescale
+if kneetop*ibunit*kdut < knee_ib_floor
+  let kneetop = knee_ib_floor/(ibunit*kdut)
+end
+set kneetop = $&kneetop
+let kneestep = ($kneetop/$refscale)^(1/6)
+set kneestep = $&kneestep
+set kneescale = $refscale
+set kneedrop = 0
+alter vctl dc = $refscale
+ac lin 1 1k 1k
+let rxnow = real(mag(v(xrx.x)))
+set lastrx = $&rxnow
+repeat 6
+  let nextscale = $kneescale*$kneestep
+  set kneescale = $&nextscale
+  alter vctl dc = $kneescale
+  ac lin 1 1k 1k
+  let betanow = real(mag(v(xbeta.x)))
+  let drop = (1-betanow/$betaref)*100
+  if drop > $kneedrop
+    set kneedrop = $&drop
+  end
+  let rxnow = real(mag(v(xrx.x)))
+  let slopenow = ln(rxnow/$lastrx)/ln($kneestep)
+  set kneeslope = $&slopenow
+  set lastrx = $&rxnow
+end
+alter vctl dc = $refscale
+let knee_ib_ref_ua = $refscale*ibunit*kdut*1e6
+let knee_ib_code0_ua = $codescale*ibunit*kdut*1e6
+let knee_ib_top_ua = $kneetop*ibunit*kdut*1e6
+let knee_rx_fall = -$kneeslope
+echo "knee_ib_ref_ua = $&knee_ib_ref_ua"
+echo "knee_ib_code0_ua = $&knee_ib_code0_ua"
+echo "knee_ib_top_ua = $&knee_ib_top_ua"
+echo "knee_beta_drop_pct = $kneedrop"
+echo "knee_rx_fall = $&knee_rx_fall"
 .endc
 .end

@@ -40,6 +40,15 @@ let idd = -i(vdd)*1e6
 set port2_mv = $&port2_mv
 set port4_mv = $&port4_mv
 set idd = $&idd
+* Z1 and Z2 against vcm, in mV
+let z1_2 = (v(xac2.xdut.z1)-v(vcm))*1000
+let z2_2 = (v(xac2.xdut.z2)-v(vcm))*1000
+let z1_4 = (v(xac4.xdut.z1)-v(vcm))*1000
+let z2_4 = (v(xac4.xdut.z2)-v(vcm))*1000
+set z1_2 = $&z1_2
+set z2_2 = $&z2_2
+set z1_4 = $&z1_4
+set z2_4 = $&z2_4
 
 * REQ AND D
 * Re Zin = Req - 1/(w^2 D), solved at 3 kHz and five times crossover
@@ -89,6 +98,10 @@ echo "ib_scale = $scale"
 echo "fdnr2_port_offset_mv = $port2_mv"
 echo "fdnr4_port_offset_mv = $port4_mv"
 echo "bench_idd_ua = $idd"
+echo "fdnr2_z1_mv = $z1_2"
+echo "fdnr2_z2_mv = $z2_2"
+echo "fdnr4_z1_mv = $z1_4"
+echo "fdnr4_z2_mv = $z2_4"
 let fdnr2_d_fs = d2
 let fdnr2_req_ohm = req2
 let fdnr4_d_fs = d4

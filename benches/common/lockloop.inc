@@ -1,6 +1,7 @@
 * LOCK-LOOP TOP
 * The blocks of cells/venladder.spice with the lock's gate opened for injection (Vinj, Iinj) and the vcm cell's
-* loop opened at its sense pin (Vfinj); held by benches/stab.sp and benches/opdump_stab.sp.
+* loop opened at its sense pin (Vfinj); held by benches/stab.sp, whose nodesets
+* benches/nodeset.py --lock-loop takes from the whole filter's op.
 .include ../../cells/cccfa.spice
 .include ../../cells/fdnr2.spice
 .include ../../cells/fdnr4.spice
@@ -42,14 +43,19 @@ Iinj 0 vglb dc 0 ac 0
 
 * LOADS OF THE BIAS OUTPUTS
 * The FDNR ports sit at the port level through the bleeders' 10 MOhm, from a bench source apart from vcm: an arm
-* on 10 MOhm alone rings near 3 kHz, which the ladder damps in the filter, and through vcm it would enter the vcm
-* loop. vcm carries what it carries in the top cell: the arms' Y2, the masters, RbL to n5 (held by CL) and the
+* rings near 3 kHz unless the ladder damps it, and through vcm it would enter the vcm loop. vcm carries what it carries in the top cell: the arms' Y2, the masters, RbL to n5 (held by CL) and the
 * pin load. The buffer sits at the port level with the ADC capacitor.
 Vport vport 0 {0.45*vdd}
 Xf2 na vcm ib1_2 ib2_2 ibw1_2 ibw2_2 vdd 0 fdnr2
 Xf4 nb vcm ib1_4 ib2_4 ibw1_4 ibw2_4 vdd 0 fdnr4
 Rna na vport 10meg
 Rnb nb vport 10meg
+* Each port's ladder neighbour, a series resistor into a terminating capacitor, damps the arm as in the filter;
+* undamped, it rang through the whole 20 ms start of the nodeset transient and held its step short.
+Rnad na nad 395k
+Cnad nad vport 40p
+Rnbd nb nbd 344k
+Cnbd nbd vport 40p
 RbL vcm vport 21.24meg
 Xbuf vport out ib_out vdd 0 outbuf
 Cadc out 0 2.1p

@@ -1,46 +1,4 @@
-.param iref_scale=1 vdd=3.3
-
-* SUPPLY, REFERENCE, VCM
-* Sources hold their value from t = 0, because the operating point falls back to a transient op.
-vdd vdd 0 {vdd}
-iref 0 iref {5u*iref_scale}
-riref iref 0 10meg
-ciref iref 0 1p
-vcms vcms 0 {0.45*vdd}
-rvcm vcms vcm 1k
-
-* CODE PINS
-* Set by bits.inc from the control variable code before the first op.
-vc4 c4s 0 0
-vc3 c3s 0 0
-vc2 c2s 0 0
-vc1 c1s 0 0
-vc0 c0s 0 0
-rc4 c4s code4 1k
-rc3 c3s code3 1k
-rc2 c2s code2 1k
-rc1 c1s code1 1k
-rc0 c0s code0 1k
-
-* LOCK, DAC AND BIAS
-xb iref vgl ibma ibmb ib1_2 ib2_2 ibw1_2 ibw2_2 ib1_4 ib2_4 ibw1_4 ibw2_4 ibvcm ibout ibea ibtb ibdac vdd 0 bias
-xd idacd ibdac code4 code3 code2 code1 code0 vdd 0 idac5
-xl vcm idac ibea ibt ibma ibmb vgl vdd 0 rxlock
-vpd idac idacd 0
-vpt ibtb ibt 0
-
-* BIAS LOADS
-* NMOS diodes as the receiving cells build them (cccfa: 4 um x k, or x kw, by 2 um)
-xn1 ib1_2 ib1_2 0 0 sg13_hv_nmos w=10.72u l=2u
-xn2 ib2_2 ib2_2 0 0 sg13_hv_nmos w=7.2u l=2u
-xn3 ibw1_2 ibw1_2 0 0 sg13_hv_nmos w=9u l=2u
-xn4 ibw2_2 ibw2_2 0 0 sg13_hv_nmos w=2u l=2u
-xn5 ib1_4 ib1_4 0 0 sg13_hv_nmos w=3.84u l=2u
-xn6 ib2_4 ib2_4 0 0 sg13_hv_nmos w=7.2u l=2u
-xn7 ibw1_4 ibw1_4 0 0 sg13_hv_nmos w=9u l=2u
-xn8 ibw2_4 ibw2_4 0 0 sg13_hv_nmos w=2u l=2u
-xn9 ibvcm ibvcm 0 0 sg13_hv_nmos w=4u l=4u
-xn10 ibout ibout 0 0 sg13_hv_nmos w=4u l=2u
+.include locktop.inc
 
 * SLAVE REPLICA
 * A k = 1 cccfa on one mismatch-free tracking unit (the bias cell's 9/20 um unit, here without its cascode),
@@ -49,6 +7,13 @@ xus1 us1 vgl vdd vdd sg13_hv_pmos w=9u l=10u mm_ok=0
 xus2 ibs vgl us1 vdd sg13_hv_pmos w=9u l=10u mm_ok=0
 xslave vcm xs vcm ws ibs 0 vdd 0 cccfa k=1
 ixs 0 xs dc 0 ac 1
+
+* CHORD REFERENCE
+* A k = 1 cccfa fed exactly the masters' mean IB, for the chord factor
+fca 0 ibc vpa 0.5
+fcb 0 ibc vpb 0.5
+xchord vcm xc vcm wc ibc 0 vdd 0 cccfa k=1
+ixc 0 xc dc 0 ac 1
 
 * COMMON-RX REFERENCE
 * The master cell at its own sizes and free of mismatch, on a mismatch-free unit: its Rx moves only with the IB

@@ -122,14 +122,15 @@ need beyond the tests.
 
 | command | what it does |
 |---|---|
-| `make nodeset` | the operating point of the whole filter and of the lock-loop top at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset; every target that simulates runs it first |
+| `make nodeset` | the operating point of the whole filter at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset, and under the lock-loop top's names for its bench; every target that simulates runs it first |
 | `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default, judged at that corner by benches/verdict.py |
 | `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
-| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC and netgen's LVS, and extracts it (C only) |
+| `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC, signoff's LVS (open: it refuses the isolbox, signoff/pending) and in its place netgen against the schematic without its isolbox with the check of every isolated well (`make lvs-own`, layout/isowell_check.py), then extracts it (C only) with the wells' isolbox added |
 | `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
 | `make isowell-trial` | draws one follower stack in its own isolated p-well (layout/isowell.tcl) and runs Magic's DRC, the kit's KLayout DRC, netgen by hand and the box check (layout/isowell.toml, outside signoff/, which CI does not run) |
-| `make trim` | the trim search at every corner, the corners in parallel; rewrites trim/codes.inc |
+| `make trim` | the trim search at every corner, the corners in parallel: from the committed code one code at a time towards the ladder's edge; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C; draws docs/mc_histogram.png, then judges the yield row (Error 1 while it is missed) |
+| `make lock-codes` | the lock alone on all 32 codes at each corner, from the operating point and from a supply ramp (about 160 core-minutes, outside CI); writes docs/lock-codes.md, failures too |
 | `make cells` | the cell benches at the typical and slow corners |
 | `make model-check` | the model bench at the three corners in parallel: the model's edge, the transistors' edge and their difference |
 | `make model-curve` | the model's records too long for CI: the edge for all 32 codes at each corner (codes 3, 16 and 28 against the transistors) and the committed code at -40 and 85 C at ss; writes docs/model-records.md and docs/model_ends.png |

@@ -50,6 +50,28 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   opdump transient failed with 'timestep too small' on a 5 us step in the lock-loop deck at tt on code 10 and
   finishes on 2 us. The thd bench at tt, 3.0 V and the lockrx bench (tt samples, ss) still take the transient
   fallback; their rows are met.
+- **With the isolated-well cells the whole filter had no Newton operating point at tt and ff.** From the nodesets,
+  Newton, gmin and source stepping failed, and signoff's 1 ms transient fallback left vcm at 0.97 V and both ports
+  183 mV off (one ac bench took 17 minutes and read a DC gain of -40 dB). Cause, found by freezing nets with sources at
+  their converged levels (tt, one ngspice run each): with fdnr4 replaced by sources Newton converged in 12
+  iterations, with fdnr2 replaced it did not; freezing fdnr4's Magic-named nets (a_183012_210# and the like) brought
+  it to 19 iterations. benches/nodeset.py left out every name holding '#', meant for the models' own nodes
+  (n.*#bi), so the 86 nets that Magic names in the drawn fdnr4 started at zero and Newton needed 952 to 1148
+  iterations (3.4 minutes an op). Fix: only n.*, .1 and .dt names are left out; with every net set, Newton converges
+  in 12 iterations (4 s) at tt from the 5-digit nodesets. The lock-loop top's own 20 ms transient op then took over
+  25 minutes at tt and ff; its nodesets now come from the whole filter's op under the top's names
+  (`nodeset.py --lock-loop`), from which Newton converges in 12 iterations at tt, and opdump_stab is gone. Without
+  nodesets Newton and the stepping still fail at tt and ff, so opdump goes to its transient at once there.
+- **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
+  code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
+  converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
+  bleeders or vcm. Fix: the search starts on the committed code and walks one code at a time towards the target,
+  and a code whose Newton fails takes a 20 ms transient op with the sources ramped, as the nodesets are made.
+- **On the plan-v4 cell the slow corner's edge fell below the old trim window's reach.** At ss code 3 read -0.17 %,
+  code 2 +0.13 % and code 1 +0.49 % against the ladder, so +0.6 to +1.0 % needed code 0, the end of the range. The
+  trim target moved onto the ladder (-0.2 to +0.2 %), which the passband row at ss asks for anyway: 16 kHz lies at
+  1.28 times the ss ladder's edge, where 1 % of edge error costs about 1.24 dB. The C2 fault moves the edge +2.1 to
+  +2.4 %, outside the new window too.
 - **The step row failed at tt on the plan-v3 lock (20.9 %, limit 5 %).** Cause: the unsettled operating point of the
   note above. The output drifted -54 mV in the first millisecond of the transient, and the step came 1 ms in, so the
   drift read as step error. Fix: the step comes 6 ms in and the run lasts 8.2 ms; `signoff sim ... step` then read
@@ -124,15 +146,17 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   cause there. The cause is the NMOS body effect: gmb/gm of M1 goes from 0.256 to 0.276 and of M2 from 0.204 to 0.213
   between -40 and 85 C, which alone moves beta from 0.808 to 0.796, and gamma moves the same way in the W buffer.
   Not fixed. An NMOS with its bulk on its source (isolated p-well) would remove it but is excluded until its
-  extraction and LVS are tried; a change of bias alone does not cancel a body-effect drift.
+  extraction and LVS are tried; a change of bias alone does not cancel a body-effect drift. Fixed in plan v4 by
+  the isolated p-wells (entries below): +0.23 % and +0.21 % on the schematic.
 - **The drift passes first read -3.0 % instead of -3.65 %.** The 85 C pass started its lock emulation from the
   -40 C pass's bias while its slope estimate assumed a scale of one, and stopped 1 % away in IB. Fix: every pass
   sets the lock source back to one before it starts; the 85 C pass now gives the same IB as a run at 85 C.
 - **The four cells draw 54 uA against 30 uA planned.** A 1:4 PMOS bias branch saved 5 uA but moved the follower
-  current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA.
+  current through narrow-width effects, so it was reverted. The whole IP stays at 127 uA. With the plan-v4 cell the arms draw 34.1 uA (entry below).
 - **The arm's mismatch read the lock master's too.** Over 20 samples D read 6.7 % and Req 5.5 to 8.5 % sigma,
   because the bench's master and rhigh replica drew their own mismatch and moved IB for both arms. Fix: the bench's
-  master is a copy of the cell with mm_ok=0, and the replicas are mm_ok=0. The arm's own figures then read
+  master is free of mismatch (now the cell itself with mm=0, which passes mm_ok to every device), and the replicas
+  are mm_ok=0. The arm's own figures then read
   D 3.1 % and 2.6 %, Req 2.8 % and 3.3 % (fdnr2, fdnr4).
 - **Larger single devices moved Rx against the master.** Scaling W and L of the loop devices by two in single
   devices met the mismatch budget (D 0.85 % and 0.96 %, Req 1.2 % and 1.9 % sigma) but moved Req by +3.2 % and
@@ -145,6 +169,90 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   157.18 um a side) to bring D back to its design value at tt.
 - **The kick check fails under mismatch.** The kicked and the quiet copies carry their own offsets, so decay_ok
   reads 0 in most samples. It is a check without mismatch only, and no row uses it.
+
+The entries below come from the cell with its NMOS followers in isolated p-wells (plan v4, V1 and V4). Every
+figure is from `signoff sim` on the schematic (fdnr4 included) without mismatch, at 3.0 V unless stated.
+
+- **The isolated p-wells put X above Y.** With M1, M2, Mw1 and Mw2 on their own sources the body effect no longer
+  balances |Vtp| - Vtn. A scan of one NMOS and one PMOS stack at the same overdrive gives a PMOS gate drop 101 to
+  137 mV above the NMOS one at every corner and both temperature ends, nearly flat with temperature, and with the
+  old sizes the offset came straight out of M2's drain room in every cell with Y at vcm. Sizing moves the offset
+  only through the overdrive, which follows the lock's IB (2.3 to 2.6 times from -40 to 85 C), so every ratio that
+  lowers the mean also tilts it with temperature. We chose to cancel it in the cell anyway, because the other two
+  ways leave a Z node off: Y of cell 2 moved down by a replica offset still parks Z1 one W-Z offset from vcm, and
+  a lower vcm moves every level but not Z2 against vcm. Fix: NMOS at 2/3 um a device and PMOS at 13.8/3 um, with
+  M2 = M1 and M4 = M3 so that the pair idles at IB, and the W buffer built the same way. The X-Y offset then runs
+  from +43 mV cold to -54 mV hot, the W-Z offset tracks it within 1.3 mV, Z1 sits within 2 mV of vcm and Z2, which
+  carries two offsets, sits within 88 mV (table below). 12/3 um put Z2 at -100 mV at ss, -40 C, and 13.8/3 um
+  balances the cold and hot ends.
+- **Rx rose 14 % at the low end of the cell window, fast and hot.** With X at vcm - 0.4 V (0.95 V) M4's drain sat
+  only 0.137 V below X, on the bottom mirror's gate (ff, 85 C: cell_window 13.98 %; tt, 85 C: 5.93 %). Fix: the
+  bottom mirror at W/L 2k a device, twice the width at the same length, which lowers its gate by about 0.1 V:
+  0.220 V of room and 1.23 % at ff, 85 C. Doubling M1s with its bias diode, tried first, moved nothing.
+- **D fell 45 % with the new gain product.** beta and gamma went from about 0.80 to 0.995, and D read -44.9 % at tt,
+  3.3 V, 27 C on the old capacitors. Fix: C1 = C2 scaled by the fourth root, to 191.95 um (fdnr2) and 182.32 um
+  (fdnr4) a side: D -0.12 % and -0.05 % at tt, -0.10 and -0.33 % at ss, -40 and 85 C.
+- **The loop lag grew with the wells.** The isolbox junctions (about 40 fF on n1, x, n1w and w), the wider PMOS
+  followers and an IB of about half the old one put the Z mirror pole at 269 to 545 kHz (688 kHz before), and the
+  residual lag on the old Rc read +235 and +170 ns (fdnr2, ss, -40 and 85 C). Fix: Rc 10.1 um (fdnr2) and 8.2 um
+  (fdnr4), set on the schematic: -29.5 and -26.9 ns (fdnr2), -31.6 and -21.8 ns (fdnr4). Rc and the cells' own lag
+  both scale with rhigh under the lock, so once the residual is small it stays small at both ends. The lag is not
+  held elsewhere: +99 and +68 ns at tt, 3.3 V, 27 C and +121 to +232 ns at ff, 3.0 V, -40 and 85 C. It follows
+  the passives, not the transistors: at 3.0 V, 85 C the crossings read +12 and +5 ns at ff with wcs passives and
+  +139 and +102 ns at ss with bcs passives (fdnr2, fdnr4). The lead Rc C to be cancelled is now about 1.2 us an
+  arm, so a small share of it that does not follow the cells' own lag (the MIM corner, 0.9 against 1.1) is a
+  hundred nanoseconds. Not fixed: a faster cell, which shrinks the lead, is the fix left. fdnr4's layout holds the old cell, so its Rc must be set again on the redrawn extraction.
+- **The isolbox terminals are easy to swap.** diodes.lib declares `isolbox isosub NWell bn`, and the KLayout LVS deck
+  maps them to the isolated p-well, the nBuLay and the substrate. The p-well junction (area (w - 2.1 um)(l - 2.1 um),
+  0.97 fF/um2 at zero bias) lies between the first two, so the p-well net goes on isosub and vss on bn. The other
+  way round the p-well would see only the nBuLay-to-substrate junction, about 0.07 fF/um2.
+
+| corner, temperature | IB (uA) | X - Y (mV) | W - Z (mV) | dp - X (V) | X - dn at vcm - 0.4 V | n1 at vcm - 0.4 V | vdd - p1 at vcm + 0.4 V | beta | cell window (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 0.201 | +43.5 | +44.3 | 0.688 | 0.264 | 0.186 | 0.436 | 0.9954 | 0.77 |
+| ss, 85 C | 0.472 | -26.9 | -26.0 | 0.755 | 0.229 | 0.199 | 0.518 | 0.9947 | 0.74 |
+| tt, -40 C | 0.269 | +32.9 | +33.8 | 0.726 | 0.282 | 0.212 | 0.473 | 0.9951 | 0.78 |
+| tt, 85 C | 0.642 | -39.5 | -38.5 | 0.770 | 0.232 | 0.209 | 0.541 | 0.9942 | 0.79 |
+| ff, -40 C | 0.400 | +22.2 | +23.0 | 0.749 | 0.294 | 0.232 | 0.503 | 0.9946 | 0.81 |
+| ff, 85 C | 0.973 | -54.2 | -53.1 | 0.758 | 0.220 | 0.204 | 0.549 | 0.9934 | 1.23 |
+| ss, bcs rhigh, 85 C | 1.059 | -53.9 | -52.6 | 0.625 | 0.134 | 0.105 | 0.433 | 0.9919 | 13.9 |
+
+The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z against vcm on the fdnr_mismatch bench:
+
+| corner, temperature | Z1 (mV) | Z2 (mV), fdnr2 / fdnr4 |
+|---|---|---|
+| ss, -40 C | -1.2 | -83.9 / -83.8 |
+| ss, 85 C | -1.3 | +48.3 / +48.6 |
+| ff, -40 C | -1.2 | -48.2 / -49.0 |
+| ff, 85 C | -1.8 | +87.0 / +88.0 |
+| tt, 3.3 V, 27 C | -1.2 | -0.6 / -0.9 |
+| ss, 3.6 V, -40 C | -1.0 | -85.5 / -85.6 |
+| ss, 3.6 V, 85 C | -1.2 | +46.2 / +46.2 |
+| ff, 3.6 V, -40 C | -1.1 | -50.0 / -51.0 |
+| ff, 3.6 V, 85 C | -1.7 | +84.8 / +85.5 |
+
+- **Supply and mismatch on the new cell.** At tt, 3.3 V, 27 C the lock emulation holds IB at 0.42 uA a unit (0.70 uA
+  before), and the two arms draw 34.1 uA with their bias currents (54 uA before), the k = 1 master 5.1 uA; the whole
+  IP was not run, since the lock masters in rxlock still hold the old cell and would set the old IB. Over 20 mismatch
+  samples at tt (fdnr_mismatch) D reads 1.32 and 1.22 % sigma and Req 1.88 and 2.08 % (fdnr2, fdnr4; rows 1.5 and
+  2.5 %). Z1 stays within 4 mV of vcm, while Z2 follows the port's offset (32 and 25 mV sigma on this bench), so
+  the 0.1 V on Z2 holds without mismatch only. The isolbox junctions read 37 to 41 fF on the smallest well and 45 to
+  50 fF on fdnr2's cell 1 (k = 2.68), -40 to 85 C, p-well at 1.1 to 1.5 V against an NWell at 3.0 V.
+- **The whole filter is off until the masters follow.** One ac run at tt on the new slaves and the old masters
+  (schematic, without nodesets, so on the 1 ms transient operating point) locks within 0.002 % but puts the edge at
+  18.40 kHz, -7.99 % against the ladder, with the low zero at 24.9 dB: the lock now sets the old cell's IB. The
+  masters must be built from the new cell (plan v4, V2) before the filter rows mean anything.
+- **The IB limit sits above the cell's knee.** The limit is in rxlock (IB LIMIT, 3 uA times iref_scale); the bias
+  cell has none. On the new cell at 3.0 V, 85 C, code 0 asks 1.18 uA (ss, bcs rhigh) and 1.09 uA (ff), and the
+  cell bench's knee figures up to 1.3 times that give a beta drop of 0.28 and 0.15 % with Rx still falling (log
+  slope -0.57 and -0.59). A sweep further up puts beta 1 % below its lock value near 2.15 uA (ss, bcs) and 2.85 uA
+  (ff), and Rx stops falling near 3.0 and 4.2 uA. The limit (2.7 and 3.3 uA) is therefore above the beta knee at
+  both, though below the Rx minimum. A limit of 2 uA times iref_scale would sit 1.52 and 2.0 times above code 0 and
+  1.19 and 1.30 times below the beta knee. Not changed here: the masters still hold the old cell and ask more.
+- **The cell window still fails on the slow process with low-rhigh passives, hot.** At ss_bcs_3v0_m40, 85 C
+  (a crossing) Rx rises 13.9 % at vcm - 0.4 V, where n1 leaves M1s 0.105 V and M4 0.134 V; over the port window
+  (vcm +- 0.25 V) it moves 0.54 %. Not fixed: that point holds IB at 1.06 uA, the highest of all, and a lower NMOS
+  gate drop would undo the offset sizing.
 
 ## vcm and outbuf
 
@@ -244,11 +352,44 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   and the model's curve records such codes without modelling them. Not fixed: the balance itself; the trim range at
   ff holds codes 0 to 26 (signoff/pending, lock_second_balance).
 
+The entries below come from the masters rebuilt from the slave's unit devices (plan v4, V2, V3 and V5), on the
+schematic without mismatch unless stated.
+
+- **The second balance on the top codes at ff is the amplifier's pair starving at the IB limit.** On the lock top at
+  ff_3v6_85, code 27 rested at IB 3.31 uA (the limit) with I_dac 3.95 uA: I_dac - I_src was 0.64 uA against
+  0.66 uA of tails, so the pair carried almost nothing and only the limit held vgl (-29 %, gate 2.25 V). With
+  I_src = I_test the difference runs from +0.078 to -0.232 IB over the codes, so the pair starves on code 31 above
+  2.6 uA x iref_scale, below the 3 uA limit. Fix: I_src is 1.0385 I_test and the DAC's fixed part 1.767 x input,
+  so the sum and the law are unchanged and the difference stays within +-0.155 IB; the tails are 0.45 uA and the
+  fold sinks 0.6 uA (+0.6 uA x iref_scale). The lockrx bench now ramps the supply on codes 0, 31 and the committed
+  code and voids a run that ends more than 1 % off balance: on the new cell all three lock within 0.006 % at tt, ss
+  and ff.
+- **Masters built like the slaves.** Each master device is seven of the k = 1 slave's unit devices in parallel (as
+  fingers) and fourteen in series, so it keeps the slave's W/L, finger widths, bulk ties and current at 49 times the
+  slave's area (four times the old masters' gate area); M1 and M2 sit in isolated p-wells with their isolbox. The
+  unit sizes stand in one place at the top of rxmaster and follow cells/cccfa.spice. On the lockrx bench a k = 1
+  slave reads -2.48, -1.05 and -3.82 % against the law at tt, ss and ff (lock_tracking, -5 to 0 %).
+- **The lock's common spread is 0.82 %, not the 0.6 % of the budget** (20 samples at tt, on the masters built from
+  the old slave's units; lockrx bench). Cause not separated: mirrors, DAC, R_lock and the amplifier were not
+  broken down. Not fixed; the row's own limit (1.0 %) is what CI judges.
+- **The chord factor and a slave's tracking still move with temperature.** On the lockrx_temp bench at ss, 3.0 V
+  the chord factor (the masters' twin difference over 2 I_test against a k = 1 slave on the masters' own IB) moves
+  +0.73 % on code 0 and +0.69 % on code 16 from -40 to 85 C (limit +-0.15 %), and a slave's error against the law
+  moves -0.63 % on code 16 (limit +-0.3 %). Not fixed. Code 31 read a chord factor of 2e-5 at both ends, so its
+  chord reference (a slave fed the masters' mean IB through current-controlled sources) was not biased there; the
+  bench now refuses a chord factor outside 0.8 to 1.25.
+- **One op after another found the dead state.** In one deck, an op that followed a ramped transient op converged to
+  IB = 0, so the temperature points voided. Fix: the lockrx_temp bench runs every point (temperature, code) as its
+  own ngspice run. The code 31 op still needs the transient fallback on 7 of 20 tt mismatch samples and at ss; every
+  ramp locks. Cause not traced.
+
 ## fdnr4 layout
 
 The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
 row, PMOS in the upper row, one Metal4 track per net between them, Metal3 straps up from the NMOS and Metal5 straps
-down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays of equal units on either side.
+down from the PMOS. Each MOS has its own guard ring, except in the eight isolated p-wells described at the end of
+this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um) on either side. At 182.32 um a side, 6 x 6 units
+would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -279,6 +420,78 @@ down from the PMOS. Each MOS has its own guard ring. C1 and C2 are 6 x 6 arrays 
 - **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
   (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
   reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+
+### Isolated p-wells
+
+Each NMOS follower stack of both cells (M1, M2, Mw1 and Mw2) is drawn in its own isolated p-well, as in the trial
+below. Its four fingers and a dummy at each end are generated devices without a ring, placed in one row 1.25 um
+apart for the Metal2 pads of their straps (M2.b). A p+ tap at each end is joined on Metal1 to the dummy's outer
+column, and the dummies are tied to the well net. The NWell ring (1.05 um, n+ tap to vdd), the nBuLay inset and the
+p+ substrate ring at vss are the trial's. cccfa's isolbox takes the drawn box: w is 32.09 um plus both taps, and l
+is 3.34 um plus the finger's width. The wells do not set the cell's length, which the PMOS row does (NMOS row
+1097 um, PMOS row 1239 um).
+
+| Stack | Well net | Box w x l (um) | Hole (um2) | isolbox at 1.5 V reverse, tt |
+|---|---|---|---|---|
+| M1, cell 1 | xcell1_n1 | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| M2, cell 1 | a | 32.69 x 4.30 | 67.3 | 63.2 fF |
+| Mw1, cell 1 | xcell1_n1w | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| Mw2, cell 1 | w1 | 32.69 x 5.59 | 106.8 | 90.0 fF |
+| M1, cell 2 | xcell2_n1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| M2, cell 2 | w1 | 32.69 x 5.14 | 93.0 | 80.7 fF |
+| Mw1, cell 2 | xcell2_n1w | 33.13 x 3.84 | 54.0 | 54.4 fF |
+| Mw2, cell 2 | y1 | 33.13 x 3.84 | 54.0 | 54.4 fF |
+
+The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox) are below, against
+the same measure of signoff's extraction of the previous layout (94485cc). The 97, 54, 66 and 39 fF quoted above
+for y1, z1, z2 and w1 are not what this measure gives on that layout. Most of the rise comes from the wider PMOS of
+the new schematic: w1, for one, couples about 47 fF each to xcell2_n1 and xcell1_n1w, the gates of the M4 and Mw4
+whose NWell is w1 (figures of the 69ba4bd schematic).
+
+| Net | 94485cc | Now | Junctions added |
+|---|---|---|---|
+| y1 | 253 fF | 405 fF | 54 fF |
+| z1 | 128 fF | 180 fF | |
+| z2 | 154 fF | 194 fF | |
+| w1 | 152 fF | 324 fF | 171 fF |
+| a | 79 fF | 175 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 81, 54 fF |
+
+The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
+The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
+(`signoff sim signoff/fdnr.toml arm`, run of efdc520), against -0.04 and -0.14 % on the schematic at tt. Magic's
+DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
+
+- **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
+  0.5 um fingers and 0.3 um wide holds 0.15 um2 of pSD, against 0.25 um2. Fix: a tap is widened to 0.26 um2 over
+  its height where that is more than 0.3 um (0.52 um there), and the isolbox w follows.
+- **Magic gave each finger in a well its own substrate as bulk.** Extracted cell by cell, a device gets the substrate
+  node of its generated cell (xcell1_mw1b_1/sub), never the isolated well that the top cell draws round it. Fix:
+  layout/extract_magic.tcl flattens the cell first, as signoff does.
+- **signoff's LVS refuses fdnr4**, as it refused the trial: "in the schematic, xcell1/xiso1 uses isolbox, which is
+  neither a defined subcircuit nor a device of the kit", for all eight wells. Not fixed (signoff/pending,
+  fdnr:lvs:fdnr4). Standing in, `make lvs-own`: Magic's flat extraction against the schematic flattened by
+  layout/flat_schematic.py without its isolbox, sizes compared, and layout/isowell_check.py on every well.
+  `make pex` adds the eight isolbox to Magic's netlist, and signoff's pex check matches it with the whole schematic.
+- **netgen compared every cccfa device at k = 1.** It takes a subcircuit's default parameters, never the
+  instance's, so it read w = 2 um against the 1.92 um drawn for m1a of cell 1. It also reported mm_ok as a property
+  with no partner. Fix: layout/flat_schematic.py writes the schematic flat with each parameter evaluated, and leaves
+  out mm_ok, which only switches mismatch on in simulation.
+- **netgen counted nine more devices in the layout.** They were the dummies, whose drain, gate and source share one
+  net, merged by netgen into one for each net. signoff drops such dummies. Fix: layout/magic_netlist.py leaves them
+  out of the netlist that netgen reads (--drop-shorted), never out of the one simulated.
+- **The box check read the wrong nets.** KLayout joined the shapes of one layer only where they formed one polygon,
+  so four wells read as unnamed nets, and the undivided active of every PMOS shorted vdd, vss and four other nets.
+  Fix: every layer in layout/isowell_check.py's connectivity is joined to itself, and the gates are cut out of the
+  active.
+- **The layout fault would have been caught for the wrong reason.** signoff's LVS fails on the clean cell as well,
+  so fails = "lvs" no longer named a check that passes without the slip. Fix: the fault runs `make lvs-own`, which
+  passes on the clean copy and fails on the patched one with netgen's mismatch on dp, spo and cp of both cells.
+- **The wells are much larger than the schematic's estimate.** The v4-cell schematic held boxes of 9.17 x 9.17 to
+  10.42 um (41 to 47 fF of junction), and the drawn boxes are 32.7 x 3.8 to 5.6 um (54 to 90 fF), because the
+  fingers and dummies stand apart in a row. Not fixed: the trial's shared diffusion (s, mid, d, mid, s) with the
+  dummies as end fingers would take about a quarter off each well's length (estimated, not drawn).
 
 ## Isolated p-well trial (isowell)
 
@@ -328,33 +541,6 @@ layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from
 - **The 1.05 um ring is wider than the rules need.** An n+ tap with 0.24 um of NWell on each side fits in 0.78 um,
   which would take about 12 um2 off the box (not drawn), but the model's area and perimeter would then no longer
   follow from one w and l. We keep the kit's ring.
-
-## Plan v4 cell, masters and layout (not in the design yet)
-
-The CC-CFA with its NMOS followers in isolated p-wells, the lock masters built from its unit devices and fdnr4
-redrawn with eight isolated wells are designed in commit 6cbec06, which is merged into the history while the design
-stays on the plan-v3 cells. Its own design notes carry every figure; the main findings:
-
-- **The isolbox terminals are easy to swap.** isosub is the isolated p-well and bn the substrate, so a well tied to
-  net s is `xiso s vdd vss isolbox`; the other way round the 0.97 fF/um2 junction lands between vdd and vss.
-- **The wells put X above Y.** Without body effect the PMOS gate drop sits 101 to 137 mV above the NMOS one. Fix
-  there: NMOS 2/3 um and PMOS 13.8/3 um a device with M2 = M1 and M4 = M3, so X sits +43 mV cold to -54 mV hot from
-  Y, Z1 within 2 mV of vcm and Z2 within 88 mV. Gain drift +0.22 / +0.21 % (fdnr4 extracted), the windows within
-  1.23 %, beta within 0.56 % up to 1.54 uA at ss, 85 C.
-- **The drawn wells are larger than the smallest legal one.** Fingers and dummies stand apart in a row, so the boxes
-  are 32.7 by 3.8 to 5.6 um (54 to 90 fF), and the extraction adds about 250 ns of lag on fdnr4; Rc 10.66 um leaves
-  -47.5 / +3.9 ns at ss, -40 / 85 C. signoff's LVS refuses the isolbox (a tool row), and netgen by hand with the
-  box check stands in.
-- **The second balance at ff is the lock amplifier's pair starving at the IB limit** (I_dac - I_src reached the
-  tails' 0.66 uA on code 27). Fix there: I_src 1.0385 I_test, the DAC's fixed part 1.767, tails 0.45 uA and fold
-  sinks 0.6 uA.
-- **The whole filter has no Newton operating point at tt and ff on that design.** From its own nodesets, gmin and
-  source stepping fail there (the slow corner converges), and the fallback transient op is slow or stops on
-  'timestep too small' at an isolbox junction unless the sources ramp and the step is 0.5 us at ff. The trim search
-  and the sign-off benches then cannot run in CI's time, so the design was not switched. Cause not traced; the lock
-  top and the cell benches converge on their own. One ac bench at tt finished on the fallback after 17 minutes and
-  read a DC gain of -40 dB, both ports 183 mV off their division and 21 dB at the zeros: an arm rests in a wrong DC
-  state there, which is the next thing to look at.
 
 ## Model
 
