@@ -1,11 +1,5 @@
 .subckt idac5 out ib code4 code3 code2 code1 code0 vdd vss
 
-* The lock averages I_dac with a fixed source current, so the bits carry twice the weight
-* that the Rx step needs: 1 % of I_dac a step, +-15.5 % over the range.
-* The fixed part carries 85 % of the output and sets the lock's ratio, so it is mirrored
-* from the input at Vov about 0.3 V with L = 100 um (ten 10 um segments): sigma near 0.1 %
-* a device. The five bits need only LSB accuracy and run from their own low-density diode.
-
 * INPUT DIODE
 xmd1 ib ib d1 vss sg13_hv_nmos w=10u l=10u             ; half a unit, Vov 0.25 V at 0.35 uA
 xmd2 d1 ib d2 vss sg13_hv_nmos w=10u l=10u
@@ -19,8 +13,10 @@ xmd9 d8 ib d9 vss sg13_hv_nmos w=10u l=10u
 xmd10 d9 ib vss vss sg13_hv_nmos w=10u l=10u
 
 * FIXED PART
-* 1.767 x input; trim takes up its mismatch. With the bits at mid-range the output equals the lock's
-* source current (1.0385 units), so the lock amplifier's pair carries the least difference of the two.
+* The fixed part carries 85 % of the output and sets the lock ratio. It is mirrored from the input at Vov
+* about 0.3 V with L = 100 um (ten 10 um segments), for a sigma near 0.1 % a device.
+* 1.767 x input, with its mismatch taken up by trim. At mid-range code the output equals the lock source
+* current (1.0385 units), so the lock amplifier pair carries the least difference of the two.
 xmf1 fc ib f1 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf2 f1 ib f2 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf3 f2 ib f3 vss sg13_hv_nmos w=17.67u l=10u ng=2
@@ -31,11 +27,11 @@ xmf7 f6 ib f7 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf8 f7 ib f8 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf9 f8 ib f9 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf10 f9 ib vss vss sg13_hv_nmos w=17.67u l=10u ng=2
-* Cascode holds the stack's drain at the diode's own Vds, whatever the lock node does
+* Cascode holds the stack drain at the input diode Vds, whatever the lock node does
 xmfc out vcn fc vss sg13_hv_nmos w=11.5u l=2u ng=2
 
 * BIT AND CASCODE REFERENCES
-* 0.66 x input each through one PMOS turn-around (sets the LSB to 0.02 x input)
+* 0.66 x input each through one PMOS turn-around, which sets the LSB at 0.02 x input
 xmx1 px ib x1 vss sg13_hv_nmos w=6.6u l=10u
 xmx2 x1 ib x2 vss sg13_hv_nmos w=6.6u l=10u
 xmx3 x2 ib x3 vss sg13_hv_nmos w=6.6u l=10u
@@ -51,7 +47,7 @@ xmpb bg px vdd vdd sg13_hv_pmos w=2u l=16u              ; to the bit diode
 xmpc vcn px vdd vdd sg13_hv_pmos w=2u l=16u             ; to the cascode stack
 
 * CASCODE BIAS
-* Bottom at the input's density, top at the fixed cascode's density
+* Bottom at the input density, top at the fixed cascode density
 xmcb1 vcn vcn cb vss sg13_hv_nmos w=2u l=2u
 xmcs1 cb cb c1 vss sg13_hv_nmos w=3.2u l=10u
 xmcs2 c1 cb c2 vss sg13_hv_nmos w=3.2u l=10u
@@ -65,6 +61,9 @@ xmcs9 c8 cb c9 vss sg13_hv_nmos w=3.2u l=10u
 xmcs10 c9 cb vss vss sg13_hv_nmos w=3.2u l=10u
 
 * BIT DIODE
+* The lock averages I_dac with a fixed source current, so the bits carry twice the weight that the Rx step
+* needs. One step is 1 % of I_dac and the range is +-15.5 %. The bits need only LSB accuracy and run from this
+* separate low-density diode.
 * 16 fingers of the bit unit (0.5 um, four 10 um segments), 0.04 x input a finger
 xmb1 bg bg b1 vss sg13_hv_nmos w=8u l=10u ng=16
 xmb2 b1 bg b2 vss sg13_hv_nmos w=8u l=10u ng=16
@@ -72,7 +71,7 @@ xmb3 b2 bg b3 vss sg13_hv_nmos w=8u l=10u ng=16
 xmb4 b3 bg vss vss sg13_hv_nmos w=8u l=10u ng=16
 
 * BIT 0, 1 LSB
-* Same finger at twice the length gives half the unit current
+* Unit finger at twice the length for half the current
 xm0a u0 bg s0a vss sg13_hv_nmos w=0.5u l=10u
 xm0b s0a bg s0b vss sg13_hv_nmos w=0.5u l=10u
 xm0c s0b bg s0c vss sg13_hv_nmos w=0.5u l=10u
@@ -119,16 +118,21 @@ xi4p cb4 code4 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xi4n cb4 code4 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * STEERING SWITCHES
-* PMOS, because out sits near 2.4 V where an NMOS switch would not turn on at 3.0 V.
-* A bit that is off is steered to vdd, so its stack keeps conducting and its drain stays put.
+* PMOS switches are used because out sits near 2.4 V, where an NMOS switch would not turn on at 3.0 V.
+* An off bit is steered to vdd to keep its stack conducting and its drain in place.
+* Bit 0
 xs0o out cb0 u0 vdd sg13_hv_pmos w=0.5u l=1u
 xs0d vdd code0 u0 vdd sg13_hv_pmos w=0.5u l=1u
+* Bit 1
 xs1o out cb1 u1 vdd sg13_hv_pmos w=0.5u l=1u
 xs1d vdd code1 u1 vdd sg13_hv_pmos w=0.5u l=1u
+* Bit 2
 xs2o out cb2 u2 vdd sg13_hv_pmos w=0.5u l=1u
 xs2d vdd code2 u2 vdd sg13_hv_pmos w=0.5u l=1u
+* Bit 3
 xs3o out cb3 u3 vdd sg13_hv_pmos w=0.5u l=1u
 xs3d vdd code3 u3 vdd sg13_hv_pmos w=0.5u l=1u
+* Bit 4
 xs4o out cb4 u4 vdd sg13_hv_pmos w=0.5u l=1u
 xs4d vdd code4 u4 vdd sg13_hv_pmos w=0.5u l=1u
 

@@ -1,16 +1,17 @@
 .subckt rxmaster y x ib vdd vss mm=1
 
 * UNIT DEVICES
-* The k = 1 slave's own units (cells/cccfa.spice), where every loop, follower and bias device is two of them in
-* series. Each master device is par units in parallel (as fingers) and 2 par in series, so it keeps the slave's
-* W/L and current at par^2 times its area. Edit these lines when the slave's units change.
+* Units of the k = 1 slave in cells/cccfa.spice, which stacks two of them for each loop, follower and bias
+* device. A master device is par units in parallel as fingers and 2 par in series. It keeps the W/L and current
+* of the slave at par^2 times the area. Update these lines whenever the slave units change.
 .param par=7 unit_ng=2 pf_ng=4
 .param nb_w=8u nb_l=2u pb_w=16u pb_l=2u
 .param m1_w=2u m3_w=13.8u m2_w=2u m4_w=13.8u mf_l=3u
-* Smallest p-well round each array, about four times its gate area as round the slave's stacks
+* Smallest p-well around each array, about four times its gate area as around the slave stacks
 .param well_n1=50u well_x=42u
 
 * BIAS FROM IB
+* IB diode
 xmbn1 ib ib mbn1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbn2 mbn1 ib mbn2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbn3 mbn2 ib mbn3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
@@ -25,6 +26,7 @@ xmbn11 mbn10 ib mbn11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm
 xmbn12 mbn11 ib mbn12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbn13 mbn12 ib mbn13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbn14 mbn13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+* Mirror to pb
 xmbq1 pb ib mbq1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbq2 mbq1 ib mbq2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbq3 mbq2 ib mbq3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
@@ -39,6 +41,7 @@ xmbq11 mbq10 ib mbq11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm
 xmbq12 mbq11 ib mbq12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbq13 mbq12 ib mbq13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xmbq14 mbq13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+* pb diode
 xmbp1 pb pb mbp1 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xmbp2 mbp1 pb mbp2 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xmbp3 mbp2 pb mbp3 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
@@ -55,9 +58,7 @@ xmbp13 mbp12 pb mbp13 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm
 xmbp14 mbp13 pb vdd vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 
 * INPUT FOLLOWERS
-* M1 sits in an isolated p-well tied to its lower source n1
-* The isolbox's pins are the p-well, the NWell ring at vdd and the substrate, in the order that the kit's LVS
-* extracts them (S, I, Bn); its 0.97 fF/um2 junction sits between the first two.
+* M1, isolated p-well at n1
 xm11 vdd y m11 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm12 m11 y m12 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm13 m12 y m13 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
@@ -72,6 +73,7 @@ xm111 m110 y m111 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={
 xm112 m111 y m112 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm113 m112 y m113 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm114 m113 y n1 n1 sg13_hv_nmos w={par*m1_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+* M1 sink
 xm1s1 n1 ib m1s1 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s2 m1s1 ib m1s2 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s3 m1s2 ib m1s3 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
@@ -86,6 +88,7 @@ xm1s11 m1s10 ib m1s11 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm
 xm1s12 m1s11 ib m1s12 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s13 m1s12 ib m1s13 vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
 xm1s14 m1s13 ib vss vss sg13_hv_nmos w={par*nb_w} l={nb_l} ng={par*unit_ng} mm_ok={mm}
+* M3 PMOS follower
 xm31 vss y m31 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm32 m31 y m32 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm33 m32 y m33 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
@@ -100,6 +103,7 @@ xm311 m310 y m311 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm
 xm312 m311 y m312 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm313 m312 y m313 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm314 m313 y p1 p1 sg13_hv_pmos w={par*m3_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+* M3 source
 xm3s1 p1 pb m3s1 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s2 m3s1 pb m3s2 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s3 m3s2 pb m3s3 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
@@ -114,10 +118,12 @@ xm3s11 m3s10 pb m3s11 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm
 xm3s12 m3s11 pb m3s12 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s13 m3s12 pb m3s13 vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
 xm3s14 m3s13 pb vdd vdd sg13_hv_pmos w={par*pb_w} l={pb_l} ng={par*unit_ng} mm_ok={mm}
+* The isolbox pins are the p-well, the NWell ring at vdd and the substrate (S, I, Bn), in the order the PDK
+* LVS extracts them. The 0.97 fF/um2 junction sits between the first two.
 xwn1 n1 vdd vss isolbox w={well_n1} l={well_n1}
 
 * OUTPUT PAIR AT X
-* M2 sits in an isolated p-well tied to X
+* M2, isolated p-well at X
 xm21 dp p1 m21 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm22 m21 p1 m22 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm23 m22 p1 m23 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
@@ -132,6 +138,7 @@ xm211 m210 p1 m211 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={
 xm212 m211 p1 m212 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm213 m212 p1 m213 x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
 xm214 m213 p1 x x sg13_hv_nmos w={par*m2_w} l={mf_l} ng={par*unit_ng} mm_ok={mm}
+* M4
 xm41 dn n1 m41 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm42 m41 n1 m42 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm43 m42 n1 m43 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
@@ -146,10 +153,11 @@ xm411 m410 n1 m411 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm
 xm412 m411 n1 m412 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm413 m412 n1 m413 x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
 xm414 m413 n1 x x sg13_hv_pmos w={par*m4_w} l={mf_l} ng={par*pf_ng} mm_ok={mm}
+* P-well of M2
 xwx x vdd vss isolbox w={well_x} l={well_x}
 
 * MIRROR INPUTS
-* The slave's own at k = 1 and lz = 32; they only set the drains of M2 and M4
+* Input sides of the slave mirrors at k = 1 and lz = 32. They only set the M2 and M4 drains.
 xmpci dp vcp api vdd sg13_hv_pmos w=4u l=1u mm_ok={mm}
 xmpia api dp spi vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
 xmpib spi dp vdd vdd sg13_hv_pmos w=8u l=8u mm_ok={mm}
@@ -173,17 +181,16 @@ xmcpb scp vcp vdd vdd sg13_hv_pmos w=0.6u l=8u mm_ok={mm}
 .subckt rxlock vcm idac ibea ibt ibma ibmb vgl vdd vss
 
 * TWIN MASTERS
-* Y at vcm. Master A takes +I_test into X and master B gives -I_test out of X, with I_test equal to their IB,
-* so their X difference is 2 IB Rx with the common X-Y shift removed.
+* Both Y pins at vcm. I_test equals IB and flows into X of master A and out of X of master B.
+* V(xp) - V(xm) is then 2 IB Rx, free of the common X-Y shift.
 xma vcm xp ibma vdd vss rxmaster
 xmb vcm xm ibmb vdd vss rxmaster
 
 * TEST CURRENTS AND SOURCE CURRENT
-* ibt is one tracking unit. The NMOS diode and the -I_test sink set I_test of master B, and the +I_test
-* source and the source current into s1 share the PMOS diode, so only those four devices set the ratio;
-* the turn-around pair cancels out of it.
-* I_src is 1.0385 units, the DAC's current at mid-range, so that I_src - I_dac stays within +-0.155 IB over the
-* codes and the amplifier's pair keeps its current at every IB up to the limit.
+* ibt is one tracking unit. The NMOS diode and the -I_test sink set I_test of master B. The +I_test source
+* and I_src share the PMOS diode, so only those four devices set the ratio and the turn-around pair cancels out.
+* I_src is 1.0385 units, the DAC current at mid-range. I_src - I_dac then stays within +-0.155 IB over the
+* codes, and the amplifier pair keeps its current at all IB up to the limit.
 xmtda ibt ibt mtd1 vss sg13_hv_nmos w=13.4u l=10u ng=2        ; input diode, Vov 0.3 V at 0.69 uA
 xmtdb mtd1 ibt mtd2 vss sg13_hv_nmos w=13.4u l=10u ng=2
 xmtdc mtd2 ibt mtd3 vss sg13_hv_nmos w=13.4u l=10u ng=2
@@ -234,9 +241,9 @@ xmtre mtr4 tp mtr5 vdd sg13_hv_pmos w=28.04u l=10u ng=3
 xmtrf mtr5 tp vdd vdd sg13_hv_pmos w=28.04u l=10u ng=3
 
 * LOCK RESISTOR
-* Rs = 2 R_lock between the pair's sources, 8 in series x 4 in parallel of the R1 segment (rhigh 1 x 66.76 um),
-* 197.7 kOhm typ. I_src goes in at s1 and the DAC takes I_dac out at idac, so (I_src + I_dac)/2 flows through Rs
-* and the pair balances at V(xp) - V(xm) = R_lock (I_src + I_dac).
+* Rs = 2 R_lock between the pair sources, 4 parallel strings of 8 R1 segments, 197.7 kOhm typ
+* I_src enters at s1 and the DAC draws I_dac at idac, so (I_src + I_dac)/2 flows through Rs.
+* The pair balances at V(xp) - V(xm) = R_lock (I_src + I_dac).
 xra1 s1 ra1 vss rhigh w=1u l=66.76u
 xra2 ra1 ra2 vss rhigh w=1u l=66.76u
 xra3 ra2 ra3 vss rhigh w=1u l=66.76u
@@ -271,7 +278,7 @@ xrd7 rd6 rd7 vss rhigh w=1u l=66.76u
 xrd8 rd7 idac vss rhigh w=1u l=66.76u
 
 * ERROR AMPLIFIER BIAS
-* ibea 1 uA; the tail and fold references share the input diode's L = 100 um density
+* ibea is 1 uA. Tail and fold references run at the density of the L = 100 um input diode.
 xmbda ibea ibea mbd1 vss sg13_hv_nmos w=19.5u l=10u ng=2      ; input diode, Vov 0.3 V
 xmbdb mbd1 ibea mbd2 vss sg13_hv_nmos w=19.5u l=10u ng=2
 xmbdc mbd2 ibea mbd3 vss sg13_hv_nmos w=19.5u l=10u ng=2
@@ -291,21 +298,21 @@ xmptlc mptl2 ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
 xmpcn vcn ptl vdd vdd sg13_hv_pmos w=1.83u l=10u        ; 0.25 uA to the fold cascode bias
 
 * CASCODE BIAS
-* Fold cascode gate: Vgs of the fold density plus Vgs of the cascode density
+* Fold cascode gate, Vgs at fold density plus Vgs at cascode density
 xmcn1 vcn vcn cn1 vss sg13_hv_nmos w=2u l=2u
 xmcn2 cn1 cn1 vss vss sg13_hv_nmos w=0.5u l=10u
-* Top cascode gate: a long PMOS diode, Vsg about |Vt| + 0.8 V
+* Top cascode gate from a long PMOS diode, Vsg about |Vt| + 0.8 V
 xmcp1 vcpa vcpa cp1 vdd sg13_hv_pmos w=1u l=10u
 xmcp2 cp1 vcpa cp2 vdd sg13_hv_pmos w=1u l=10u
 xmcp3 cp2 vcpa cp3 vdd sg13_hv_pmos w=1u l=10u
 xmcp4 cp3 vcpa vdd vdd sg13_hv_pmos w=1u l=10u
 
 * INPUT PAIR
-* At balance each side carries its tail and half of I_src - I_dac, and the lock current passes through Rs from
-* source to sink. A current error d at the drains moves the balance by d (1/gm + Rs/2), so tails, fold sinks
-* and top mirror carry only 0.45, 0.6 and 0.15 uA. The tails must still exceed the largest share of
-* I_src - I_dac (0.0775 IB a side on codes 0 and 31) up to the IB limit, and the fold sinks must exceed the tails
-* by as much, or the pair starves on the top codes at high IB and the loop rests at the IB limit.
+* At balance each side carries its tail plus half of I_src - I_dac, and the lock current flows through Rs.
+* A current error d at the drains shifts the balance by d (1/gm + Rs/2), so tails, fold sinks and top mirror
+* run at only 0.45, 0.6 and 0.15 uA. The tails must still exceed the largest share of I_src - I_dac (0.0775 IB
+* a side on codes 0 and 31) up to the IB limit, and the fold sinks must exceed the tails by as much. Otherwise
+* the pair starves on the top codes at high IB and the loop rests at the IB limit.
 xmt1a s1 ptl mt11 vdd sg13_hv_pmos w=19.8u l=10u ng=2         ; tails 0.45 uA, 1188 um2 each
 xmt1b mt11 ptl mt12 vdd sg13_hv_pmos w=19.8u l=10u ng=2
 xmt1c mt12 ptl mt13 vdd sg13_hv_pmos w=19.8u l=10u ng=2
@@ -322,7 +329,7 @@ xm1 d1 xp s1 s1 sg13_hv_pmos w=240u l=10u ng=24          ; 2400 um2 a side, well
 xm2 d2 xm idac idac sg13_hv_pmos w=240u l=10u ng=24
 
 * FOLDING SINKS
-* 0.6 uA each at the input diode's density, L = 200 um
+* 0.6 uA each at the input diode density, L = 200 um
 xmf1a d1 ibea mf11 vss sg13_hv_nmos w=23.41u l=10u ng=2
 xmf1b mf11 ibea mf12 vss sg13_hv_nmos w=23.41u l=10u ng=2
 xmf1c mf12 ibea mf13 vss sg13_hv_nmos w=23.41u l=10u ng=2
@@ -367,14 +374,15 @@ xmc1 vgl vcn d1 vss sg13_hv_nmos w=3.2u l=2u              ; fold cascodes
 xmc2 e2 vcn d2 vss sg13_hv_nmos w=3.2u l=2u
 
 * FOLD CLAMP
-* When IB runs far above lock, I_src outgrows I_dac and both pair sides can exceed their fold sinks: both
-* cascodes turn off, vgl floats and the operating point may rest there. The pair's excess then lifts d1 to
-* near s1, this PMOS hands it to vgl and IB falls. In lock d1 sits a volt below vcpa and vgl 0.4 V above it,
-* so the device is off either way round.
+* When IB runs far above lock, I_src outgrows I_dac and both pair sides can exceed their fold sinks. Both
+* cascodes then turn off and vgl floats, and the operating point may rest there. The excess pair current lifts
+* d1 to near s1, and this PMOS passes it to vgl so that IB falls. In lock d1 sits a volt below vcpa and vgl
+* 0.4 V above it, which keeps the device off in both directions.
 xmkc vgl vcpa d1 vdd sg13_hv_pmos w=1u l=2u
 
 * TOP MIRROR
-* Diode on the xm side, output on the xp side: a rise of V(xp) - V(xm) pulls vgl down. 0.15 uA, Vov 0.3 V
+* The diode is on the xm side and the output on the xp side, so a rise of V(xp) - V(xm) pulls vgl down.
+* Diode side, 0.15 uA at Vov 0.3 V
 xmp2a p2h e2 tm21 vdd sg13_hv_pmos w=8.7u l=10u
 xmp2b tm21 e2 tm22 vdd sg13_hv_pmos w=8.7u l=10u
 xmp2c tm22 e2 tm23 vdd sg13_hv_pmos w=8.7u l=10u
@@ -383,6 +391,7 @@ xmp2e tm24 e2 tm25 vdd sg13_hv_pmos w=8.7u l=10u
 xmp2f tm25 e2 tm26 vdd sg13_hv_pmos w=8.7u l=10u
 xmp2g tm26 e2 tm27 vdd sg13_hv_pmos w=8.7u l=10u
 xmp2h tm27 e2 vdd vdd sg13_hv_pmos w=8.7u l=10u
+* Output side
 xmp1a p1h e2 tm11 vdd sg13_hv_pmos w=8.7u l=10u
 xmp1b tm11 e2 tm12 vdd sg13_hv_pmos w=8.7u l=10u
 xmp1c tm12 e2 tm13 vdd sg13_hv_pmos w=8.7u l=10u
@@ -391,25 +400,28 @@ xmp1e tm14 e2 tm15 vdd sg13_hv_pmos w=8.7u l=10u
 xmp1f tm15 e2 tm16 vdd sg13_hv_pmos w=8.7u l=10u
 xmp1g tm16 e2 tm17 vdd sg13_hv_pmos w=8.7u l=10u
 xmp1h tm17 e2 vdd vdd sg13_hv_pmos w=8.7u l=10u
+* Cascodes
 xmpc2 e2 vcpa p2h vdd sg13_hv_pmos w=6.4u l=2u
 xmpc1 vgl vcpa p1h vdd sg13_hv_pmos w=6.4u l=2u
 
 * COMPENSATION
-* vgl is the dominant pole, loaded by the tracking gates of the bias cell. Tied to vdd, since vgl is a PMOS gate
-* voltage.
+* Dominant pole at vgl, loaded by the bias cell tracking gates
+* The capacitor returns to vdd because vgl is a PMOS gate voltage.
 xcc vgl vdd cap_cmim w=51.6u l=51.6u
 
 * START-UP
-* IB = 0 is a resting state of the loop: the masters, I_test, I_src and I_dac all vanish with it. A unit from vgl
-* is compared with 0.09 uA from ibea; below that, su falls, sb rises and the NMOS pulls vgl down through a 1 uA
-* limiter, which is more than the amplifier can source. Locked, su sits at vdd and the NMOS gate at vss.
-* The pull-down is an NMOS after an inverter: a PMOS with its source on vgl left code 31 on some tt mismatch
-* samples without an operating point, even from the transient op, although their supply ramps locked.
+* IB = 0 is a resting state of the loop, because the masters, I_test, I_src and I_dac all vanish with it.
+* A unit from vgl is compared with 0.09 uA from ibea. Below that, su falls, sb rises and the NMOS pulls vgl down
+* through a 1 uA limiter, which is more than the amplifier can source. In lock su sits at vdd and the NMOS gate
+* at vss.
+* The pull-down is an NMOS behind an inverter. A PMOS with its source on vgl left code 31 without an operating
+* point on some tt mismatch samples, even from the transient op, although their supply ramps locked.
 xmspa su vgl msp1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
 xmspb msp1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
 xmsna su ibea msn1 vss sg13_hv_nmos w=0.5u l=10u              ; threshold, about 0.09 uA
 xmsnb msn1 ibea msn2 vss sg13_hv_nmos w=0.5u l=10u
 xmsnc msn2 ibea vss vss sg13_hv_nmos w=0.5u l=10u
+* Inverter
 xmsip sb su vdd vdd sg13_hv_pmos w=0.5u l=2u
 xmsin sb su vss vss sg13_hv_nmos w=0.5u l=2u
 xmsd vgl sb pd vss sg13_hv_nmos w=0.5u l=2u                   ; pull-down
@@ -417,9 +429,9 @@ xmsla pd ibea msl1 vss sg13_hv_nmos w=3.9u l=10u              ; limiter, 1 uA
 xmslb msl1 ibea vss vss sg13_hv_nmos w=3.9u l=10u
 
 * IB LIMIT
-* At ff, 3.0 V, 85 C the masters run out of headroom near 11 uA, their Rx stops falling with IB and the loop has
-* a second balance there, which a fast supply step reaches. A unit from vgl is compared with 3 uA from ibea;
-* above it, ov rises and the follower lifts vgl until IB is back under 3 uA, twice the most that lock needs.
+* At ff, 3.0 V, 85 C the masters run out of headroom near 11 uA. Their Rx stops falling with IB, and the loop
+* has a second balance there that a fast supply step reaches. A unit from vgl is compared with 3 uA from ibea.
+* Above it ov rises, and the follower lifts vgl until IB is back under 3 uA, twice the most that lock needs.
 xmopa ov vgl mop1 vdd sg13_hv_pmos w=9u l=10u                 ; sense, one unit
 xmopb mop1 vgl vdd vdd sg13_hv_pmos w=9u l=10u
 xmona ov ibea mon1 vss sg13_hv_nmos w=11.7u l=10u             ; threshold, 3 uA
