@@ -13,8 +13,8 @@ xmd9 d8 ib d9 vss sg13_hv_nmos w=10u l=10u
 xmd10 d9 ib vss vss sg13_hv_nmos w=10u l=10u
 
 * FIXED PART
-* The fixed part carries 85 % of the output and sets the lock ratio. It is mirrored from the input at Vov
-* about 0.3 V with L = 100 um (ten 10 um segments), for a sigma near 0.1 % a device.
+* The fixed part carries 85 % of the output and sets the lock ratio. It is mirrored from the input at the
+* input diode's density with L = 100 um (ten 10 um segments), for a sigma near 0.1 % a device.
 * 1.767 x input, with its mismatch taken up by trim. At mid-range code the output equals the lock source
 * current (1.0385 units), so the lock amplifier pair carries the least difference of the two.
 xmf1 fc ib f1 vss sg13_hv_nmos w=17.67u l=10u ng=2
@@ -27,7 +27,7 @@ xmf7 f6 ib f7 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf8 f7 ib f8 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf9 f8 ib f9 vss sg13_hv_nmos w=17.67u l=10u ng=2
 xmf10 f9 ib vss vss sg13_hv_nmos w=17.67u l=10u ng=2
-* Cascode holds the stack drain at the input diode Vds, whatever the lock node does
+* Cascode holds the stack drain steady, whatever the lock node does
 xmfc out vcn fc vss sg13_hv_nmos w=11.5u l=2u ng=2
 
 * BIT AND CASCODE REFERENCES
@@ -47,7 +47,7 @@ xmpb bg px vdd vdd sg13_hv_pmos w=2u l=16u              ; to the bit diode
 xmpc vcn px vdd vdd sg13_hv_pmos w=2u l=16u             ; to the cascode stack
 
 * CASCODE BIAS
-* Bottom at the input density, top at the fixed cascode density
+* Diode stack for the cascode gate
 xmcb1 vcn vcn cb vss sg13_hv_nmos w=2u l=2u
 xmcs1 cb cb c1 vss sg13_hv_nmos w=3.2u l=10u
 xmcs2 c1 cb c2 vss sg13_hv_nmos w=3.2u l=10u

@@ -7,7 +7,7 @@
 .param par=7 unit_ng=2 pf_ng=4
 .param nb_w=8u nb_l=2u pb_w=16u pb_l=2u
 .param m1_w=2u m3_w=13.8u m2_w=2u m4_w=13.8u mf_l=3u
-* Smallest p-well around each array, about four times its gate area as around the slave stacks
+* Smallest p-well around each array
 .param well_n1=50u well_x=42u
 
 * BIAS FROM IB
@@ -188,7 +188,7 @@ xmb vcm xm ibmb vdd vss rxmaster
 
 * TEST CURRENTS AND SOURCE CURRENT
 * ibt is one tracking unit. The NMOS diode and the -I_test sink set I_test of master B. The +I_test source
-* and I_src share the PMOS diode, so only those four devices set the ratio and the turn-around pair cancels out.
+* and I_src share the PMOS diode, so the turn-around pair scales both together.
 * I_src is 1.0385 units, the DAC current at mid-range. I_src - I_dac then stays within +-0.155 IB over the
 * codes, and the amplifier pair keeps its current at all IB up to the limit.
 xmtda ibt ibt mtd1 vss sg13_hv_nmos w=13.4u l=10u ng=2        ; input diode, Vov 0.3 V at 0.69 uA
@@ -298,7 +298,7 @@ xmptlc mptl2 ptl vdd vdd sg13_hv_pmos w=22u l=10u ng=3
 xmpcn vcn ptl vdd vdd sg13_hv_pmos w=1.83u l=10u        ; 0.25 uA to the fold cascode bias
 
 * CASCODE BIAS
-* Fold cascode gate, Vgs at fold density plus Vgs at cascode density
+* Fold cascode gate, two diodes in series
 xmcn1 vcn vcn cn1 vss sg13_hv_nmos w=2u l=2u
 xmcn2 cn1 cn1 vss vss sg13_hv_nmos w=0.5u l=10u
 * Top cascode gate from a long PMOS diode, Vsg about |Vt| + 0.8 V
