@@ -2,9 +2,10 @@
 about the corner-scaled ladder's, nearest to it. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so
 the search walks from the corner's committed code, on whose op the nodesets were made, one code at a time towards
 the target until the error changes side, and keeps the nearer of the two codes. Newton converges from the nodesets
-on the committed code; on another code it may not (at tt and ff even the next code fails), and then the op is a
-20 ms transient with the sources ramped over 10 us, as benches/opdump.sp makes the nodesets, which settles the
-bleeders and the lock, not signoff's 1 ms fallback.
+on the committed code; on another code they do not (at tt and ff even the next code fails, and a transient op
+started from them ends in a wrong DC state). So every other code gets nodesets of its own first: its op is taken as
+benches/opdump.sp takes the committed code's, without nodesets (gmin stepping at ss, a 20 ms transient with the
+sources ramped at tt and ff), and Newton then converges from them in the ac deck.
 Run by signoff as a command bench; writes trim.json in $SIGNOFF_DIR for benches/trim_collect.py and prints the
 chosen code's figures.
 """
@@ -21,21 +22,22 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from figures import filter_edge, ladder_reference, record  # noqa: E402
+from nodeset import NodesetError, nodesets, read_dump, write  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
 
 CODES = range(32)
 WINDOW_PCT = (-0.2, 0.2)
 TARGET_PCT = 0.0
-# the transient op's step: 1 us stopped on 'timestep too small' at ff (an isolbox junction of fdnr2)
-OPTRAN_STEP = {"ff": "0.5u"}
+# The op of a code without nodesets, as benches/opdump.sp takes it; its step is 0.5 us at ff, where 1 us stopped
+# on 'timestep too small' at an isolbox junction of fdnr2
+OPTRAN = {"tt": "optran 0 0 0 1u 20m 10u", "ss": "optran 1 1 1 1u 20m 10u", "ff": "optran 0 0 0 0.5u 20m 10u"}
 
 # The header comes after dut.inc, whose default .params it must override: the last .param wins.
-DECK = """* trim search at {corner}
+DUMP = """* op on code {code} at {corner}, for this code's nodesets
 .include {root}/benches/common/dut.inc
 .include {root}/benches/common/ladder.inc
 .include {header}
 .include {netlist}
-.include {root}/benches/common/nodeset.inc
 Vsrc src 0 dc {{0.45*vdd}} ac 1
 Vlad lin 0 dc 0 ac 1
 .control
@@ -43,7 +45,28 @@ set num_threads=1
 let code = {code}
 .include {root}/benches/common/bits.inc
 option trtol=1
-optran 1 0 0 {optran_step} 20m 10u
+{optran}
+set width=256
+echo "iref_scale = {iref_scale}" > nodes_{code}.txt
+op
+print allv >> nodes_{code}.txt
+.include {root}/benches/common/lock.inc
+.endc
+.end
+"""
+
+DECK = """* trim search at {corner}
+.include {root}/benches/common/dut.inc
+.include {root}/benches/common/ladder.inc
+.include {header}
+.include {netlist}
+.include {nodesets}
+Vsrc src 0 dc {{0.45*vdd}} ac 1
+Vlad lin 0 dc 0 ac 1
+.control
+set num_threads=1
+let code = {code}
+.include {root}/benches/common/bits.inc
 op
 .include {root}/benches/common/lock.inc
 ac lin 1 100k 100k
@@ -61,25 +84,48 @@ def edge_error(path):
     return 100.0 * (filter_edge(f, filt, ladder_zeros) / ladder_edge - 1.0)
 
 
-def simulate(folder, code):
-    """The ac record of the whole filter on one code, from its own ngspice run in folder."""
-    deck = folder / f"trim_{code}.sp"
-    deck.write_text(DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, code=code,
-                                optran_step=OPTRAN_STEP.get(os.environ["SIGNOFF_CORNER"][:2], "1u")))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"trim_{code}.log").write_text(done.stdout + done.stderr)
+def ngspice(folder, name, text):
+    """Runs one deck in folder; its log beside it. ngspice's own failure or an error line voids the run."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise MeasError(f"ngspice exited with {done.returncode} on code {code}; see trim_{code}.log")
+        raise MeasError(f"ngspice exited with {done.returncode}; see {name}.log")
     if "Error" in done.stdout + done.stderr:
-        raise MeasError(f"ngspice reported an error on code {code} (a railed lock or one off its balance voids the "
-                        f"code); see trim_{code}.log")
+        raise MeasError(f"ngspice reported an error (a railed lock or one off its balance voids the code); see "
+                        f"{name}.log")
+
+
+def code_nodesets(folder, code, committed):
+    """The nodeset include for code: the corner's own on the committed code, else one made from this code's op."""
+    if code == committed:
+        return ROOT / "benches" / "common" / "nodeset.inc"
+    env = os.environ
+    ngspice(folder, f"dump_{code}", DUMP.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                                                  netlist=env["SIGNOFF_NETLIST"], root=ROOT, code=code,
+                                                  optran=OPTRAN[env["SIGNOFF_CORNER"][:2]],
+                                                  iref_scale=env["SIGNOFF_IREF_SCALE"]))
+    try:
+        sets = nodesets([read_dump(folder / f"nodes_{code}.txt")])
+    except NodesetError as error:
+        raise MeasError(str(error)) from None
+    path = folder / f"nodeset_{code}.inc"
+    write(path, sets, f"Nodesets of code {code}, from nodes_{code}.txt.")
+    return path
+
+
+def simulate(folder, code, committed):
+    """The ac record of the whole filter on one code, from its own ngspice run in folder."""
+    env = os.environ
+    ngspice(folder, f"trim_{code}", DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                                                  netlist=env["SIGNOFF_NETLIST"], root=ROOT, code=code,
+                                                  nodesets=code_nodesets(folder, code, committed)))
     return folder / f"ac_{code}"
 
 
-def run(folder, code):
+def run(folder, code, committed):
     """Edge error in % of one code."""
-    return edge_error(simulate(folder, code))
+    return edge_error(simulate(folder, code, committed))
 
 
 def search(measure, start):
@@ -117,7 +163,8 @@ def committed_code(iref_scale, path=ROOT / "trim" / "codes.inc"):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        errors = search(lambda code: run(folder, code), committed_code(float(os.environ["SIGNOFF_IREF_SCALE"])))
+        committed = committed_code(float(os.environ["SIGNOFF_IREF_SCALE"]))
+        errors = search(lambda code: run(folder, code, committed), committed)
     except MeasError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
