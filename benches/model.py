@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from figures import filter_edge, ladder_reference, record  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
 import trim  # noqa: E402
+from trim import committed_code  # noqa: E402
 
 MODEL = ROOT / "model" / "venladder.sv"
 TESTBENCH = ROOT / "model" / "venladder_tb.sv"
@@ -257,17 +258,6 @@ def passives_deck(groups, header):
     return deck, names
 
 
-def committed_code(iref_scale, path=ROOT / "trim" / "codes.inc"):
-    """The corner's code in trim/codes.inc, keyed by iref_scale as the decks key it."""
-    text = Path(path).read_text()
-    pattern = re.compile(r"if abs\(corner_key - ([0-9.]+)\) < 1e-6\s*\n\s*let code = (\d+)")
-    codes = {float(key): int(code) for key, code in pattern.findall(text)}
-    for key, code in codes.items():
-        if abs(key - iref_scale) < 1e-6:
-            return code
-    raise MeasError(f"trim/codes.inc has no code for iref_scale {iref_scale:g}")
-
-
 def blocks(folder):
     """Every parameter of the model but the lock's Rx, which blocks_rx gives per code."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -406,7 +396,8 @@ def model_response(folder, parameters, vin_dc, f, tag):
 
 def transistor_edges(folder, code):
     """Grid, transistors' response, the ladder's zeros and edge, and the transistors' edge on one code."""
-    f, filt, ladder = record(trim.simulate(folder, code))
+    committed = committed_code(float(os.environ["SIGNOFF_IREF_SCALE"]))
+    f, filt, ladder = record(trim.simulate(folder, code, committed))
     ladder_zeros, ladder_edge = ladder_reference(f, ladder)
     return f, filt, ladder_zeros, ladder_edge, filter_edge(f, filt, ladder_zeros)
 

@@ -13,18 +13,14 @@ set num_threads=1
 * nodesets start every bench near its settled op. The sources ramp over its first 10 us. With the isolated wells
 * and the rebuilt masters a stepped start stopped on 'timestep too small' at tt and ff, a 1 us step at ff (on an
 * isolbox junction of fdnr2), and 0.5 us finished there.
-* Without nodesets Newton, gmin and source stepping fail at tt and ff and cost about four minutes there, so those
-* corners go to the transient at once; the slow corner converges on gmin stepping.
 option trtol=1
+set optran_step = 1u
 if corner_key > 1.05
-  optran 0 0 0 0.5u 20m 10u
-else
-  if corner_key > 0.95
-    optran 0 0 0 1u 20m 10u
-  else
-    optran 1 1 1 1u 20m 10u
-  end
+  set optran_step = 0.5u
 end
+* Newton and the stepping come first although they fail at tt and ff: a transient op started without them
+* (optran 0 0 0) read NaN at iref on its first step and stopped on 'timestep too small'.
+optran 1 1 1 $optran_step 20m 10u
 set width=256
 echo "iref_scale = $&corner_key" > nodes.txt
 op

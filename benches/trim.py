@@ -5,13 +5,14 @@ the target until the error changes side, and keeps the nearer of the two codes. 
 on the committed code; on another code they do not (at tt and ff even the next code fails, and a transient op
 started from them ends in a wrong DC state). So every other code gets nodesets of its own first: its op is taken as
 benches/opdump.sp takes the committed code's, without nodesets (gmin stepping at ss, a 20 ms transient with the
-sources ramped at tt and ff), and Newton then converges from them in the ac deck.
+sources ramped at tt and ff after Newton and the stepping fail), and Newton then converges from them in the ac deck.
 Run by signoff as a command bench; writes trim.json in $SIGNOFF_DIR for benches/trim_collect.py and prints the
 chosen code's figures.
 """
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,7 +31,7 @@ WINDOW_PCT = (-0.2, 0.2)
 TARGET_PCT = 0.0
 # The op of a code without nodesets, as benches/opdump.sp takes it; its step is 0.5 us at ff, where 1 us stopped
 # on 'timestep too small' at an isolbox junction of fdnr2
-OPTRAN = {"tt": "optran 0 0 0 1u 20m 10u", "ss": "optran 1 1 1 1u 20m 10u", "ff": "optran 0 0 0 0.5u 20m 10u"}
+OPTRAN = {"tt": "optran 1 1 1 1u 20m 10u", "ss": "optran 1 1 1 1u 20m 10u", "ff": "optran 1 1 1 0.5u 20m 10u"}
 
 # The header comes after dut.inc, whose default .params it must override: the last .param wins.
 DUMP = """* op on code {code} at {corner}, for this code's nodesets
@@ -151,13 +152,14 @@ def choose(errors):
 
 
 def committed_code(iref_scale, path=ROOT / "trim" / "codes.inc"):
-    """The code that trim/codes.inc gives the corner of iref_scale, the one its nodesets were made on."""
-    lines = Path(path).read_text().splitlines()
-    for condition, assignment in zip(lines, lines[1:]):
-        if condition.startswith("if abs(corner_key - ") and abs(float(condition.split(" - ")[1].split(")")[0])
-                                                                   - iref_scale) < 1e-6:
-            return int(assignment.split("=")[1])
-    raise MeasError(f"{path} has no code for iref_scale {iref_scale}")
+    """The corner's code in trim/codes.inc, keyed by iref_scale as the decks key it; its nodesets were made on it."""
+    text = Path(path).read_text()
+    pattern = re.compile(r"if abs\(corner_key - ([0-9.]+)\) < 1e-6\s*\n\s*let code = (\d+)")
+    codes = {float(key): int(code) for key, code in pattern.findall(text)}
+    for key, code in codes.items():
+        if abs(key - iref_scale) < 1e-6:
+            return code
+    raise MeasError(f"trim/codes.inc has no code for iref_scale {iref_scale:g}")
 
 
 def main():

@@ -272,9 +272,9 @@ Review of the second landing and of plan v4
 -------------------------------------------
 
 Figures marked 23efcd6 are from ``signoff sim`` of the named bench on that commit, on the plan-v3 cells (schematic,
-fdnr4 extracted). Figures marked 6cbec06 are from the plan-v4 cell, masters and isolated-well fdnr4, which stand in
-that commit of the history and are not the design yet (signoff/pending, plan_v4_cell); they are bench figures of
-those cells, schematic unless the row names the extraction.
+fdnr4 extracted). Figures marked cbee146 are from ``signoff run`` on the working tree of that commit, the plan-v4
+cells, masters and isolated-well fdnr4 in the design (schematic, fdnr4 extracted), on the committed codes 10, 3
+and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits of the history.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,8 @@ those cells, schematic unless the row names the extraction.
      - fixed in the bench: pass_dev_db covers DC to 16 kHz at every corner; the scaled band is printed beside it
        and judges nothing. The row is now missed at ss and stands in signoff/pending
      - row passband_dev (ac bench, every corner); tests/test_figures.py
-     - 2.32 dB at ss against 0.5 dB (0.311 dB on the old band), 0.313 dB at tt, 0.316 dB at ff (23efcd6)
+     - 2.32 dB at ss against 0.5 dB (0.311 dB on the old band), 0.313 dB at tt, 0.316 dB at ff (23efcd6); 1.25 dB
+       at ss with the edge -0.17 % from the ladder on the plan-v4 cells (cbee146)
    * - L2
      - a lock on its second balance passed the start-up row, whose figure is out settling to its own end
      - major
@@ -307,22 +308,25 @@ those cells, schematic unless the row names the extraction.
      - fixed in the bench: the divisor is the ladder's final value less its initial one. The row is missed at ss
        and stands in signoff/pending
      - row step_stability (step bench); tests/test_figures.py
-     - 3.89 / 5.39 / 4.24 % at tt / ss / ff against 5 % (23efcd6)
+     - 3.89 / 5.39 / 4.24 % at tt / ss / ff against 5 % (23efcd6); 3.90 / 4.28 / 5.83 % on the plan-v4 cells
+       (cbee146)
    * - L4
      - ss with bcs rhigh, 3.0 V, 85 C: beta 0.41; the IB clamp sits above the cell's failing current
      - major
-     - not in the design: the plan-v4 cell keeps beta within 0.56 % up to 1.54 uA (1.3 times code 0's largest IB)
+     - the plan-v4 cell, now in the design, keeps beta within 0.56 % up to 1.54 uA (1.3 times code 0's largest IB)
        with its knee rows; the clamp (3 uA x iref_scale) still sits above the new cell's 1 % beta knee (2.15 uA at
-       ss with bcs rhigh, 2.85 uA at ff), and 2 uA x iref_scale is the proposal
-     - rows cell_knee_beta and cell_knee_rx on the cccfa bench (6cbec06)
+       ss with bcs rhigh, 2.85 uA at ff), and 2 uA x iref_scale is the proposal, not yet made
+     - rows cell_knee_beta and cell_knee_rx on the cccfa bench (cbee146)
      - beta drop 0.56 %, Rx fall 0.58 at ss, 3.0 V, 85 C; cell window 13.9 % at vcm - 0.4 V at the ss, bcs, 85 C
        crossing (not a row) (6cbec06)
    * - L5
      - ss, -40 C yield leg: all failures edge-high, a cold deviation baseline 0.24 dB above the hot one
      - major
-     - not run: the comparison of fdnr4's schematic and extraction at ss, -40 C comes with the trim on the ladder
+     - the yield row is met on the plan-v4 cells (attempt 4); the comparison of fdnr4's schematic and extraction at
+       ss, -40 C was not run
      - yield row; ac bench
-     - none yet
+     - 0.97 at -40 C (failing samples edge -2.53, -2.16 and +1.51 %) and 1.00 at 85 C, edge mean -0.16 and +0.67 %
+       (cbee146)
    * - L6
      - the edge moves 2.8 % from 3.0 to 3.6 V on one code at ss, -40 C; +3.52 % at the ss_3v6_m40 crossing
      - major
@@ -333,21 +337,21 @@ those cells, schematic unless the row names the extraction.
    * - L7
      - the common Rx spread of the lock is 1.18 % against 1.0 %
      - major
-     - not in the design: masters of seven unit devices in parallel and fourteen in series (four times the old gate
-       area) read 0.82 % over 20 samples at tt, short of the 0.6 % budget; the contributors were not separated
+     - masters of seven of the slave's unit devices in parallel and fourteen in series, now in the design
      - row lock_common_mismatch (lockrx bench, 20 samples, tt)
-     - 1.18 % on the design (b3ead16); 0.82 % on the plan-v4 masters with the old slave's units (329f2eb)
+     - 1.18 % on the plan-v3 masters (b3ead16); 0.574 % on the plan-v4 masters (cbee146)
    * - R6
      - I_test = 2 IB moves the chord factor 1.6 to 1.8 % with temperature
      - major
-     - I_test = IB kept; a chord row on codes 0, 16 and 31 at ss is built with the plan-v4 masters, not in the design
+     - I_test = IB kept; the chord row on codes 0, 16 and 31 at ss gives no figure in CI, as code 31's chord
+       reference is not biased at ss (signoff/pending)
      - row lock_chord_drift (lockrx_temp bench, one ngspice run a point) (3f2ed69)
      - +0.73 % on code 0 and +0.69 % on code 16 against +-0.15 %; code 31's chord reference was not biased
    * - R7
      - without body effect both Z nodes of an arm leave vcm by up to two offsets
      - major
-     - not in the design: the offset is cancelled in the cell by sizing (NMOS 2/3 um, PMOS 13.8/3 um, M2 = M1,
-       M4 = M3); Y and vcm stay where they were
+     - the offset is cancelled in the cell by sizing (NMOS 2/3 um, PMOS 13.8/3 um, M2 = M1, M4 = M3); Y and vcm
+       stay where they were
      - cccfa and fdnr benches print X, Z and drain levels (6cbec06)
      - X - Y +43 mV cold to -54 mV hot; Z1 within 2 mV of vcm, Z2 within 88 mV at ss and ff, 3.0 and 3.6 V
    * - R8
@@ -359,17 +363,19 @@ those cells, schematic unless the row names the extraction.
    * - R9
      - isolated wells add 36 to 46 fF a net and slow n1 and n1w; 30 fF of wiring cannot hold w1
      - major
-     - not in the design: the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2,
+     - the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2,
        schematic) and 10.66 um (fdnr4, extraction). signoff's LVS refuses the isolbox (signoff/pending, a tool row);
        netgen by hand and the box check stand in
      - rows fdnr2_loop_lag and fdnr4_loop_lag (fdnr_mismatch, ss, -40 and 85 C); make lvs (6cbec06)
-     - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted; drawn wells 54 to 90 fF (6cbec06)
+     - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted (cbee146); drawn wells 54 to 90 fF (6cbec06)
    * - R10
      - a trim target of +0.6 to +1.0 % costs 0.75 to 1.24 dB at 16 kHz at ss
      - major
-     - not built: the trim on the ladder comes next; the passband row stands in signoff/pending (see L1)
+     - the trim window is now -0.2 to +0.2 %, and `make trim` found codes 11, 2 and 17 on the plan-v4 cells; they
+       are not committed, since the yield row was not run on ss code 2 (signoff/pending, trim_window)
      - rows passband_dev and trim_window
-     - as L1
+     - trim search -0.018 / +0.126 / -0.002 %; committed codes +0.233 / -0.172 / +0.660 % at tt / ss / ff
+       (cbee146)
    * - smaller
      - the offset was read at n5; supply current at the op; the vcm loop on a replica with ideal bias; the
        acquisition level 1.8 us after connection

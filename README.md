@@ -26,78 +26,77 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 
 ## Results
 
-Figures of the whole transistor-level filter on the committed trim codes (10, 3 and 15), from the clean-clone
-`.ci/run` of 34d4ad7 (EXIT 0 in 27 minutes on 8 cores: fdnr SIGNOFF PASS, venladder SIGNOFF OPEN with 24 of 39 rows
-met and both faults caught; 167 tests passed); the rows that no bench change touched read as in `make signoff` on
-127e057. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its
-schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and
-ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) gives every corner.
+Figures of the whole transistor-level filter on the plan-v4 cells (isolated-well followers, masters from the
+slave's unit devices) and the committed trim codes (10, 3 and 15), from `signoff run signoff/venladder.toml` on the
+working tree of cbee146, after `make nodeset`; the model row from `signoff sim ... model` after the model bench's fix. Every bench starts its operating point from those nodesets. Every
+cell is its schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27,
+ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) still gives the plan-v3
+cells' run of 34d4ad7 and is not regenerated yet.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
-| passband edge at tt | 19.4 to 20.6 kHz | 20.13 kHz | met | ac |
-| edge against the corner-scaled ladder | +-3 % | +0.74 % (ss) | met | ac |
-| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 2.32 dB (ss); 0.313 at tt, 0.316 at ff | not met | ac |
-| attenuation at the zeros | 35 dB | 57.2 dB (ss, lower zero) | met | ac |
-| yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.93 at -40 C, 0.81 at 85 C (100 samples each) | not met | yield |
-| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -66.4 dBc (ss) | met | thd |
-| supply current at tt | 200 uA | 125.9 uA | met | supply |
-| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.308 dB | met | tran |
-| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.316 dB (ff) | met | tran |
-| lock loop phase margin | 45 deg | 63.7 deg (ss) | met | stab |
-| step response against the ladder, in % of its output step | 5 % | 5.39 % (ss); 3.89 at tt, 4.24 at ff | not met | step |
-| start-up | 10 ms | 6.73 ms (ss) | met | startup |
-| start-up at 3.0 V, ff, 85 C (project row) | 10 ms | 2.46 ms | met | startup |
-| output offset at out, 3 sigma (stretch) | 15 mV | -225 / +214 mV (100 samples, tt) | not met | offset |
-| output noise (stretch) | 150 uVrms | 871 uVrms (ff) | not met | noise |
-| model edge against the transistors (model: model/venladder.sv) | +-2 % | +0.85 % (ss); +0.71 % at tt, +0.73 % at ff | met | model |
-
-Since 23efcd6 the passband row is judged from DC to 16 kHz as it reads, and the step row against the ladder's own 50 mV output step (the same figures in `signoff sim` of those benches on 23efcd6 and in the run above); before, they had judged DC to 0.8 of each corner's ladder edge and the 100 mV input step (0.316 dB and 2.69 %).
+| passband edge at tt | 19.4 to 20.6 kHz | 20.04 kHz | met | ac |
+| edge against the corner-scaled ladder | +-3 % | +0.66 % (ff) | met | ac |
+| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 1.25 dB (ss); 0.323 at tt, 0.327 at ff | not met | ac |
+| attenuation at the zeros | 35 dB | 55.8 dB (ff, lower zero) | met | ac |
+| yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.97 at -40 C, 1.00 at 85 C (100 samples each) | met | yield |
+| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -64.5 dBc (tt) | met | thd |
+| supply current at tt | 200 uA | 100.6 uA | met | supply |
+| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.316 dB | met | tran |
+| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.327 dB (ff) | met | tran |
+| loop phase margin (lock and vcm) | 45 deg | 45.9 deg (ss) | met | stab |
+| step response against the ladder, in % of its output step | 5 % | 5.83 % (ff); 3.90 at tt, 4.28 at ss | not met | step |
+| start-up | 10 ms | 7.29 ms (ss) | met | startup |
+| start-up at 3.0 V, ff, 85 C (project row) | 10 ms | 2.70 ms | met | startup |
+| output offset at out, 3 sigma (stretch) | 15 mV | -160 / +156 mV (100 samples, tt) | not met | offset |
+| output noise (stretch) | 150 uVrms | 595 uVrms (ff) | not met | noise |
+| model edge against the transistors (model: model/venladder.sv) | +-2 % | +2.15 % (ff); +1.32 at tt, +1.41 at ss | not met | model |
 
 The project adds rows of its own, from the same run:
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| trim window, edge above the ladder on the committed code | +0.6 to +1.0 % | +0.67 % (tt) | met |
-| ADC acquisition from 0 V / from vdd | 200 ns | 167 / 53 ns | met |
-| CC-CFA Rx over the port window, 3.0 V | 5 % | 25.6 % (ff, 85 C) | not met |
-| lock amplifier mismatch | 0.4 % sigma | 0.093 % | met |
-| common Rx of the lock under mismatch | 1.0 % sigma | 1.18 % | not met |
-| lock tracking, slave against R_lock | -5 to 0 % | -2.81 to -1.84 % | met |
-| lock gate margin | 0.2 V | 0.99 V | met |
-| lock phase margin on 20 mismatch samples (ss, -40 C) | 45 deg | 63.0 deg | met |
-| edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | -2.31 % | not met |
-| arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.10 / 1.27 % | met |
-| arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.67 / 2.22 % | met |
-| gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | -3.65 / -3.66 % | not met |
-| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -35.6 / -14.2 ns | met |
-| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -57.5 / +7.8 ns | not met |
-| Req over the port window, fdnr2 / fdnr4 | 2 % | 12.2 / 12.2 % (ff, 85 C) | not met |
-| D over the port window, fdnr2 / fdnr4 | 2 % | 80.5 / 68.9 % (ff, 85 C) | not met |
-| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 74.4 / 74.1 mV | not met |
+| trim window, edge against the ladder on the committed code | -0.2 to +0.2 % | +0.66 % (ff), +0.23 % (tt) | not met |
+| ADC acquisition from 0 V / from vdd | 200 ns | 166.5 / 52.8 ns | met |
+| CC-CFA Rx over the port window, 3.0 V | 5 % | 1.23 % (ff, 85 C) | met |
+| CC-CFA beta drop and Rx fall up to 1.3 times code 0's IB (ss, bcs rhigh, 3.0 V, 85 C) | 1 % / 0.25 | 0.56 % / 0.58 | met |
+| lock amplifier mismatch | 0.4 % sigma | 0.194 % | met |
+| common Rx of the lock under mismatch | 1.0 % sigma | 0.574 % | met |
+| lock tracking, slave against R_lock | -5 to 0 % | -3.82 to -1.05 % | met |
+| lock gate margin | 0.2 V | 0.91 V | met |
+| slave against the law and chord factor, -40 to 85 C (ss, 3.0 V) | 0.3 % / 0.15 % | no figure (code 31's chord reference) | not measured |
+| lock and vcm phase margin on 20 mismatch samples (ss, -40 C) | 45 deg | 45.5 deg | met |
+| edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | +0.67 % | not met |
+| arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.32 / 1.30 % | met |
+| arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.88 / 2.73 % | not met (fdnr4) |
+| gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | +0.22 / +0.21 % | met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -12.0 / -11.0 ns | met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -47.5 / +3.9 ns | not met |
+| Req over the port window, fdnr2 / fdnr4 | 2 % | 0.49 / 0.41 % | met |
+| D over the port window, fdnr2 / fdnr4 | 2 % | 0.59 / 0.58 % | met |
+| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 53.7 / 53.2 mV | met |
 
-The drawn fdnr4 (signoff/fdnr.toml) ends SIGNOFF PASS in the same run: DRC, LVS, extraction, the arm's D and Req on
-its extraction and its layout fault. Every unmet figure stands in signoff/pending with its cause.
+The drawn fdnr4 (signoff/fdnr.toml) is judged on DRC, extraction, the arm's D and Req on its extraction and its
+layout fault. signoff's LVS refuses the isolbox of its isolated p-wells and stands open in signoff/pending, and netgen
+by hand with a check of every drawn well against its isolbox stands in (`make lvs`). Every unmet figure stands in
+signoff/pending with its cause.
 
-Three faults are caught, each a patch that signoff applies to a copy (tests/faults/): in the layout, fdnr4's Z2
-mirror swapped (lvs, signoff/fdnr.toml); in circuits, a segment dropped from the lock's +I_test stack (lock_tracking
--12.7 to -11.6 %, limit -5 to 0 %) and fdnr2's C2 drawn at fdnr4's size (trim_window +2.75 to +3.10 %, limit +0.6 to
-+1.0 %), each outside its limit at all three corners in the same run. The model bench on the C2 copy shows the
-moved figure: at tt the model's D2 falls 9.7 % and its edge moves from 20.27 to 20.74 kHz (transistors 20.13 to
-20.60 kHz).
+Three faults are planted, each a patch that signoff applies to a copy (tests/faults/): in the layout, fdnr4's Z2
+mirror swapped (the netgen match of `make lvs-own`, signoff/fdnr.toml); in circuits, a segment dropped from the
+lock's +I_test stack (lock_tracking -10.5 / -9.0 / -11.9 % at tt / ss / ff, limit -5 to 0 %) and fdnr2's C2 drawn at
+fdnr4's size (trim_window). The C2 fault is not counted as caught in this run: trim_window fails at tt and ff without
+it on the committed codes, so it stands in signoff/pending until the searched codes are committed.
 
-`make sim CORNER=ss_3v0_m40` on bb1a9f5 ran in one minute with the nodesets made and ended with exit 0: every row
-that applies at ss is met, and edge_typ (12.57 kHz there) is printed as set for tt_3v3_27 only. From a fresh clone of
-c4ffb53, `make model-check` (8.2 minutes) printed the model's edge +0.71, +0.85 and +0.73 %
-from the transistors' at tt, ss and ff, and `make mc` drew docs/mc_histogram.png (93 and 81 of 100 samples within
-1 dB at -40 and 85 C) and ended with Error 1 on the yield row, as it does while that row is open. `make model-curve`
-records the model's trim curve, its three transistor checks and the temperature ends in docs/model-records.md; at
-ff_3v6_85 the lock holds codes 0 to 26 only, and codes 27 to 31 sit on a second balance (signoff/pending).
+`make trim` on these cells found codes 11, 2 and 17 (edge -0.018, +0.126 and -0.002 % against the ladder at tt, ss
+and ff). They are not committed yet, because code 2 moves the slow corner's edge +0.30 % and the yield row has not
+been run on it (signoff/pending, trim_window). `make lock-codes` (docs/lock-codes.md) balances every code at tt and
+ff from the operating point and from a supply ramp; at ss codes 26 to 31 balance from the ramp only, as their
+operating point does not converge.
 
-`make crossings` (the four crossings outside the signed-off corners, no row gating) was run once on the plan-v3 cells, on a commit that is not in the history; its
-misses are recorded in the design notes, section Crossings: the edge at +3.52 % at ss_3v6_m40 on the code trimmed
-at 3.0 V, the cell's follower gain at 0.41 at ss with low-resistance passives hot, and fdnr4's lag at up to +107 ns
-where rhigh is low.
+On the plan-v3 cells (before cbee146) `make model-check`, `make mc` (docs/mc_histogram.png, 93 and 81 of 100
+samples within 1 dB at -40 and 85 C), `make model-curve` (docs/model-records.md) and `make crossings` were run, and
+their records still describe those cells. They were not run again on the plan-v4 cells. The crossings' misses are
+in the design notes, section Crossings.
 
 ## Set up and run
 

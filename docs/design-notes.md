@@ -61,7 +61,8 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   in 12 iterations (4 s) at tt from the 5-digit nodesets. The lock-loop top's own 20 ms transient op then took over
   25 minutes at tt and ff; its nodesets now come from the whole filter's op under the top's names
   (`nodeset.py --lock-loop`), from which Newton converges in 12 iterations at tt, and opdump_stab is gone. Without
-  nodesets Newton and the stepping still fail at tt and ff, so opdump goes to its transient at once there.
+  nodesets Newton and the stepping still fail at tt and ff, and they cost about four minutes there, but opdump keeps
+  them: a transient op started without them (optran 0 0 0) read NaN at iref on its first step.
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
@@ -341,6 +342,13 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
   alone is too wide: with its mean near the trim target, 7 samples still leave 1 dB. Both causes are left: the
   drift (edge_drift, fdnr2/4_gain_drift) and the edge spread from mismatch (the common Rx at 1.18 % sigma, the arms'
   D and the port offsets). Not fixed.
+- **Yield, attempt 4: 97 of 100 samples at -40 C and 100 of 100 at 85 C** (limit 95 at each, met), on the plan-v4
+  cells and masters, committed codes 10, 3 and 15 (`signoff run` on the working tree of cbee146). The edge's mean
+  against the ladder is -0.16 % at -40 C and +0.67 % at 85 C, with 0.77 and 0.47 % sigma, so the drift has changed
+  sign and shrunk from -2.1 to +0.8 %, and the edge sigma fell from 0.84 to 0.95 % to 0.47 to 0.77 %. The three failing samples at -40 C
+  fail on the edge: two sit 2.5 and 2.2 % below the ladder and one 1.5 % above it, and three more pass within
+  0.01 dB of the limit with their edge 1.6 to 1.7 % high. The ss code was not searched again on these cells (code 2
+  puts the cold edge +0.30 % higher, which moves those near-misses the wrong way).
 
 - **The lock sits on a second balance on the top codes at ff.** In the model's trim curve at ff_3v6_85 the lock deck
   converges on codes 27 to 31 to a point with the lock error at -29 %, the gate at 2.25 V and the unit Rx at 49.0 kOhm
@@ -382,6 +390,11 @@ schematic without mismatch unless stated.
   IB = 0, so the temperature points voided. Fix: the lockrx_temp bench runs every point (temperature, code) as its
   own ngspice run. The code 31 op still needs the transient fallback on 7 of 20 tt mismatch samples and at ss; every
   ramp locks. Cause not traced.
+- **On the 32-code record six slow-corner codes have no operating point.** `make lock-codes` (docs/lock-codes.md,
+  the lock alone) balances every code at tt and ff from the operating point and from a supply ramp, so the ff
+  second balance is gone. At ss codes 26 to 31 balance from the ramp (within 0.004 %), but Newton, gmin and source
+  stepping fail on their op, and the fallback stops on 'timestep too small' at the isolbox of a master's well. Not
+  fixed; the op there is a simulator failure, not a second balance, and it stays open in signoff/pending.
 
 ## fdnr4 layout
 
@@ -570,6 +583,10 @@ layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from
   +-3 %, and the passband and zero rows stay met (0.44 dB, 55 dB and more). Cause: the slip moves the edge by about
   +2.1 to +2.4 %, and the slow corner's code sits lowest in the trim window. Fix: the fault is judged by the project
   row trim_window (+0.6 to +1.0 % on the committed code), which it leaves at every corner by 1.7 points or more.
+- **Two fault patches no longer applied to the plan-v4 cells.** The lock's +I_test patch still named the old
+  rxlock's lines (hunk at line 105, I_src at 27 um), and both it and the C2 patch missed their context once the
+  cells' comments were rewritten as labels. `git apply --check` refused both. Fix: both patches were made again
+  against the current cells with the same one-line changes.
 
 ## Crossings (make crossings)
 
