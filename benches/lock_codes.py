@@ -30,6 +30,9 @@ let code = {code}
 .include {root}/benches/common/bits.inc
 
 * FROM THE OPERATING POINT
+* Where Newton and the stepping fail (codes 26 to 31 at ss), the op is a 2 ms transient with the sources ramped
+* over 10 us: signoff's unramped fallback stopped on 'timestep too small' at the isolbox of a master's well.
+optran 1 1 1 0.5u 2m 10u
 op
 let op_err_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
 let op_gate_v = v(vgl)

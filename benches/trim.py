@@ -34,49 +34,45 @@ TARGET_PCT = 0.0
 OPTRAN = {"tt": "optran 1 1 1 1u 20m 10u", "ss": "optran 1 1 1 1u 20m 10u", "ff": "optran 1 1 1 0.5u 20m 10u"}
 
 # The header comes after dut.inc, whose default .params it must override: the last .param wins.
-DUMP = """* op on code {code} at {corner}, for this code's nodesets
+DECK = """* {title}
 .include {root}/benches/common/dut.inc
 .include {root}/benches/common/ladder.inc
 .include {header}
 .include {netlist}
-Vsrc src 0 dc {{0.45*vdd}} ac 1
+{nodesets}Vsrc src 0 dc {{0.45*vdd}} ac 1
 Vlad lin 0 dc 0 ac 1
 .control
 set num_threads=1
 let code = {code}
 .include {root}/benches/common/bits.inc
-option trtol=1
+{analyses}.endc
+.end
+"""
+
+DUMP = """option trtol=1
 {optran}
 set width=256
 echo "iref_scale = {iref_scale}" > nodes_{code}.txt
 op
 print allv >> nodes_{code}.txt
 .include {root}/benches/common/lock.inc
-.endc
-.end
 """
 
-DECK = """* trim search at {corner}
-.include {root}/benches/common/dut.inc
-.include {root}/benches/common/ladder.inc
-.include {header}
-.include {netlist}
-.include {nodesets}
-Vsrc src 0 dc {{0.45*vdd}} ac 1
-Vlad lin 0 dc 0 ac 1
-.control
-set num_threads=1
-let code = {code}
-.include {root}/benches/common/bits.inc
-op
+AC = """op
 .include {root}/benches/common/lock.inc
 ac lin 1 100k 100k
 .include {root}/benches/common/scale.inc
 ac dec 100 1 200k
 wrdata ac_{code} v(out) v(lout)
-.endc
-.end
 """
+
+
+def deck(title, code, nodesets, analyses, **fields):
+    """One deck of the whole filter on code, at the corner of signoff's environment."""
+    env = os.environ
+    common = dict(root=ROOT, code=code, **fields)
+    return DECK.format(title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                       nodesets=nodesets, analyses=analyses.format(**common), **common)
 
 
 def edge_error(path):
@@ -102,10 +98,9 @@ def code_nodesets(folder, code, committed):
     if code == committed:
         return ROOT / "benches" / "common" / "nodeset.inc"
     env = os.environ
-    ngspice(folder, f"dump_{code}", DUMP.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
-                                                  netlist=env["SIGNOFF_NETLIST"], root=ROOT, code=code,
-                                                  optran=OPTRAN[env["SIGNOFF_CORNER"][:2]],
-                                                  iref_scale=env["SIGNOFF_IREF_SCALE"]))
+    corner = env["SIGNOFF_CORNER"]
+    ngspice(folder, f"dump_{code}", deck(f"op on code {code} at {corner}, for this code's nodesets", code, "", DUMP,
+                                         optran=OPTRAN[corner[:2]], iref_scale=env["SIGNOFF_IREF_SCALE"]))
     try:
         sets = nodesets([read_dump(folder / f"nodes_{code}.txt")])
     except NodesetError as error:
@@ -117,10 +112,8 @@ def code_nodesets(folder, code, committed):
 
 def simulate(folder, code, committed):
     """The ac record of the whole filter on one code, from its own ngspice run in folder."""
-    env = os.environ
-    ngspice(folder, f"trim_{code}", DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
-                                                  netlist=env["SIGNOFF_NETLIST"], root=ROOT, code=code,
-                                                  nodesets=code_nodesets(folder, code, committed)))
+    include = f".include {code_nodesets(folder, code, committed)}\n"
+    ngspice(folder, f"trim_{code}", deck(f"trim search at {os.environ['SIGNOFF_CORNER']}", code, include, AC))
     return folder / f"ac_{code}"
 
 
