@@ -24,8 +24,21 @@ optran 1 1 1 $optran_step 20m 10u
 set width=256
 echo "iref_scale = $&corner_key" > nodes.txt
 op
-* the op plot's vectors, before lock.inc adds its own
-print allv >> nodes.txt
+* The same transient at tt stopped on 'timestep too small' with NaN at iref in one run of two, so a failed op is
+* tried once more on a quarter of the step.
+strcmp failed $curplot const
+if $failed = 0
+  set optran_step = 0.25u
+  optran 1 1 1 $optran_step 20m 10u
+  op
+end
+* the op plot's vectors, before lock.inc adds its own; without an op the dump gets a line nodeset.py refuses
+strcmp failed $curplot const
+if $failed = 0
+  echo "Error: no operating point" >> nodes.txt
+else
+  print allv >> nodes.txt
+end
 .include common/lock.inc
 .endc
 .end

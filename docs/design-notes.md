@@ -62,7 +62,10 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   25 minutes at tt and ff; its nodesets now come from the whole filter's op under the top's names
   (`nodeset.py --lock-loop`), from which Newton converges in 12 iterations at tt, and opdump_stab is gone. Without
   nodesets Newton and the stepping still fail at tt and ff, and they cost about four minutes there, but opdump keeps
-  them: a transient op started without them (optran 0 0 0) read NaN at iref on its first step.
+  them: a transient op started without them (optran 0 0 0) read NaN at iref on its first step. The same NaN and
+  'timestep too small' then stopped the tt opdump in one clean-clone run, while the same deck had finished in the
+  working tree and in the trim search's dump of code 11. Fix: opdump tries a failed op once more on a quarter of the
+  step (0.25 us), and a dump without an op gets an error line that nodeset.py refuses.
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
