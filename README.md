@@ -28,7 +28,10 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 
 Figures of the whole transistor-level filter on the plan-v4 cells (isolated-well followers, masters from the
 slave's unit devices) and the committed trim codes (10, 3 and 15), from `signoff run signoff/venladder.toml` on the
-working tree of cbee146, after `make nodeset`; the model row from `signoff sim ... model` after the model bench's fix. Every bench starts its operating point from those nodesets. Every
+working tree of cbee146, after `make nodeset`; the model row from `signoff sim ... model` after the model bench's fix.
+The clean-clone `.ci/run` of b5b9a12 read the same figures (start-up 7.293 ms at ss against 7.295), with the model
+row at +2.15 % (ff), and ended EXIT 0 in 64 minutes on 8 cores: 171 tests passed, fdnr SIGNOFF OPEN (its LVS, a
+tool row), venladder SIGNOFF OPEN with 34 of 43 rows met and the lock fault caught. Every bench starts its operating point from those nodesets. Every
 cell is its schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27,
 ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) still gives the plan-v3
 cells' run of 34d4ad7 and is not regenerated yet.

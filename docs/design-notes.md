@@ -397,7 +397,9 @@ schematic without mismatch unless stated.
   the lock alone) balances every code at tt and ff from the operating point and from a supply ramp, so the ff
   second balance is gone. At ss codes 26 to 31 balance from the ramp (within 0.004 %), but Newton, gmin and source
   stepping fail on their op, and the fallback stops on 'timestep too small' at the isolbox of a master's well. Not
-  fixed; the op there is a simulator failure, not a second balance, and it stays open in signoff/pending.
+  fixed in the record; the op there is a simulator failure, not a second balance. benches/lock_codes.py then got a
+  ramped 2 ms transient op (0.5 us step) for codes whose stepping fails, and with it code 26 at ss balanced from its
+  op at -0.0029 % in one run of the deck. The 32-code record was not made again.
 
 ## fdnr4 layout
 
