@@ -130,8 +130,8 @@ def main(argv):
     if lock_loop:
         dumps = [(key, lock_loop_nodes(nodes)) for key, nodes in dumps]
     sets = nodesets(dumps)
-    view = "the lock-loop top's nodesets by corner" if lock_loop else "Nodesets by corner"
-    write(out, sets, f"{view[0].upper()}{view[1:]}, from {', '.join(argv[2:])}.")
+    view = "The lock-loop top's nodesets by corner" if lock_loop else "Nodesets by corner"
+    write(out, sets, f"{view}, from {', '.join(argv[2:])}.")
     print(f"nodeset: {len(sets)} nodes from {len(argv) - 2} corners into {out}")
 
 
