@@ -2,7 +2,9 @@
 rows on the slow corner. Run by signoff as a command bench in $SIGNOFF_DIR, one corner and no mismatch a run.
 
 Every point (temperature, code) is its own ngspice run. In one deck, an op after a ramped transient op found the
-lock's dead state (IB = 0), so no op follows another here.
+lock's dead state (IB = 0), so no op follows another here. The ac analysis takes an op of its own, so a point whose
+op needed the transient op (code 31 at ss, -40 C) is run again from nodesets made from that op, where Newton
+converges without it.
 """
 
 import os
@@ -15,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import ngspice  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
+from nodeset import NodesetError, nodesets, read_dump, write  # noqa: E402
 
 TEMPERATURES = (-40, 85)
 CODES = (0, 16, 31)
@@ -27,7 +30,7 @@ POINT_DECK = """* lockrx_temp point: {temp} C, code {code}
 .include {root}/benches/common/lockrx.inc
 .include {header}
 .include {netlist}
-.control
+{nodesets}.control
 set num_threads=1
 option temp={temp}
 option trtol=1
@@ -35,7 +38,7 @@ optran 1 1 1 0.2u 1m 10u
 let code = {code}
 .include {root}/benches/common/bits.inc
 op
-let lock_err_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
+{dump}let lock_err_pct = 100*((v(xl.xp) - v(xl.xm))/(v(xl.s1) - v(idac)) - 1)
 let rx_large = (v(xl.xp) - v(xl.xm))/(2*i(vpt))
 let law = v(rrep)/1u*(1.0385*i(vpt) + i(vpd))/(2*i(vpt))
 echo "lock_err_pct = $&lock_err_pct"
@@ -50,10 +53,32 @@ echo "track_pct = $&track_pct"
 """
 
 
+# The op's nodes, for the rerun's nodesets
+DUMP = """set width=256
+echo "iref_scale = {iref_scale}" > {name}_nodes.txt
+print allv >> {name}_nodes.txt
+"""
+TRANSIENT_OP = "Transient op started"
+FIGURES = ["lock_err_pct", "chord", "track_pct"]
+
+
 def point(folder, header, netlist, temp, code):
-    deck = POINT_DECK.format(root=ROOT, header=header, netlist=netlist, temp=temp, code=code)
-    values = ngspice(folder, f"point_{'m' if temp < 0 else 'p'}{abs(temp)}_c{code}", deck,
-                     ["lock_err_pct", "chord", "track_pct"])
+    name = f"point_{'m' if temp < 0 else 'p'}{abs(temp)}_c{code}"
+    fields = dict(root=ROOT, header=header, netlist=netlist, temp=temp, code=code)
+    dump = DUMP.format(iref_scale=os.environ["SIGNOFF_IREF_SCALE"], name=name)
+    values = ngspice(folder, name, POINT_DECK.format(nodesets="", dump=dump, **fields), FIGURES)
+    if TRANSIENT_OP in (folder / f"{name}.log").read_text():
+        try:
+            sets = nodesets([read_dump(folder / f"{name}_nodes.txt")])
+        except NodesetError as error:
+            raise MeasError(str(error)) from None
+        include = folder / f"{name}_nodeset.inc"
+        write(include, sets, f"Nodesets of {name}, from {name}_nodes.txt.")
+        values = ngspice(folder, f"{name}_rerun", POINT_DECK.format(nodesets=f".include {include}\n", dump="",
+                                                                   **fields), FIGURES)
+        if TRANSIENT_OP in (folder / f"{name}_rerun.log").read_text():
+            raise MeasError(f"{name}: the op needed the transient op again from its own nodesets, so its ac "
+                            f"analysis is not trusted; see {name}_rerun.log")
     if abs(values["lock_err_pct"]) > 1:
         raise MeasError(f"the lock is off its balance at {temp} C on code {code}: {values['lock_err_pct']:.3g} %")
     # A chord factor far from one means that the reference slave is not biased as the masters are

@@ -2,8 +2,9 @@
 
     python3 benches/nodeset.py [--lock-loop] OUT.inc NODES.txt [NODES.txt ...]
 
-Each NODES.txt is one corner's op of one deck: it starts with "iref_scale = K" (the corner's key, as in
-trim/codes.inc) and lists "node = volts".
+Each NODES.txt is one corner's settled state of one deck: it starts with "iref_scale = K" (the corner's key, as in
+trim/codes.inc) and then either lists "node = volts" (print allv on an op) or holds a table that wrdata writes with
+wr_vecnames and wr_singlescale (a header "time node node ...", then a row a timepoint), whose last row is taken.
 Nodes inside the kit's devices are left out: the models' own (n.*, such as n.x.xm1.nsg13_hv_nmos#bi), cap_cmim's
 inner node 1 and rhigh's thermal node dt, which the extracted netlist's names do not reach in every deck. The nets
 that Magic names in the drawn fdnr4 (a_183012_210#, w_104016_19664#) are circuit nodes and stay: without them
@@ -21,6 +22,7 @@ nodes and the filter bench's sources are left out. From these Newton converges i
 lock-loop top's own 20 ms transient op had taken over 25 minutes.
 """
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -37,7 +39,8 @@ def device_internal(name):
 
 
 def read_dump(path):
-    """(key, {node: volts}) of one corner's dump; any line that is not 'name = number' is an error."""
+    """(key, {node: volts}) of one corner's dump; a line that is neither 'name = number' nor part of a table after the
+    key line, or a value that is not a finite number, is an error."""
     path = Path(path)
     if not path.is_file():
         raise NodesetError(f"{path}: no such dump")
@@ -46,7 +49,11 @@ def read_dump(path):
         raise NodesetError(f"{path}: empty dump")
     key = None
     nodes = {}
-    for line in lines:
+    for number, line in enumerate(lines):
+        if line.split()[0] == "time":
+            if nodes or key is None:
+                raise NodesetError(f"{path}: a table must follow the iref_scale line alone")
+            return key, read_table(path, lines[number:])
         match = LINE.match(line)
         if not match:
             raise NodesetError(f"{path}: unparsed line {line!r}")
@@ -55,6 +62,8 @@ def read_dump(path):
             value = float(text)
         except ValueError:
             raise NodesetError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise NodesetError(f"{path}: {name} is {text}")
         if name == "iref_scale":
             key = value
         elif not device_internal(name):
@@ -64,6 +73,30 @@ def read_dump(path):
     if not nodes:
         raise NodesetError(f"{path}: no nodes")
     return key, nodes
+
+
+def read_table(path, lines):
+    """{node: volts} from the last row of a wrdata table (header, then rows); a short row or a value that is not a
+    finite number is an error."""
+    names = lines[0].split()
+    if len(lines) < 2:
+        raise NodesetError(f"{path}: a table without rows")
+    for line in lines[1:]:
+        if len(line.split()) != len(names):
+            raise NodesetError(f"{path}: a row of {len(line.split())} values under {len(names)} names")
+    nodes = {}
+    for name, text in zip(names[1:], lines[-1].split()[1:]):
+        try:
+            value = float(text)
+        except ValueError:
+            raise NodesetError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise NodesetError(f"{path}: {name} is {text}")
+        if not device_internal(name):
+            nodes[name] = value
+    if not nodes:
+        raise NodesetError(f"{path}: no nodes")
+    return nodes
 
 
 def expression(values):

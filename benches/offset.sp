@@ -16,26 +16,23 @@ Cadcref outref 0 2.1p
 .control
 set num_threads=1
 .include common/code.inc
+* The offsets are read at the operating point itself: the inputs are DC, so a transient after it adds nothing
+* but time (a 2 ms record took about 45 s a sample).
 op
 .include common/lock.inc
-ac lin 1 100k 100k
-.include common/scale.inc
-save in vcm out outref xdut.na xdut.nb xdut.n5
-tran 10u 2m 0 10u
 
 * DC DIVISION OF THE BLEEDER PATH
 * (Rbs + R1) / Rtot, (Rbs + R1 + R3) / Rtot, one half at n5
-let last = length(v(in)) - 1
-let vin = v(in)[last]
-let vref = v(vcm)[last]
+let vin = v(in)
+let vref = v(vcm)
 let n5_ideal = vin + 0.5*(vref - vin)
 let na_ideal = vin + 0.48017*(vref - vin)
 let nb_ideal = vin + 0.49191*(vref - vin)
-let out_offset_mv = 1000*(v(out)[last] - v(outref)[last])
-let n5_offset_mv = 1000*(v(xdut.n5)[last] - n5_ideal)
-let na_offset_mv = 1000*(v(xdut.na)[last] - na_ideal)
-let nb_offset_mv = 1000*(v(xdut.nb)[last] - nb_ideal)
-let buf_shift_mv = 1000*(v(out)[last] - v(xdut.n5)[last])
+let out_offset_mv = 1000*(v(out) - v(outref))
+let n5_offset_mv = 1000*(v(xdut.n5) - n5_ideal)
+let na_offset_mv = 1000*(v(xdut.na) - na_ideal)
+let nb_offset_mv = 1000*(v(xdut.nb) - nb_ideal)
+let buf_shift_mv = 1000*(v(out) - v(xdut.n5))
 echo "out_offset_mv = $&out_offset_mv"
 echo "n5_offset_mv = $&n5_offset_mv"
 echo "na_offset_mv = $&na_offset_mv"

@@ -4,8 +4,8 @@ the search walks from the corner's committed code, on whose op the nodesets were
 the target until the error changes side, and keeps the nearer of the two codes. Newton converges from the nodesets
 on the committed code; on another code they do not (at tt and ff even the next code fails, and a transient op
 started from them ends in a wrong DC state). So every other code gets nodesets of its own first: its op is taken as
-benches/opdump.sp takes the committed code's, without nodesets (gmin stepping at ss, a 20 ms transient with the
-sources ramped at tt and ff after Newton and the stepping fail), and Newton then converges from them in the ac deck.
+benches/opdump.sp takes the committed code's, without nodesets (the settled state at the end of a 20 ms start-up
+record, benches/common/settle.inc), and Newton then converges from them in the ac deck.
 Run by signoff as a command bench; writes trim.json in $SIGNOFF_DIR for benches/trim_collect.py and prints the
 chosen code's figures.
 """
@@ -29,17 +29,15 @@ from meas.wrdata import MeasError  # noqa: E402
 CODES = range(32)
 WINDOW_PCT = (-0.2, 0.2)
 TARGET_PCT = 0.0
-# The op of a code without nodesets, as benches/opdump.sp takes it; its step is 0.5 us at ff, where 1 us stopped
-# on 'timestep too small' at an isolbox junction of fdnr2
-OPTRAN = {"tt": "optran 1 1 1 1u 20m 10u", "ss": "optran 1 1 1 1u 20m 10u", "ff": "optran 1 1 1 0.5u 20m 10u"}
-
-# The header comes after dut.inc, whose default .params it must override: the last .param wins.
+# The header comes after dut.inc, whose default .params it must override: the last .param wins. The sources ramp
+# from zero in a transient (vdd_start = 0, Vsrc's pwl) for the settled-state dump; op and ac read their dc values.
 DECK = """* {title}
 .include {root}/benches/common/dut.inc
 .include {root}/benches/common/ladder.inc
 .include {header}
 .include {netlist}
-{nodesets}Vsrc src 0 dc {{0.45*vdd}} ac 1
+.param vdd_start=0
+{nodesets}Vsrc src 0 dc {{0.45*vdd}} ac 1 pwl(0 0 10u {{0.45*vdd}})
 Vlad lin 0 dc 0 ac 1
 .control
 set num_threads=1
@@ -49,13 +47,8 @@ let code = {code}
 .end
 """
 
-DUMP = """option trtol=1
-{optran}
-set width=256
-echo "iref_scale = {iref_scale}" > nodes_{code}.txt
-op
-print allv >> nodes_{code}.txt
-.include {root}/benches/common/lock.inc
+DUMP = """set dumpfile = nodes_{code}.txt
+.include {root}/benches/common/settle.inc
 """
 
 AC = """op
@@ -99,8 +92,8 @@ def code_nodesets(folder, code, committed):
         return ROOT / "benches" / "common" / "nodeset.inc"
     env = os.environ
     corner = env["SIGNOFF_CORNER"]
-    ngspice(folder, f"dump_{code}", deck(f"op on code {code} at {corner}, for this code's nodesets", code, "", DUMP,
-                                         optran=OPTRAN[corner[:2]], iref_scale=env["SIGNOFF_IREF_SCALE"]))
+    ngspice(folder, f"dump_{code}", deck(f"settled state on code {code} at {corner}, for this code's nodesets", code,
+                                         "", DUMP))
     try:
         sets = nodesets([read_dump(folder / f"nodes_{code}.txt")])
     except NodesetError as error:

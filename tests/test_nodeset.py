@@ -57,7 +57,17 @@ def test_writes_one_line_a_node(tmp_path):
     assert len(lines) == 3
 
 
-@pytest.mark.parametrize("name", ["nodes_garbled.txt", "nodes_no_key.txt", "missing.txt", "../cases"])
+def test_table_gives_its_last_row():
+    # the settled state that opdump writes with wrdata: the last row, not the first (1.48, 1.49, 1.05)
+    key, nodes = read_dump(CASES / "nodes_tt_table.txt")
+    assert key == 1.0
+    assert nodes == {"vcm": 1.485, "xf4.x1": 1.5, "xdut.xf4.a_183012_210#": 1.1}
+    assert nodesets([(key, nodes)]) == nodesets([read_dump(TT)])
+
+
+@pytest.mark.parametrize("name", ["nodes_garbled.txt", "nodes_no_key.txt", "missing.txt", "../cases",
+                                  "nodes_nan.txt", "nodes_table_short_row.txt", "nodes_table_nan.txt",
+                                  "nodes_table_no_rows.txt", "nodes_table_no_key.txt"])
 def test_bad_dump_fails(name):
     with pytest.raises(NodesetError):
         read_dump(CASES / name)

@@ -66,6 +66,17 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   'timestep too small' then stopped the tt opdump in one clean-clone run, while the same deck had finished in the
   working tree and in the trim search's dump of code 11. Fix: opdump tries a failed op once more on a quarter of the
   step (0.25 us), and a dump without an op gets an error line that nodeset.py refuses.
+- **The retry did not save the tt opdump: a clean clone's CI stopped on "no nodes".** The failed transient op left
+  an empty op plot rather than the constant plot that the retry looked for, so neither the retry nor the error line
+  ran. Three runs of the tt opdump in one fresh clone then all failed the same way, where the working tree's had
+  held. Cause: Magic writes the extracted capacitors of fdnr4 in an order that changes from one extraction to the
+  next (the same 866 capacitors, C0 to C865 on other nets), and the transient op's NaN on its first step came with
+  some orders and not others. Fix: the nodesets no longer come from an op. benches/opdump.sp runs the start-up
+  bench's record (every source ramped from zero in 10 us, 10 us steps at most, 20 ms long), checks that the lock
+  balances and that out and both ports move less than 1 mV over the last 0.1 ms, and dumps every node at the last
+  point (benches/common/settle.inc; nodeset.py reads the table). On the extraction whose op failed it settled at tt
+  in 156 s and at ff in 130 s, within 11 uV and 2.3 uV of the ops that the earlier CI run had dumped, where the op
+  had taken 401 s and 648 s. The trim search's dumps of other codes take the same record.
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
