@@ -1,7 +1,10 @@
-"""Trim search at one corner, on the circuit without mismatch: the code whose passband edge lies -0.2 to +0.2 %
-about the corner-scaled ladder's, nearest to it. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so
+"""Trim search at one corner, on the circuit without mismatch: of the codes whose passband edge lies -0.2 to +0.2 %
+about the corner-scaled ladder's, the one whose response lies closest to the ladder's from DC to 16 kHz (the
+passband row's band and figure); with no code inside, the code nearest the ladder's edge. The edge falls as the code rises (Rx = R_lock I_dac / I_test), so
 the search walks from the corner's committed code, on whose op the nodesets were made, one code at a time towards
-the target until the error changes side, and keeps the nearer of the two codes. Newton converges from the nodesets
+the target until the error changes side. One code moves the edge about 0.3 %, so the window holds at most the two
+codes about the change. At ss, 16 kHz lies at 1.28 times the ladder's edge, where the response's shape there, not
+the edge alone, sets the deviation: code 2 (+0.13 %) read 1.67 dB and code 3 (-0.17 %) 1.25 dB. Newton converges from the nodesets
 on the committed code; on another code they do not (at tt and ff even the next code fails, and a transient op
 started from them ends in a wrong DC state). So every other code gets nodesets of its own first: its op is taken as
 benches/opdump.sp takes the committed code's, without nodesets (the settled state at the end of a 20 ms start-up
@@ -22,7 +25,8 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import filter_edge, ladder_reference, record  # noqa: E402
+from figures import PASSBAND_TOP_HZ, filter_edge, ladder_reference, record  # noqa: E402
+from meas.response import deviation  # noqa: E402
 from nodeset import NodesetError, nodesets, read_dump, write  # noqa: E402
 from meas.wrdata import MeasError  # noqa: E402
 
@@ -69,9 +73,11 @@ def deck(title, code, nodesets, analyses, **fields):
 
 
 def edge_error(path):
+    """(edge error in %, largest deviation from the ladder in dB over DC to 16 kHz) of one ac record."""
     f, filt, ladder = record(path)
     ladder_zeros, ladder_edge = ladder_reference(f, ladder)
-    return 100.0 * (filter_edge(f, filt, ladder_zeros) / ladder_edge - 1.0)
+    worst = deviation(f, filt, ladder, 0.0, PASSBAND_TOP_HZ)[0]
+    return 100.0 * (filter_edge(f, filt, ladder_zeros) / ladder_edge - 1.0), worst
 
 
 def ngspice(folder, name, text):
@@ -111,7 +117,7 @@ def simulate(folder, code, committed):
 
 
 def run(folder, code, committed):
-    """Edge error in % of one code."""
+    """(edge error in %, passband deviation in dB) of one code."""
     return edge_error(simulate(folder, code, committed))
 
 
@@ -129,12 +135,13 @@ def search(measure, start):
     return errors
 
 
-def choose(errors):
-    """The code nearest the target inside the window, else the nearest overall; (code, inside)."""
-    inside = {code: error for code, error in errors.items() if WINDOW_PCT[0] <= error <= WINDOW_PCT[1]}
-    pool = inside or errors
-    code = min(pool, key=lambda one: abs(pool[one] - TARGET_PCT))
-    return code, bool(inside)
+def choose(errors, deviations):
+    """(code, inside): of the codes inside the window the one with the least passband deviation, else the code
+    nearest the target overall. errors and deviations are {code: edge error in %} and {code: dB}."""
+    inside = [code for code, error in errors.items() if WINDOW_PCT[0] <= error <= WINDOW_PCT[1]]
+    if inside:
+        return min(inside, key=lambda one: deviations[one]), True
+    return min(errors, key=lambda one: abs(errors[one] - TARGET_PCT)), False
 
 
 def committed_code(iref_scale, path=ROOT / "trim" / "codes.inc"):
@@ -152,16 +159,24 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         committed = committed_code(float(os.environ["SIGNOFF_IREF_SCALE"]))
-        errors = search(lambda code: run(folder, code, committed), committed)
+        deviations = {}
+
+        def measure(code):
+            error, deviations[code] = run(folder, code, committed)
+            return error
+
+        errors = search(measure, committed)
     except MeasError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    code, inside = choose(errors)
+    code, inside = choose(errors, deviations)
     result = {"corner": os.environ["SIGNOFF_CORNER"], "iref_scale": float(os.environ["SIGNOFF_IREF_SCALE"]),
-              "code": code, "edge_err_pct": errors[code], "in_window": inside, "errors": errors}
+              "code": code, "edge_err_pct": errors[code], "pass_dev_db": deviations[code], "in_window": inside,
+              "errors": errors, "deviations": deviations}
     (folder / "trim.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"code = {code}")
     print(f"edge_err_pct = {errors[code]:.4f}")
+    print(f"pass_dev_db = {deviations[code]:.4f}")
     print(f"in_window = {int(inside)}")
     return 0
 

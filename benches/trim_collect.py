@@ -19,10 +19,11 @@ def main(folders):
         sys.exit("trim_collect: two corners share an iref_scale, so the decks could not tell them apart")
     lines = ["* Trim codes, one a corner, keyed by the corner's iref_scale (a deck sees its corner only through the",
              "* parameters it is given). Written by `make trim` (benches/trim.py, benches/trim_collect.py); not edited.",
-             f"* corner  iref_scale  code  edge_err_pct  in the {WINDOW_PCT[0]:+g}..{WINDOW_PCT[1]:+g} % window"]
+             f"* corner  iref_scale  code  edge_err_pct  pass_dev_db  in the {WINDOW_PCT[0]:+g}..{WINDOW_PCT[1]:+g} % "
+             "window"]
     for record in records:
         lines.append(f"* {record['corner']}  {record['iref_scale']:g}  {record['code']}  {record['edge_err_pct']:.3f}"
-                     f"  {'yes' if record['in_window'] else 'no'}")
+                     f"  {record['pass_dev_db']:.3f}  {'yes' if record['in_window'] else 'no'}")
     for record in records:
         lines += [f"if abs(corner_key - {record['iref_scale']:g}) < 1e-6", f"  let code = {record['code']}", "end"]
     print("\n".join(lines))

@@ -363,6 +363,16 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
   fail on the edge: two sit 2.5 and 2.2 % below the ladder and one 1.5 % above it, and three more pass within
   0.01 dB of the limit with their edge 1.6 to 1.7 % high. The ss code was not searched again on these cells (code 2
   puts the cold edge +0.30 % higher, which moves those near-misses the wrong way).
+- **The trim search's ss code 2 lost three cold samples of the yield row.** The search for the window on the ladder
+  found codes 11, 2 and 17, and the nearer-edge rule took ss code 2 (+0.126 %) over code 3 (-0.172 %), both inside
+  -0.2 to +0.2 %. On code 2 the yield row read 94 of 100 at -40 C (100 at 85 C), where code 3 had read 97, and the
+  passband row at ss read 1.67 dB, where code 3 reads 1.25 dB (`signoff sim` of the yield and ac benches on 4f55bec,
+  schematic with fdnr4 extracted). Cause: at ss, 16 kHz lies at 1.28 times the edge, and there the filter sits
+  +1.5 to +1.7 dB above the ladder from 1.1 to 1.27 times the edge while the edge itself is within 0.13 %: the
+  response's shape past the edge (a lower Q of the pole pair next to the edge at -40 C: -0.65 dB at 0.96 times the
+  edge), not the edge, sets the row, and a higher code only adds to it. Fix: of the codes inside the window the
+  search keeps the one whose response lies closest to the ladder's from DC to 16 kHz, the passband row's own
+  figure, and nearest the ladder's edge only when no code is inside.
 
 - **The lock sits on a second balance on the top codes at ff.** In the model's trim curve at ff_3v6_85 the lock deck
   converges on codes 27 to 31 to a point with the lock error at -29 %, the gate at 2.25 V and the unit Rx at 49.0 kOhm
@@ -410,7 +420,15 @@ schematic without mismatch unless stated.
   stepping fail on their op, and the fallback stops on 'timestep too small' at the isolbox of a master's well. Not
   fixed in the record; the op there is a simulator failure, not a second balance. benches/lock_codes.py then got a
   ramped 2 ms transient op (0.5 us step) for codes whose stepping fails, and with it code 26 at ss balanced from its
-  op at -0.0029 % in one run of the deck. The 32-code record was not made again.
+  op at -0.0029 % in one run of the deck. Made again with it on d1b4913 (`make lock-codes`, 4 jobs), the record
+  balances all 32 codes at all three corners from the op and from the ramp (worst 0.009 % at tt, 0.004 % at ss,
+  0.006 % at ff), so the lock has one balance on every code.
+- **The chord reference on code 31 read 2e-5 at ss, -40 C in CI.** Its op needs the ramped transient op there,
+  the lock then balances (-0.0046 %), but the ac analysis that follows takes an op of its own and finds the dead
+  state of the note above, so the chord reference and the slave carry no IB. Fix: a point whose op needed the
+  transient op is run again from nodesets made from that op, where Newton converges without it; code 31 at ss,
+  -40 C then reads a chord factor of 1.0087 and a tracking error of -1.01 %. Both drift rows have figures again and
+  miss (below).
 
 ## fdnr4 layout
 
