@@ -12,18 +12,26 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
-NODESET_DUMPS = $(foreach c,$(CORNERS),$(NODESET_DIR)/opdump/$(c)/spec/opdump/$(c)/nodes.txt)
+# The benches run tt and ff at 3.0 V too (thd, startup_fast_3v0), where Newton fails from the corner's own supply
+NODESET_LOW := tt_3v3_27 ff_3v6_85
+NODESET_DUMPS = $(foreach c,$(CORNERS),$(NODESET_DIR)/opdump/$(c)/spec/opdump/$(c)/nodes.txt) \
+  $(foreach c,$(NODESET_LOW),$(NODESET_DIR)/opdump/$(c)_3v0/spec/opdump/$(c)_vdd_3.0/nodes.txt)
 
 .PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout fdnr-extract lvs lvs-own pex isowell-trial fdnr-picture layout-rules model-check model-curve lock-codes
 
-# The benches' nodesets: the op of benches/opdump.sp (the whole filter, the drawn fdnr4 extracted) at the three
-# corners, turned by benches/nodeset.py into build/nodeset/filter.inc and, under the lock-loop top's names, stab.inc
+# The benches' nodesets: the settled state of benches/opdump.sp (the whole filter, the drawn fdnr4 extracted) at
+# the three corners and at 3.0 V on tt and ff, turned by benches/nodeset.py into build/nodeset/filter.inc and,
+# under the lock-loop top's names, stab.inc
 nodeset: fdnr-layout
 	$(MAKE) --no-print-directory pex
 	rm -rf $(NODESET_DIR) && mkdir -p $(NODESET_DIR)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --samples 0 --out $(NODESET_DIR)/opdump/$$corner -j 1 \
 	    > $(NODESET_DIR)/opdump-$$corner.log 2>&1 & \
+	done; \
+	for corner in $(NODESET_LOW); do \
+	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --at vdd=3.0 --samples 0 \
+	    --out $(NODESET_DIR)/opdump/$${corner}_3v0 -j 1 > $(NODESET_DIR)/opdump-$${corner}_3v0.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/nodeset.py $(NODESET_DIR)/filter.inc $(NODESET_DUMPS)
 	$(PYTHON) benches/nodeset.py --lock-loop $(NODESET_DIR)/stab.inc $(NODESET_DUMPS)

@@ -99,25 +99,41 @@ def read_table(path, lines):
     return nodes
 
 
-def expression(values):
-    """{node value chosen by iref_scale} from [(key, volts)] sorted by key."""
-    text = f"{values[-1][1]:.5g}"
+def chosen(param, values):
+    """'param < k ? a : ...' over [(key, text)] sorted by key, with each boundary halfway between two keys."""
+    text = values[-1][1]
     for (key, volts), (next_key, _) in reversed(list(zip(values, values[1:]))):
-        text = f"iref_scale < {(key + next_key) / 2:.4g} ? {volts:.5g} : {text}"
-    return "{" + text + "}"
+        text = f"{param} < {(key + next_key) / 2:.4g} ? {volts} : {text}"
+    return text
+
+
+def expression(values):
+    """{node value chosen by iref_scale, and within one corner's key by vdd} from [(key, supply, volts)]."""
+    groups = {}
+    for key, supply, volts in values:
+        groups.setdefault(key, []).append((supply, f"{volts:.5g}"))
+    texts = []
+    for key in sorted(groups):
+        group = sorted(groups[key])
+        texts.append((key, group[0][1] if len(group) == 1 else f"({chosen('vdd', group)})"))
+    return "{" + chosen("iref_scale", texts) + "}"
 
 
 def nodesets(dumps):
-    """{node: expression} over the nodes that every dump holds."""
-    keys = [key for key, _ in dumps]
-    if len(set(keys)) != len(keys):
-        raise NodesetError(f"two dumps share an iref_scale: {keys}")
-    dumps = sorted(dumps, key=lambda dump: dump[0])
+    """{node: expression} over the nodes that every dump holds. Dumps of one corner's key (iref_scale) at other
+    supplies are told apart by their node vdd, which each of them must hold."""
+    keys = {}
+    for key, nodes in dumps:
+        keys.setdefault(key, []).append(nodes.get("vdd"))
+    for key, supplies in keys.items():
+        if len(supplies) > 1 and (None in supplies or len(set(supplies)) != len(supplies)):
+            raise NodesetError(f"two dumps share iref_scale {key:g} and their supply: {supplies}")
     common = set(dumps[0][1]).intersection(*(nodes for _, nodes in dumps[1:]))
     missing = set().union(*(nodes for _, nodes in dumps)) - common
     if missing:
         raise NodesetError(f"nodes absent from some dumps: {sorted(missing)[:5]}")
-    return {node: expression([(key, nodes[node]) for key, nodes in dumps]) for node in sorted(common)}
+    return {node: expression([(key, nodes.get("vdd"), nodes[node]) for key, nodes in dumps])
+            for node in sorted(common)}
 
 
 LOCK_LOOP_BLOCKS = ("xf2.", "xf4.", "xbias.", "xdac.", "xlock.", "xvcm.", "xbuf.")

@@ -115,3 +115,19 @@ def test_lock_loop_refuses_a_dump_without_the_lock(tmp_path):
     dump = write_dump(tmp_path / "tt.txt", 1.0, {"xdut.na": 1.4856, "vcm": 1.487})
     with pytest.raises(NodesetError):
         main(["nodeset.py", "--lock-loop", str(tmp_path / "stab.inc"), str(dump)])
+
+
+def test_dumps_of_one_corner_at_two_supplies_are_told_apart_by_vdd():
+    dumps = [(0.9, {"vdd": 3.0, "x": 1.0}), (1.0, {"vdd": 3.3, "x": 2.0}), (1.0, {"vdd": 3.0, "x": 3.0}),
+             (1.1, {"vdd": 3.6, "x": 4.0})]
+    sets = nodesets(dumps)
+    # tt at 3.0 V must not take tt at 3.3 V's value (2), nor ss's at 3.0 V (1)
+    assert sets["x"] == "{iref_scale < 0.95 ? 1 : iref_scale < 1.05 ? (vdd < 3.15 ? 3 : 2) : 4}"
+    assert sets == nodesets(list(reversed(dumps)))
+
+
+def test_two_dumps_of_one_corner_and_supply_fail():
+    with pytest.raises(NodesetError):
+        nodesets([(1.0, {"vdd": 3.3, "x": 2.0}), (1.0, {"vdd": 3.3, "x": 3.0})])
+    with pytest.raises(NodesetError):
+        nodesets([(1.0, {"vdd": 3.3, "x": 2.0}), (1.0, {"x": 3.0})])
