@@ -319,7 +319,9 @@ def read_pending(path):
     return found
 
 
-CODE_COMMENT = re.compile(r"^\*\s+(\w+)\s+(\d+(?:\.\d+)?)\s+(\d+)\s+(-?\d+(?:\.\d+)?)\s+(yes|no)\s*$")
+# corner, iref_scale, code, edge error, then the passband deviation where the search recorded it, and the window
+CODE_COMMENT = re.compile(r"^\*\s+(\w+)\s+(\d+(?:\.\d+)?)\s+(\d+)\s+(-?\d+(?:\.\d+)?)\s+"
+                          r"(?:(\d+(?:\.\d+)?)\s+)?(yes|no)\s*$")
 CODE_KEY = re.compile(r"^if abs\(corner_key - (\d+(?:\.\d+)?)\) < 1e-6$")
 CODE_LET = re.compile(r"^let code = (\d+)$")
 
@@ -331,6 +333,7 @@ class Code:
     code: int
     edge_err_pct: float
     inside: bool
+    pass_dev_db: float | None = None
 
 
 def read_codes(path):
@@ -344,7 +347,8 @@ def read_codes(path):
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         line = line.strip()
         if match := CODE_COMMENT.match(line):
-            table[match[1]] = Code(match[1], float(match[2]), int(match[3]), float(match[4]), match[5] == "yes")
+            table[match[1]] = Code(match[1], float(match[2]), int(match[3]), float(match[4]), match[6] == "yes",
+                                   float(match[5]) if match[5] else None)
         elif match := CODE_KEY.match(line):
             key = float(match[1])
         elif match := CODE_LET.match(line):

@@ -262,11 +262,14 @@ which adds these budgets up, read 93 of 100 samples at -40 C and 81 of 100 at 85
    * - balance
      - the lock must hold every code at every corner
      - major
-     - still open: at ff_3v6_85 codes 27 to 31 converge to a second balance; benches/common/lock.inc now voids a run
-       more than 1 % off the balance, and the model's curve records such codes without modelling them
-     - ``make model-curve`` (lock deck on all 32 codes at each corner); lock_err_pct in every filter bench
-     - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff (69.5 kOhm on code 26); every other code within
-       0.012 % of the balance at tt, ss and ff; the committed codes at 0.002 % (``make model-curve`` on 40b9cea)
+     - closed on the plan-v4 lock (centred source current, masters from the slave's units, start-up pull-down):
+       every code balances at every corner from the op and from a supply ramp. benches/common/lock.inc still voids a
+       run more than 1 % off the balance
+     - ``make lock-codes`` (docs/lock-codes.md); the lockrx bench's ramps on codes 0, 31 and the committed code in
+       CI; lock_err_pct in every filter bench
+     - lock error -29 % and unit Rx 49.0 kOhm on codes 27 to 31 at ff on the plan-v3 lock (``make model-curve`` on
+       40b9cea); all 32 codes within 0.009 % at tt, 0.004 % at ss and 0.006 % at ff from both starts (``make
+       lock-codes`` on d1b4913)
 
 Review of the second landing and of plan v4
 -------------------------------------------
@@ -274,7 +277,9 @@ Review of the second landing and of plan v4
 Figures marked 23efcd6 are from ``signoff sim`` of the named bench on that commit, on the plan-v3 cells (schematic,
 fdnr4 extracted). Figures marked cbee146 are from ``signoff run`` on the working tree of that commit, the plan-v4
 cells, masters and isolated-well fdnr4 in the design (schematic, fdnr4 extracted), on the committed codes 10, 3
-and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits of the history.
+and 15. Figures marked cab10df are from the clean-clone ``.ci/run`` of that commit, the same cells on the codes
+11, 3 and 17 that ``make trim`` chose. Figures marked 6cbec06, 3f2ed69, 4f55bec or 64d75bb are bench figures from
+those commits of the history.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +298,8 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
        and judges nothing. The row is now missed at ss and stands in signoff/pending
      - row passband_dev (ac bench, every corner); tests/test_figures.py
      - 2.32 dB at ss against 0.5 dB (0.311 dB on the old band), 0.313 dB at tt, 0.316 dB at ff (23efcd6); 1.25 dB
-       at ss with the edge -0.17 % from the ladder on the plan-v4 cells (cbee146)
+       at ss with the edge -0.17 % from the ladder on the plan-v4 cells (cbee146, cab10df); 1.67 dB on ss code 2
+       with the edge +0.13 % (4f55bec)
    * - L2
      - a lock on its second balance passed the start-up row, whose figure is out settling to its own end
      - major
@@ -301,7 +307,8 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
        the operating point's level; project row startup_fast_3v0 at ff, 3.0 V, 85 C
      - rows startup and startup_fast_3v0 (startup bench)
      - 4.21 / 6.73 / 2.51 ms at tt / ss / ff and 2.46 ms at ff, 3.0 V; lock error within 0.006 % and out within
-       0.004 mV of the op at the end of every record (23efcd6)
+       0.004 mV of the op at the end of every record (23efcd6); 4.63 / 7.29 / 2.77 ms (cab10df), where the ff,
+       3.0 V run was voided on a reference op without nodesets at 3.0 V; 2.70 ms with them (64d75bb)
    * - L3
      - the step row divided by the 100 mV input step, not by the ladder's 50 mV output step
      - major
@@ -309,7 +316,7 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
        and stands in signoff/pending
      - row step_stability (step bench); tests/test_figures.py
      - 3.89 / 5.39 / 4.24 % at tt / ss / ff against 5 % (23efcd6); 3.90 / 4.28 / 5.83 % on the plan-v4 cells
-       (cbee146)
+       (cbee146); 4.19 / 4.28 / 6.37 % on codes 11, 3 and 17 (cab10df)
    * - L4
      - ss with bcs rhigh, 3.0 V, 85 C: beta 0.41; the IB clamp sits above the cell's failing current
      - major
@@ -322,11 +329,14 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
    * - L5
      - ss, -40 C yield leg: all failures edge-high, a cold deviation baseline 0.24 dB above the hot one
      - major
-     - the yield row is met on the plan-v4 cells (attempt 4); the comparison of fdnr4's schematic and extraction at
-       ss, -40 C was not run
-     - yield row; ac bench
+     - the yield row is met on the plan-v4 cells (attempt 4). On the ss code 2 that the nearer-edge search first
+       chose, it fell to 0.94 at -40 C; the search now keeps, of the codes inside the window, the one closest to
+       the ladder's response up to 16 kHz (code 3). Past the edge at ss the filter sits about +1.5 dB above the
+       ladder (a lower Q of the pole pair next to the edge), which the cold leg's edge-high failures share. The
+       comparison of fdnr4's schematic and extraction at ss, -40 C was not run
+     - yield row; ac bench; tests/test_trim.py
      - 0.97 at -40 C (failing samples edge -2.53, -2.16 and +1.51 %) and 1.00 at 85 C, edge mean -0.16 and +0.67 %
-       (cbee146)
+       (cbee146, and 0.97 / 1.00 again in cab10df); 0.94 / 1.00 on ss code 2 (4f55bec)
    * - L6
      - the edge moves 2.8 % from 3.0 to 3.6 V on one code at ss, -40 C; +3.52 % at the ss_3v6_m40 crossing
      - major
@@ -343,10 +353,12 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
    * - R6
      - I_test = 2 IB moves the chord factor 1.6 to 1.8 % with temperature
      - major
-     - I_test = IB kept; the chord row on codes 0, 16 and 31 at ss gives no figure in CI, as code 31's chord
-       reference is not biased at ss (signoff/pending)
-     - row lock_chord_drift (lockrx_temp bench, one ngspice run a point) (3f2ed69)
-     - +0.73 % on code 0 and +0.69 % on code 16 against +-0.15 %; code 31's chord reference was not biased
+     - I_test = IB kept. Code 31's chord reference read 2e-5 at ss, -40 C because the ac's own op found the dead
+       state after a ramped transient op; such a point now runs again from nodesets made from its op. The row is
+       missed and stands in signoff/pending
+     - rows lock_chord_drift and lock_track_drift (lockrx_temp bench, one ngspice run a point)
+     - +0.73 % on code 0 and +0.69 % on code 16 against +-0.15 % (3f2ed69); +0.73 / +0.69 / +0.66 % on codes 0,
+       16 and 31, slave against the law -0.63 % (cab10df)
    * - R7
      - without body effect both Z nodes of an arm leave vcm by up to two offsets
      - major
@@ -365,17 +377,18 @@ and 15. Figures marked 6cbec06 or 3f2ed69 are bench figures from those commits o
      - major
      - the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2,
        schematic) and 10.66 um (fdnr4, extraction). signoff's LVS refuses the isolbox (signoff/pending, a tool row);
-       netgen by hand and the box check stand in
+       netgen run from the Makefile and the box check stand in
      - rows fdnr2_loop_lag and fdnr4_loop_lag (fdnr_mismatch, ss, -40 and 85 C); make lvs (6cbec06)
      - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted (cbee146); drawn wells 54 to 90 fF (6cbec06)
    * - R10
      - a trim target of +0.6 to +1.0 % costs 0.75 to 1.24 dB at 16 kHz at ss
      - major
-     - the trim window is now -0.2 to +0.2 %, and `make trim` found codes 11, 2 and 17 on the plan-v4 cells; they
-       are not committed, since the yield row was not run on ss code 2 (signoff/pending, trim_window)
-     - rows passband_dev and trim_window
-     - trim search -0.018 / +0.126 / -0.002 %; committed codes +0.233 / -0.172 / +0.660 % at tt / ss / ff
-       (cbee146)
+     - the trim window is now -0.2 to +0.2 %, and the codes that `make trim` chose (11, 3 and 17) are committed;
+       the C2 fault is caught on them again. The passband row at ss stays missed on the response's shape past the
+       edge, not on the edge (signoff/pending, passband_dev)
+     - rows passband_dev and trim_window; the C2 fault
+     - committed codes +0.233 / -0.172 / +0.660 % at tt / ss / ff on codes 10, 3 and 15 (cbee146); -0.018 /
+       -0.172 / -0.002 % on codes 11, 3 and 17, faults 2 of 2 caught (cab10df)
    * - smaller
      - the offset was read at n5; supply current at the op; the vcm loop on a replica with ideal bias; the
        acquisition level 1.8 us after connection

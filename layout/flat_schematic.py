@@ -1,4 +1,4 @@
-"""A cell's schematic written flat, each parameter evaluated, for netgen by hand.
+"""A cell's schematic written flat, each parameter evaluated, for netgen run outside signoff.
 
 python3 layout/flat_schematic.py SCHEMATIC.spice [MORE.spice ...] --cell NAME [--no-isolbox] -o OUT.spice
 

@@ -124,6 +124,13 @@ def test_codes_known_answer():
     assert codes["ss_3v0_m40"].iref_scale == 0.9 and codes["ss_3v0_m40"].edge_err_pct == 0.739
 
 
+def test_codes_with_the_search_deviation():
+    codes = read_codes(CASES / "codes_deviation.inc")
+    assert {corner: code.code for corner, code in codes.items()} == {"tt_3v3_27": 11, "ss_3v0_m40": 3, "ff_3v6_85": 17}
+    assert codes["ss_3v0_m40"].edge_err_pct == -0.172 and codes["ss_3v0_m40"].pass_dev_db == 1.253
+    assert codes["tt_3v3_27"].inside and read_codes(CASES / "codes.inc")["tt_3v3_27"].pass_dev_db is None
+
+
 @pytest.mark.parametrize("case", ["codes_disagree.inc", "empty.dat", "missing.inc"])
 def test_bad_codes_fail(case):
     with pytest.raises(RecordError):

@@ -27,47 +27,47 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 ## Results
 
 Figures of the whole transistor-level filter on the plan-v4 cells (isolated-well followers, masters from the
-slave's unit devices) and the committed trim codes (10, 3 and 15), from `signoff run signoff/venladder.toml` on the
-working tree of cbee146, after `make nodeset`; the model row from `signoff sim ... model` after the model bench's fix.
-The clean-clone `.ci/run` of b5b9a12 read the same figures (start-up 7.293 ms at ss against 7.295), with the model
-row at +2.15 % (ff), and ended EXIT 0 in 64 minutes on 8 cores: 171 tests passed, fdnr SIGNOFF OPEN (its LVS, a
-tool row), venladder SIGNOFF OPEN with 34 of 43 rows met and the lock fault caught. Every bench starts its operating point from those nodesets. Every
-cell is its schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27,
-ss_3v0_m40 and ff_3v6_85 unless the row names one corner; the datasheet (docs/datasheet.md) still gives the plan-v3
-cells' run of 34d4ad7 and is not regenerated yet.
+slave's unit devices) and the committed trim codes (11, 3 and 17), from the clean-clone `.ci/run` of 64d75bb: EXIT 0
+in 49 minutes on 8 cores that other jobs shared (the run of cab10df, alone on the machine, took 42), 180 tests
+passed, fdnr SIGNOFF OPEN (its LVS, a tool row), venladder SIGNOFF OPEN with 35 of 43 rows met and 2 of 2 faults
+caught. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its schematic
+except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless
+the row names one corner; the datasheet (docs/datasheet.md) still gives the plan-v3 cells' run of 34d4ad7 and is not
+regenerated yet.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
-| passband edge at tt | 19.4 to 20.6 kHz | 20.04 kHz | met | ac |
-| edge against the corner-scaled ladder | +-3 % | +0.66 % (ff) | met | ac |
-| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 1.25 dB (ss); 0.323 at tt, 0.327 at ff | not met | ac |
-| attenuation at the zeros | 35 dB | 55.8 dB (ff, lower zero) | met | ac |
+| passband edge at tt | 19.4 to 20.6 kHz | 19.99 kHz | met | ac |
+| edge against the corner-scaled ladder | +-3 % | -0.17 % (ss) | met | ac |
+| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 1.25 dB (ss); 0.322 at tt, 0.325 at ff | not met | ac |
+| attenuation at the zeros | 35 dB | 54.7 dB (ff, lower zero) | met | ac |
 | yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.97 at -40 C, 1.00 at 85 C (100 samples each) | met | yield |
-| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -64.5 dBc (tt) | met | thd |
-| supply current at tt | 200 uA | 100.6 uA | met | supply |
-| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.316 dB | met | tran |
-| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.327 dB (ff) | met | tran |
+| THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -77.2 dBc (ss); -90.8 at tt, -101.2 at ff | met | thd |
+| supply current at tt | 200 uA | 100.3 uA | met | supply |
+| 2 kHz gain against the ladder, tt | +-0.5 dB | -0.315 dB | met | tran |
+| 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.325 dB (ff) | met | tran |
 | loop phase margin (lock and vcm) | 45 deg | 45.9 deg (ss) | met | stab |
-| step response against the ladder, in % of its output step | 5 % | 5.83 % (ff); 3.90 at tt, 4.28 at ss | not met | step |
+| step response against the ladder, in % of its output step | 5 % | 6.37 % (ff); 4.19 at tt, 4.28 at ss | not met | step |
 | start-up | 10 ms | 7.29 ms (ss) | met | startup |
-| start-up at 3.0 V, ff, 85 C (project row) | 10 ms | 2.70 ms | met | startup |
-| output offset at out, 3 sigma (stretch) | 15 mV | -160 / +156 mV (100 samples, tt) | not met | offset |
-| output noise (stretch) | 150 uVrms | 595 uVrms (ff) | not met | noise |
-| model edge against the transistors (model: model/venladder.sv) | +-2 % | +2.15 % (ff); +1.32 at tt, +1.41 at ss | not met | model |
+| output offset at out, 3 sigma (stretch) | 15 mV | -159 / +155 mV (100 samples, tt) | not met | offset |
+| output noise (stretch) | 150 uVrms | 588 uVrms (ff) | not met | noise |
+| model edge against the transistors (model: model/venladder.sv) | +-2 % | +2.04 % (ff); +1.20 at tt, +1.41 at ss | not met | model |
 
 The project adds rows of its own, from the same run:
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| trim window, edge against the ladder on the committed code | -0.2 to +0.2 % | +0.66 % (ff), +0.23 % (tt) | not met |
+| trim window, edge against the ladder on the committed code | -0.2 to +0.2 % | -0.17 % (ss); -0.018 at tt, -0.002 at ff | met |
+| start-up at 3.0 V, ff, 85 C | 10 ms | 2.70 ms | met |
 | ADC acquisition from 0 V / from vdd | 200 ns | 166.5 / 52.8 ns | met |
 | CC-CFA Rx over the port window, 3.0 V | 5 % | 1.23 % (ff, 85 C) | met |
 | CC-CFA beta drop and Rx fall up to 1.3 times code 0's IB (ss, bcs rhigh, 3.0 V, 85 C) | 1 % / 0.25 | 0.56 % / 0.58 | met |
-| lock amplifier mismatch | 0.4 % sigma | 0.194 % | met |
+| lock amplifier mismatch | 0.4 % sigma | 0.195 % | met |
 | common Rx of the lock under mismatch | 1.0 % sigma | 0.574 % | met |
 | lock tracking, slave against R_lock | -5 to 0 % | -3.82 to -1.05 % | met |
 | lock gate margin | 0.2 V | 0.91 V | met |
-| slave against the law and chord factor, -40 to 85 C (ss, 3.0 V) | 0.3 % / 0.15 % | no figure (code 31's chord reference) | not measured |
+| slave against the law, -40 to 85 C (ss, 3.0 V, code 16) | +-0.3 % | -0.63 % | not met |
+| chord factor, -40 to 85 C (ss, 3.0 V, codes 0, 16, 31) | +-0.15 % | +0.73 % (code 0) | not met |
 | lock and vcm phase margin on 20 mismatch samples (ss, -40 C) | 45 deg | 45.5 deg | met |
 | edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | +0.67 % | not met |
 | arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.32 / 1.30 % | met |
@@ -77,24 +77,21 @@ The project adds rows of its own, from the same run:
 | residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -47.5 / +3.9 ns | not met |
 | Req over the port window, fdnr2 / fdnr4 | 2 % | 0.49 / 0.41 % | met |
 | D over the port window, fdnr2 / fdnr4 | 2 % | 0.59 / 0.58 % | met |
-| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 53.7 / 53.2 mV | met |
+| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 53.4 / 53.0 mV | met |
 
 The drawn fdnr4 (signoff/fdnr.toml) is judged on DRC, extraction, the arm's D and Req on its extraction and its
 layout fault. signoff's LVS refuses the isolbox of its isolated p-wells and stands open in signoff/pending, and netgen
-by hand with a check of every drawn well against its isolbox stands in (`make lvs`). Every unmet figure stands in
+run from the Makefile with a check of every drawn well against its isolbox stands in (`make lvs`). Every unmet figure stands in
 signoff/pending with its cause.
 
-Three faults are planted, each a patch that signoff applies to a copy (tests/faults/): in the layout, fdnr4's Z2
-mirror swapped (the netgen match of `make lvs-own`, signoff/fdnr.toml); in circuits, a segment dropped from the
-lock's +I_test stack (lock_tracking -10.5 / -9.0 / -11.9 % at tt / ss / ff, limit -5 to 0 %) and fdnr2's C2 drawn at
-fdnr4's size (trim_window). The C2 fault is not counted as caught in this run: trim_window fails at tt and ff without
-it on the committed codes, so it stands in signoff/pending until the searched codes are committed.
+Three faults are planted, each a patch that signoff applies to a copy (tests/faults/), and all three are caught: in
+the layout, fdnr4's Z2 mirror swapped (the netgen match of `make lvs-own`, signoff/fdnr.toml); in circuits, a
+segment dropped from the lock's +I_test stack (lock_tracking) and fdnr2's C2 drawn at fdnr4's size (trim_window).
 
-`make trim` on these cells found codes 11, 2 and 17 (edge -0.018, +0.126 and -0.002 % against the ladder at tt, ss
-and ff). They are not committed yet, because code 2 moves the slow corner's edge +0.30 % and the yield row has not
-been run on it (signoff/pending, trim_window). `make lock-codes` (docs/lock-codes.md) balances every code at tt and
-ff from the operating point and from a supply ramp; at ss codes 26 to 31 balance from the ramp only, as their
-operating point does not converge.
+`make trim` chose the committed codes: of the codes inside the window it keeps the one closest to the ladder's
+response from DC to 16 kHz, so at ss it keeps code 3 (-0.17 %, 1.25 dB) over code 2 (+0.13 %, 1.67 dB), on which
+the yield row read 94 of 100 at -40 C. `make lock-codes` (docs/lock-codes.md, on d1b4913) balances all 32 codes at
+every corner from the operating point and from a supply ramp.
 
 On the plan-v3 cells (before cbee146) `make model-check`, `make mc` (docs/mc_histogram.png, 93 and 81 of 100
 samples within 1 dB at -40 and 85 C), `make model-curve` (docs/model-records.md) and `make crossings` were run, and
@@ -124,13 +121,13 @@ need beyond the tests.
 
 | command | what it does |
 |---|---|
-| `make nodeset` | the operating point of the whole filter at the three corners (a 20 ms transient where Newton fails), written as the benches' nodesets in build/nodeset, and under the lock-loop top's names for its bench; every target that simulates runs it first |
+| `make nodeset` | the settled state of the whole filter at the end of a 20 ms start-up record at the three corners and at 3.0 V on tt and ff, written as the benches' nodesets in build/nodeset, and under the lock-loop top's names for its bench; every target that simulates runs it first |
 | `make sim` | AC, step and 2 kHz transient of the whole filter at transistor level, `CORNER=tt_3v3_27` by default, judged at that corner by benches/verdict.py |
 | `make test` | the measurement tests, the drawn fdnr4 and its rule measure, the nodesets, then `signoff run` whole on signoff/fdnr.toml and signoff/venladder.toml, then prints signoff/pending |
 | `make fdnr-layout lvs pex` | draws fdnr4 in Magic (layout/fdnr4.tcl), runs Magic's DRC, the kit's KLayout DRC, signoff's LVS (open: it refuses the isolbox, signoff/pending) and in its place netgen against the schematic without its isolbox with the check of every isolated well (`make lvs-own`, layout/isowell_check.py), then extracts it (C only) with the wells' isolbox added |
 | `make layout-rules` | measures LU.b and the wide-metal spacing rules on the drawn fdnr4 (layout/rules.py) |
-| `make isowell-trial` | draws one follower stack in its own isolated p-well (layout/isowell.tcl) and runs Magic's DRC, the kit's KLayout DRC, netgen by hand and the box check (layout/isowell.toml, outside signoff/, which CI does not run) |
-| `make trim` | the trim search at every corner, the corners in parallel: from the committed code one code at a time towards the ladder's edge; rewrites trim/codes.inc |
+| `make isowell-trial` | draws one follower stack in its own isolated p-well (layout/isowell.tcl) and runs Magic's DRC, the kit's KLayout DRC, netgen run from the Makefile and the box check (layout/isowell.toml, outside signoff/, which CI does not run) |
+| `make trim` | the trim search at every corner, the corners in parallel: from the committed code one code at a time towards the ladder's edge, then of the codes inside the window the one closest to the ladder's response from DC to 16 kHz; rewrites trim/codes.inc |
 | `make mc` | the fixed-seed mismatch run: 100 samples at 3.0 V on the slow corner's code, at -40 and 85 C; draws docs/mc_histogram.png, then judges the yield row (Error 1 while it is missed) |
 | `make lock-codes` | the lock alone on all 32 codes at each corner, from the operating point and from a supply ramp (about 160 core-minutes, outside CI); writes docs/lock-codes.md, failures too |
 | `make cells` | the cell benches at the typical and slow corners |

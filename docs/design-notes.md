@@ -77,6 +77,21 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   point (benches/common/settle.inc; nodeset.py reads the table). On the extraction whose op failed it settled at tt
   in 156 s and at ff in 130 s, within 11 uV and 2.3 uV of the ops that the earlier CI run had dumped, where the op
   had taken 401 s and 648 s. The trim search's dumps of other codes take the same record.
+- **Start-up at 3.0 V on ff was voided in the clean-clone run of cab10df.** Its reference op, at 3.0 V from the
+  nodesets made at 3.6 V, failed Newton and the stepping, and signoff's 1 ms transient fallback found the dead state
+  (gate -0.11 V, out at 0 V); the deck voided the run, as it should. On code 15 Newton had converged from the same
+  kind of nodesets, on code 17 it did not. Fix: `make nodeset` also dumps tt and ff at 3.0 V, and nodeset.py tells a
+  corner's dumps apart by their vdd node, so each nodeset picks its value by iref_scale and then by vdd. With them
+  start-up at ff, 3.0 V reads 2.70 ms, and the THD bench at tt, 3.0 V (which had also taken the fallback op) reads
+  -90.8 dBc where it read -64.4 dBc (`signoff sim` of the startup and thd benches on 64d75bb): the fallback's op was
+  still settling through the record.
+- **CI took 64 minutes.** Three benches held most of it: the lockrx bench ran its three 600 us supply ramps on every
+  one of 20 mismatch samples (about 340 s a sample), the offset bench ran a 2 ms transient after its op on each of
+  100 samples (51 s a sample), and the nodesets' ops took up to 648 s. Fix: the mismatch row reads the lockrx deck
+  without its ramps (lockrx_mc, about 45 s a sample), the offset is read at the op (18 s a sample; on two samples it read 72.24 and 7.21 mV on
+  code 11, where the transient had read 72.60 and 7.30 mV on code 10), the nodesets come from the start-up record (130 to 160 s), and the
+  lock's rows, which hold the longest single runs, come first among the project's rows, since signoff starts the
+  benches in row order. The clean-clone run of cab10df took 42 minutes (spec 31 minutes, faults 7).
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
@@ -373,6 +388,23 @@ The levels are those of a k = 1 cell on the cccfa bench's emulated lock. Z again
   edge), not the edge, sets the row, and a higher code only adds to it. Fix: of the codes inside the window the
   search keeps the one whose response lies closest to the ladder's from DC to 16 kHz, the passband row's own
   figure, and nearest the ladder's edge only when no code is inside.
+- **The cold leg's shape error is the FDNRs' lead, and fdnr4's wiring lag helps it.** One ac at ss, -40 C on code 3
+  with fdnr4 on its schematic (the deck that `signoff sim ... ac --schematic` writes on 64d75bb, with the nodesets
+  of the extracted nets left out) against the same run on the extraction (clean-clone run of cab10df). Against the ladder,
+  in dB at 0.96 / 1.05 / 1.27 times its edge:
+
+  | fdnr4 | 0.96 | 1.05 | 1.27 | DC to 16 kHz |
+  |---|---|---|---|---|
+  | schematic | -1.08 | +0.87 | +1.89 | 1.90 dB |
+  | extracted | -0.61 | +0.80 | +1.25 | 1.25 dB |
+
+  Both read a pole pair next to the edge with less Q than the ladder's, and the schematic more so: without the
+  drawn wiring's lag, the same Rc leaves about 150 ns more lead at -40 C. On the schematic the response dips below
+  -1 dB at 0.96 of the edge, so its edge reads -21.6 %. By the slope between the two runs (about 0.0043 dB a ns),
+  fdnr4's lead alone would have to fall by some 170 ns more, to about +130 ns of lag, for 0.5 dB, which the lag row
+  (-50 to 0 ns) does not allow, so fdnr2's lag and the other arms' shares count too. Not fixed. At tt and ff the
+  same pole pair has more Q than the ladder's (+0.4 and +2.3 dB at 0.96 times the edge), so the error changes sign
+  with temperature, as the lag does.
 
 - **The lock sits on a second balance on the top codes at ff.** In the model's trim curve at ff_3v6_85 the lock deck
   converges on codes 27 to 31 to a point with the lock error at -29 %, the gate at 2.25 V and the unit Rx at 49.0 kOhm
@@ -508,7 +540,7 @@ whose NWell is w1 (figures of the 69ba4bd schematic).
 The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
 The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
 (`signoff sim signoff/fdnr.toml arm`, run of efdc520), against -0.04 and -0.14 % on the schematic at tt. Magic's
-DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
+DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match run from the Makefile and the box check.
 
 - **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
   0.5 um fingers and 0.3 um wide holds 0.15 um2 of pSD, against 0.25 um2. Fix: a tap is widened to 0.26 um2 over
@@ -583,7 +615,7 @@ layout/isolbox_cap.sp (diodes.lib through cornerDIO.lib, dio_tt), the gains from
 - **signoff's LVS refuses a schematic that holds an isolbox.** It sends the cell to the kit's KLayout deck and stops
   on "in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit", for an X
   line, a D line and with diodes.lib among the cell's schematic files. Not fixed (a tool row in signoff/pending).
-  Standing in: netgen by hand on the schematic without the isolbox, with sizes compared, together with the box check
+  Standing in: netgen run from the Makefile on the schematic without the isolbox, with sizes compared, together with the box check
   and the pex match above.
 - **The 1.05 um ring is wider than the rules need.** An n+ tap with 0.24 um of NWell on each side fits in 0.78 um,
   which would take about 12 um2 off the box (not drawn), but the model's area and perimeter would then no longer
