@@ -12,15 +12,16 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_DIR ?= build/layout
 
 NODESET_DIR := build/nodeset
-# The benches run tt and ff at 3.0 V too (thd, startup_fast_3v0), where Newton fails from the corner's own supply
-NODESET_LOW := tt_3v3_27 ff_3v6_85
+# Every corner at both supply ends too (thd, startup_fast_3v0, supply_edge), where Newton fails from the corner's own
+# supply: corner:vdd
+NODESET_SUPPLIES := tt_3v3_27:3.0 tt_3v3_27:3.6 ss_3v0_m40:3.6 ff_3v6_85:3.0
 NODESET_DUMPS = $(foreach c,$(CORNERS),$(NODESET_DIR)/opdump/$(c)/spec/opdump/$(c)/nodes.txt) \
-  $(foreach c,$(NODESET_LOW),$(NODESET_DIR)/opdump/$(c)_3v0/spec/opdump/$(c)_vdd_3.0/nodes.txt)
+  $(foreach p,$(NODESET_SUPPLIES),$(NODESET_DIR)/opdump/$(subst :,_,$(p))/spec/opdump/$(subst :,_vdd_,$(p))/nodes.txt)
 
 .PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout fdnr-extract lvs lvs-own pex isowell-trial fdnr-picture layout-rules model-check model-curve lock-codes
 
 # The benches' nodesets: the settled state of benches/opdump.sp (the whole filter, the drawn fdnr4 extracted) at
-# the three corners and at 3.0 V on tt and ff, turned by benches/nodeset.py into build/nodeset/filter.inc and,
+# the three corners and at the other supply ends, turned by benches/nodeset.py into build/nodeset/filter.inc and,
 # under the lock-loop top's names, stab.inc
 nodeset: fdnr-layout
 	$(MAKE) --no-print-directory pex
@@ -29,9 +30,10 @@ nodeset: fdnr-layout
 	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --samples 0 --out $(NODESET_DIR)/opdump/$$corner -j 1 \
 	    > $(NODESET_DIR)/opdump-$$corner.log 2>&1 & \
 	done; \
-	for corner in $(NODESET_LOW); do \
-	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --at vdd=3.0 --samples 0 \
-	    --out $(NODESET_DIR)/opdump/$${corner}_3v0 -j 1 > $(NODESET_DIR)/opdump-$${corner}_3v0.log 2>&1 & \
+	for pair in $(NODESET_SUPPLIES); do \
+	  corner=$${pair%%:*}; supply=$${pair##*:}; \
+	  $(SIGNOFF) sim $(CONFIG) opdump --corner $$corner --at vdd=$$supply --samples 0 \
+	    --out $(NODESET_DIR)/opdump/$${corner}_$$supply -j 1 > $(NODESET_DIR)/opdump-$${corner}_$$supply.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/nodeset.py $(NODESET_DIR)/filter.inc $(NODESET_DUMPS)
 	$(PYTHON) benches/nodeset.py --lock-loop $(NODESET_DIR)/stab.inc $(NODESET_DUMPS)
@@ -193,7 +195,7 @@ pex: fdnr-extract
 # Isolated p-well trial on one follower stack (layout/isowell.toml, outside signoff/). Magic extracts no isolbox,
 # so layout/isowell_check.py matches the drawn box with the schematic's and adds it to Magic's netlist, which
 # isowell.toml signs off as its own extraction. signoff's LVS refuses the isolbox (the fdnr4 row in signoff/pending),
-# so netgen matches the schematic without the isolbox by hand in its place
+# so netgen, run from here, matches the schematic without the isolbox in its place
 ISO_DIR := build/isowell
 isowell-trial:
 	mkdir -p $(ISO_DIR) build/gds

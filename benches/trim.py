@@ -41,7 +41,7 @@ DECK = """* {title}
 .include {header}
 .include {netlist}
 .param vdd_start=0
-{nodesets}Vsrc src 0 dc {{0.45*vdd}} ac 1 pwl(0 0 10u {{0.45*vdd}})
+{params}{nodesets}Vsrc src 0 dc {{0.45*vdd}} ac 1 pwl(0 0 10u {{0.45*vdd}})
 Vlad lin 0 dc 0 ac 1
 .control
 set num_threads=1
@@ -64,11 +64,12 @@ wrdata ac_{code} v(out) v(lout)
 """
 
 
-def deck(title, code, nodesets, analyses, **fields):
-    """One deck of the whole filter on code, at the corner of signoff's environment."""
+def deck(title, code, nodesets, analyses, params="", **fields):
+    """One deck of the whole filter on code, at the corner of signoff's environment; params holds .param lines that
+    override the corner's (the supply)."""
     env = os.environ
     common = dict(root=ROOT, code=code, **fields)
-    return DECK.format(title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+    return DECK.format(title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], params=params,
                        nodesets=nodesets, analyses=analyses.format(**common), **common)
 
 

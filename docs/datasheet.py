@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "docs"))
 
 from meas.wrdata import MeasError  # noqa: E402
+from figures import filter_edge, ladder_reference, record  # noqa: E402
 from records import (RecordError, checkout, figure, match_rows, noise_contributors, point_folder,  # noqa: E402
                      read_codes, read_corners, read_figures, read_pending, read_rows, read_table, read_values,
                      worst_by_corner)
@@ -48,10 +49,16 @@ on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim and rhigh, ove
 TRIM = """\
 The X resistance of every CC-CFA is locked to the rhigh unit of the series resistors, so Rx / R holds over
 temperature and supply. The 5-bit code sets the lock ratio I_dac / I_test in steps of 0.5 % over +-7.75 %. The code
-is chosen once per part, at its own supply and temperature, so that the passband edge lies 0.6 to 1.0 % above the
-RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc. At ff_3v6_85 the
-lock's operating point holds codes 0 to 26 only: on codes 27 to 31 it sits on a second balance (Open items,
-lock_second_balance), and every bench voids such a run."""
+is chosen once per part, at its own supply and temperature, so that the passband edge lies within 0.2 % of the
+RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc: of the codes
+inside that window it keeps the one whose response lies closest to the ladder's from DC to 16 kHz. The lock holds
+one balance on every code at every corner (docs/lock-codes.md)."""
+
+EDGE = """\
+The trim puts the edge on the ladder scaled by the corner's own rhigh and cap_cmim, not on 20 kHz. rhigh's process
+spread and its temperature coefficient, with the MIM capacitors' spread, move the absolute edge from about 12.5 kHz
+on the slow process at -40 C to about 33.8 kHz on the fast process at 85 C. The ADC's sample rate must be chosen for
+the highest edge that the part can have, because the filter does not hold 20 kHz by itself."""
 
 ACQUISITION = """\
 The ADC's sampling capacitor may be connected to out while it is still precharged to 0 V or to vdd. The output must
@@ -70,11 +77,12 @@ CHANGES = [
     "The DAC trims the lock's ratio I_dac / I_test rather than scaling iref. Under the lock Rx no longer depends on "
     "iref, which feeds only the fixed group (vcm, output buffer, lock amplifier), so the ratio is what moves Rx, "
     "in equal steps of 0.5 %.",
-    "The NMOS body effect makes the Y-to-X and Z-to-W gains about 0.81 (cccfa cell bench, `make cells`, schematic), "
-    "so C1 and C2 are sized for the measured gain product rather than from D = C1 C2 Rx2 alone.",
+    "The NMOS followers sit in isolated p-wells tied to their own sources, so body effect leaves the Y-to-X and "
+    "Z-to-W gains (about 0.99). C1 and C2 are still sized for the measured gain product rather than from "
+    "D = C1 C2 Rx2 alone.",
     "The W buffer is a second translinear class-AB follower, so W sits at Z's level.",
-    "Each integrating capacitor has an rhigh lead resistor that cancels the FDNR loop's lag: 7.66 um (about "
-    "5.2 kOhm) in fdnr2's schematic, and 8.6 um (about 5.9 kOhm) in the drawn fdnr4, whose wiring adds lag.",
+    "Each integrating capacitor has an rhigh lead resistor that cancels the FDNR loop's lag: 10.1 um of rhigh "
+    "in fdnr2's schematic, and 10.66 um in the drawn fdnr4, set on its extraction.",
 ]
 
 
@@ -392,6 +400,22 @@ def build(args):
                f"{min(code.code for code in codes.values())} and {max(code.code for code in codes.values())} of the "
                f"range 0 to 31. The last column is the ac bench's edge on the same code in the whole run.\n")
 
+    # ABSOLUTE EDGE
+    out.append("### Passband edge at each corner\n")
+    out.append(EDGE + "\n")
+    out.append("| corner | rhigh against typical | cap_cmim against typical | ladder edge (kHz) | filter edge (kHz) |")
+    out.append("|---|---|---|---|---|")
+    for c in corners:
+        path = found["ac"][c][0]
+        f, filt, ladder = record(path)
+        zeros, ladder_edge = ladder_reference(f, ladder)
+        log = read_figures(path.parent / "run.log")
+        out.append(f"| {c} | {figure(log, 'rhigh_ratio', path.parent / 'run.log'):.3f} | "
+                   f"{figure(log, 'cmim_ratio', path.parent / 'run.log'):.3f} | {ladder_edge / 1e3:.2f} | "
+                   f"{filter_edge(f, filt, zeros) / 1e3:.2f} |")
+    out.append("")
+    out.append(f"Run: {source_of('ac')}; ac bench, {VIEW}.\n")
+
     # PERFORMANCE
     spec_rows = [row for row in rows_in_order if row.source.endswith("limits.toml")]
     own_rows = [row for row in rows_in_order if not row.source.endswith("limits.toml")]
@@ -401,7 +425,7 @@ def build(args):
                f"bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the "
                f"row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set "
                f"for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband "
-               f"row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).\n")
+               f"row compares DC to 16 kHz at every corner, which lies past the ladder's edge at ss.\n")
     out.append("### Specification\n")
     out.append(row_table(spec_rows, entries, values, corners, pending_keys) + "\n")
     out.append("### Project rows\n")
@@ -476,7 +500,7 @@ def build(args):
     out.append(picture(LAYOUT_PICTURE,
                        "fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py "
                        "(`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in "
-                       "signoff/fdnr.toml, and netgen's match by hand (`make lvs`); signoff's own LVS refuses the "
+                       "signoff/fdnr.toml, and netgen's match run from the Makefile (`make lvs`); signoff's own LVS refuses the "
                        "isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.") + "\n")
 
     # OPEN ITEMS
