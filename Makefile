@@ -17,7 +17,7 @@ NODESET_LOW := tt_3v3_27 ff_3v6_85
 NODESET_DUMPS = $(foreach c,$(CORNERS),$(NODESET_DIR)/opdump/$(c)/spec/opdump/$(c)/nodes.txt) \
   $(foreach c,$(NODESET_LOW),$(NODESET_DIR)/opdump/$(c)_3v0/spec/opdump/$(c)_vdd_3.0/nodes.txt)
 
-.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout fdnr-extract lvs lvs-own pex isowell-trial fdnr-picture layout-rules model-check model-curve lock-codes
+.PHONY: nodeset sim trim mc cells crossings test meas-test signoff pending datasheet clean fdnr-layout fdnr-extract lvs lvs-own pex isowell-trial fdnr-picture layout-rules model-check model-curve lock-codes wire-cap
 
 # The benches' nodesets: the settled state of benches/opdump.sp (the whole filter, the drawn fdnr4 extracted) at
 # the three corners and at 3.0 V on tt and ff, turned by benches/nodeset.py into build/nodeset/filter.inc and,
@@ -240,3 +240,13 @@ test: meas-test fdnr-layout lvs layout-rules nodeset signoff pending
 
 clean:
 	rm -rf build
+
+# Wiring capacitance of fdnr4's high-impedance nets: Magic's C-only extraction of the metal stack alone
+# above Metal1 (layout/wire_cap.py), so that no device, guard ring, well or junction is counted
+WIRE_NETS := y1 z1 z2 w1 a t1 t2
+wire-cap:
+	mkdir -p build/wires
+	$(KLAYOUT_PYTHON) layout/wire_cap.py strip build/gds/fdnr4.gds build/gds/fdnr4_wires.gds
+	CELL=fdnr4_wires EXTRACT_DIR=build/wires $(MAGIC) layout/extract_magic.tcl > build/wires/extract.log 2>&1 \
+	  || (tail -20 build/wires/extract.log; exit 1)
+	$(PYTHON) layout/wire_cap.py sum build/wires/fdnr4_wires.spice $(WIRE_NETS)

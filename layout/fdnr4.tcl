@@ -81,8 +81,8 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 10.66
-    xrc2 z2 t2 vss 2 10.66
+    xrc1 z1 t1 vss 2 10.1
+    xrc2 z2 t2 vss 2 10.1
 }
 set capacitors {
     xc1 t1 vss 182.32 182.32 7
@@ -92,32 +92,40 @@ set capacitors {
 set ports {a vcm ib1 ib2 ibw1 ibw2 vdd vss}
 
 # PLACEMENT
-# Row order of each cccfa, NMOS in the lower row and PMOS in the upper one.
+# Each cccfa is folded into four bands, listed bottom to top. A band holds an
+# NMOS row, a channel of Metal4 tracks and a PMOS row. Cell 1 lies left of the
+# centre line and cell 2 right of it, and both lists read left to right, so
+# the stages that share y1 and w1 face each other across the centre: cell 1's
+# input followers and cell 2's W buffer in band 1, cell 1's W buffer and
+# cell 2's X pair in band 2. Each Z node sits in one band with its mirror
+# outputs, its W followers and its lead resistor.
 # A name in brackets is a dummy of that device's size, tied off to vss or vdd.
 # The series halves of the Z mirrors and of the translinear devices sit in
 # common-centroid order between dummies (input, output, output, input, and
 # for the four-device NMOS mirror the same pattern twice over).
 # A group in braces is one follower stack in its own isolated p-well, whose
 # net is the devices' bulk; its dummies are tied to that net.
-set nmos_order {
-    {[m1a] m1a m1b [m1b]}
-    {[m2a] m2a m2b [m2b]}
-    mbna mbnb mbp1a mbp1b m1sa m1sb mcps
-    [mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid]
-    mnci mnc
-    mcna mcnb mcnc mcnd
-    mwbna mwbnb mwbp1a mwbp1b mw1sa mw1sb
-    {[mw1a] mw1a mw1b [mw1b]}
-    {[mw2a] mw2a mw2b [mw2b]}
-}
-set pmos_order {
-    mbpa mbpb m3sa m3sb
-    [m3a] m3a m4a m4b m3b [m3b]
-    mcns mcpa mcpb
-    [mpia] mpia mpoa mpob mpib [mpib]
-    mpci mpc
-    mwbpa mwbpb mw3sa mw3sb
-    [mw3a] mw3a mw4a mw4b mw3b [mw3b]
+set floorplan {
+    xcell1 {
+        {n {[mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid]}
+         p {mcns mcpa mcpb [mpia] mpia mpoa mpob mpib [mpib]}}
+        {n {m1sa m1sb {[m2a] m2a m2b [m2b]} {[m1a] m1a m1b [m1b]}}
+         p {m3sa m3sb [m4a] m4a m3a m3b m4b [m4b]}}
+        {n {mw1sa mw1sb mnci mnc xrc1 {[mw1a] mw1a mw1b [mw1b]} {[mw2a] mw2a mw2b [mw2b]}}
+         p {mpci mpc [mw3a] mw3a mw4a mw4b mw3b [mw3b]}}
+        {n {mcps mbna mbnb mbp1a mbp1b mcna mcnb mcnc mcnd mwbna mwbnb mwbp1a mwbp1b}
+         p {mbpa mbpb mwbpa mwbpb mw3sa mw3sb}}
+    }
+    xcell2 {
+        {n {[mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid] mcna mcnb mcnc mcnd}
+         p {[mpia] mpia mpoa mpob mpib [mpib] mcns mcpa mcpb}}
+        {n {{[mw2a] mw2a mw2b [mw2b]} {[mw1a] mw1a mw1b [mw1b]} xrc2 mnc mnci mw1sa mw1sb}
+         p {[mw4a] mw4a mw3a mw3b mw4b [mw4b] mpc mpci}}
+        {n {{[m2a] m2a m2b [m2b]} {[m1a] m1a m1b [m1b]} m1sa m1sb}
+         p {[m3a] m3a m4a m4b m3b [m3b] m3sa m3sb}}
+        {n {mcps mbna mbnb mbp1a mbp1b mwbna mwbnb mwbp1a mwbp1b}
+         p {mbpa mbpb mwbpa mwbpb mw3sa mw3sb}}
+    }
 }
 
 # GRID AND RULES (um)
@@ -128,8 +136,15 @@ set track_pitch 0.8
 set track_width 0.3
 set strap_width 0.2
 set via_size 0.2
-set row_margin 3.0     ;# device rows to the nearest track
+set row_margin 1.5     ;# device rows to the nearest track
+set lower_gap 1.0      ;# highest NMOS pin to a quiet net's lower track
 set mim_margin 8.0     ;# rows and channel to a MIM array
+set band_gap 4.0       ;# PMOS row of one band to the NMOS row of the next
+set centre_gap 4.0     ;# cell 1's rows to cell 2's
+set spine_margin 3.0   ;# rows to the nearest spine
+set quiet_nets {w1 y1 z1 z2}
+set quiet_keepout 2    ;# free track slots each side of a quiet net's track
+set track_end_gap 1.5  ;# between two tracks in one slot
 
 # Isolated p-wells, as layout/isowell.tcl
 set well_gap 1.25           ;# between devices in a well, for their Metal2 pads (M2.b)
@@ -304,11 +319,9 @@ proc resistor_cell {w l} {
 
 # NETLIST OF THE DRAWN DEVICES
 # Each entry: instance name, cell, {pin net ...}
-set placed_n {}
-set placed_p {}
 
 proc expand_cell {inst} {
-    global cccfa_params cccfa_devices cccfa_ports cccfa_nets nmos_order pmos_order
+    global cccfa_params cccfa_devices cccfa_ports cccfa_nets floorplan res_devices
     set params [dict get $cccfa_params $inst]
     set k [dict get $params k]
     set kw [dict get $params kw]
@@ -328,36 +341,44 @@ proc expand_cell {inst} {
         set ng [expr int($ng)]
         dict set devices $name [list $kind [expr [subst $w]] [expr [subst $l]] $ng $nets]
     }
-    set rows {}
+    set bands {}
     set placed [dict create]
-    foreach order [list $nmos_order $pmos_order] {
-        set row {}
-        foreach item $order {
-            if {[llength $item] > 1} {
-                set well ""
-                foreach member $item {
-                    if {[regexp {^\[} $member]} continue
-                    set bulk [lindex [dict get $devices $member] 4 3]
-                    if {$well != "" && $bulk != $well} {error "$inst: $item has bulks $well and $bulk"}
-                    set well $bulk
-                    dict set placed $member 1
+    foreach band [dict get $floorplan $inst] {
+        set rows {}
+        foreach side {n p} {
+            set row {}
+            foreach item [dict get $band $side] {
+                if {[llength $item] > 1} {
+                    set well ""
+                    foreach member $item {
+                        if {[regexp {^\[} $member]} continue
+                        set bulk [lindex [dict get $devices $member] 4 3]
+                        if {$well != "" && $bulk != $well} {error "$inst: $item has bulks $well and $bulk"}
+                        set well $bulk
+                        dict set placed $member 1
+                    }
+                    set group {}
+                    foreach member $item {
+                        lappend group {*}[place_items $inst $devices $member $well 0]
+                    }
+                    lappend row [list well $well $group]
+                    continue
                 }
-                set group {}
-                foreach member $item {
-                    lappend group {*}[place_items $inst $devices $member $well 0]
+                if {[dict exists $res_devices $item]} {
+                    lappend row [dict get $res_devices $item]
+                    continue
                 }
-                lappend row [list well $well $group]
-                continue
+                lappend row {*}[place_items $inst $devices $item "" 1]
+                dict set placed $item 1
             }
-            lappend row {*}[place_items $inst $devices $item "" 1]
-            dict set placed $item 1
+            lappend rows $row
         }
-        lappend rows $row
+        lappend bands $rows
     }
     foreach name [dict keys $devices] {
         if {![dict exists $placed $name]} {error "$inst: $name is not placed"}
     }
-    return $rows
+    return $bands
 }
 
 # The fingers of one table entry, or a dummy of its size; a dummy is tied to
@@ -387,14 +408,11 @@ set res_devices [dict create]
 foreach {name plus minus bulk w l} $resistors {
     dict set res_devices $name [list $name [resistor_cell $w $l] [list P $plus N $minus]]
 }
-set row_n [list [dict get $res_devices xrc2]]
-set row_p {}
+set cell_bands [dict create]
 foreach inst [dict keys $cccfa_params] {
-    lassign [expand_cell $inst] nrow prow
-    lappend row_n {*}$nrow
-    lappend row_p {*}$prow
+    dict set cell_bands $inst [expand_cell $inst]
 }
-lappend row_n [dict get $res_devices xrc1]
+set band_count [llength [dict get $cell_bands xcell1]]
 
 # Generated MIM array of units x units equal squares of total area w l.
 # The generator joins the bottom plates within each column, and a Metal5 bar
@@ -469,11 +487,6 @@ proc mim_cell {w l units} {
 foreach {name top bottom w l units} $capacitors {
     mim_cell $w $l $units
 }
-
-# TOP CELL
-file delete -force fdnr4.mag
-load fdnr4 -silent
-box values 0 0 0 0
 
 # Ring of diffusion with a contact strip along its middle; x1 y1 x2 y2 is
 # the outer edge of the diffusion
@@ -641,60 +654,216 @@ proc place_row {row x0 y_edge align gap} {
     return [list $straps [expr {$x - $gap}]]
 }
 
-# Row of NMOS and resistors from y = 0
-lassign [place_row $row_n 0 0 bottom $gap_n] straps_n xend_n
-set row_n_top 0
-foreach device $row_n {
-    set row_n_top [expr {max($row_n_top, [lindex [element_size $device] 1])}]
+# BANDS
+proc row_length {row gap} {
+    set length 0
+    foreach element $row {
+        set length [expr {$length + [lindex [element_size $element] 0] + $gap}]
+    }
+    return [expr {$length - $gap}]
 }
 
-# Tracks: one per net, in order of first use
-set nets {}
-set well_nets {}
-foreach device $row_n {
-    if {[lindex $device 0] == "well"} {lappend well_nets [lindex $device 1]}
-}
-foreach strap $straps_n {
-    if {[lsearch $nets [lindex $strap 0]] < 0} {lappend nets [lindex $strap 0]}
-}
-foreach device $row_p {
-    foreach {pin net} [lindex $device 2] {
-        if {[lsearch $nets $net] < 0} {lappend nets $net}
+proc row_height {row} {
+    set height 0
+    foreach element $row {
+        set height [expr {max($height, [lindex [element_size $element] 1])}]
     }
+    return $height
 }
-foreach {name top bottom w l units} $capacitors {
-    foreach net [list $top $bottom] {
-        if {[lsearch $nets $net] < 0} {lappend nets $net}
-    }
-}
-foreach port $ports {
-    if {[lsearch $nets $port] < 0} {lappend nets $port}
-}
-set track_y [dict create]
-set y [expr {$row_n_top + $row_margin}]
-foreach net $nets {
-    dict set track_y $net [snap $y]
-    set y [expr {$y + $track_pitch}]
-}
-set channel_top [expr {$y - $track_pitch + $row_margin}]
 
-# Row of PMOS above the channel
-set row_p_height 0
-foreach device $row_p {
-    lassign [dict get [dict get $devcells [lindex $device 1]] bbox] bx1 by1 bx2 by2
-    set row_p_height [expr {max($row_p_height, $by2 - $by1)}]
+# Cell 1's rows end at the centre gap, cell 2's start there
+proc row_start {inst row gap} {
+    global centre_gap
+    if {$inst == "xcell1"} {
+        return [expr {-$centre_gap / 2.0 - [row_length $row $gap]}]
+    }
+    return [expr {$centre_gap / 2.0}]
 }
-lassign [place_row $row_p 0 [expr {$channel_top + $row_p_height}] top $gap_p] straps_p xend_p
+
+proc band_rows {band} {
+    global cell_bands gap_n gap_p
+    set rows {}
+    foreach inst {xcell1 xcell2} {
+        lassign [lindex [dict get $cell_bands $inst] $band] nrow prow
+        lappend rows [list $inst $nrow $gap_n bottom] [list $inst $prow $gap_p top]
+    }
+    return $rows
+}
+
+# PINS
+# Every band is placed once in a scratch cell, never saved, for the x of its
+# pins, from which its channel and the spines are routed.
+load fdnr4_scratch -silent
+set band_pins {}
+set band_sides {}
+set block_left 0
+set block_right 0
+for {set band 0} {$band < $band_count} {incr band} {
+    set pins [dict create]
+    set sides [dict create]
+    foreach entry [band_rows $band] {
+        lassign $entry inst row gap align
+        set x0 [row_start $inst $row $gap]
+        lassign [place_row $row $x0 0 $align $gap] straps xend
+        set block_left [expr {min($block_left, $x0)}]
+        set block_right [expr {max($block_right, $xend)}]
+        foreach strap $straps {
+            dict lappend pins [lindex $strap 0] [lindex $strap 1]
+            dict lappend sides [lindex $strap 0],$align [lindex $strap 1]
+            dict lappend sides [lindex $strap 0],$align,y [lindex $strap 2]
+        }
+    }
+    lappend band_pins $pins
+    lappend band_sides $sides
+}
+set wells {}
+
+# SPINES
+# A net in more than one band runs up a Metal5 spine beside the rows: on the
+# left if cell 1 uses it, else on the right.
+set spine_x [dict create]
+set spine_bands [dict create]
+set left_count 0
+set right_count 0
+for {set band 0} {$band < $band_count} {incr band} {
+    foreach net [dict keys [lindex $band_pins $band]] {
+        dict lappend spine_bands $net $band
+    }
+}
+foreach net [dict keys $spine_bands] {
+    if {[llength [dict get $spine_bands $net]] < 2} {
+        dict unset spine_bands $net
+        continue
+    }
+    set left 0
+    foreach band [dict get $spine_bands $net] {
+        foreach x [dict get [lindex $band_pins $band] $net] {
+            if {$x < 0} {set left 1}
+        }
+    }
+    if {$left} {
+        dict set spine_x $net [snap [expr {$block_left - $spine_margin - $left_count * $track_pitch}]]
+        incr left_count
+    } else {
+        dict set spine_x $net [snap [expr {$block_right + $spine_margin + $right_count * $track_pitch}]]
+        incr right_count
+    }
+}
+set rows_left [expr {$block_left - $spine_margin - $left_count * $track_pitch - 1.0}]
+set rows_right [expr {$block_right + $spine_margin + $right_count * $track_pitch + 1.0}]
+
+# CHANNELS
+# Each band's tracks are packed into slots counted down from its PMOS row.
+# A quiet net with pins in both rows gets two tracks, one next to the PMOS
+# row and one over the NMOS row just above its highest pin there (the NMOS
+# rows hold no Metal4), joined by one of its NMOS straps run on up, so that
+# every other strap stays short. Its tracks are packed first and keep the
+# slots on either side free over their length, which cuts their coupling
+# to the neighbouring tracks to a quarter.
+set mim_band [dict create]
+set extra_x [dict create]
+foreach {name top bottom w l units} $capacitors side {left right} {
+    for {set band 0} {$band < $band_count} {incr band} {
+        if {[dict exists [lindex $band_pins $band] $top]} {dict set mim_band $name $band}
+    }
+    set band [dict get $mim_band $name]
+    set land [expr {$side == "left" ? $rows_left : $rows_right}]
+    set sign [expr {$side == "left" ? -1 : 1}]
+    dict lappend extra_x $band,$top [expr {$land + 3.0 * $sign}]
+    dict lappend extra_x $band,$bottom [expr {$land + 5.0 * $sign}]
+}
+
+proc slot_free {slots slot a b} {
+    global track_end_gap
+    if {$slot < 0 || ![dict exists $slots $slot]} {return 1}
+    foreach span [dict get $slots $slot] {
+        lassign $span c d
+        if {$a < $d + $track_end_gap && $c < $b + $track_end_gap} {return 0}
+    }
+    return 1
+}
+
+proc pack {slotsName a b keep} {
+    upvar $slotsName slots
+    for {set slot 0} {1} {incr slot} {
+        set free 1
+        for {set near [expr {$slot - $keep}]} {$near <= $slot + $keep} {incr near} {
+            if {![slot_free $slots $near $a $b]} {set free 0}
+        }
+        if {$free} break
+    }
+    for {set near [expr {max(0, $slot - $keep)}]} {$near <= $slot + $keep} {incr near} {
+        dict lappend slots $near [list $a $b]
+    }
+    return $slot
+}
+
+proc span {xs} {
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]]
+}
+
+set track_slot [dict create]
+set lower_y [dict create]
+set band_slots {}
+for {set band 0} {$band < $band_count} {incr band} {
+    set sides [lindex $band_sides $band]
+    set quiet {}
+    set others {}
+    dict for {net xs} [lindex $band_pins $band] {
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {[dict exists $extra_x $band,$net]} {lappend xs {*}[dict get $extra_x $band,$net]}
+        if {[lsearch $quiet_nets $net] >= 0} {
+            if {[dict exists $spine_x $net]} {error "quiet net $net spans two bands"}
+            lappend quiet $net
+        } else {
+            lappend others [list $net {*}[span $xs]]
+        }
+    }
+    set upper [dict create]
+    set lower [dict create]
+    set upper_count 0
+    set lower_top 0
+    foreach net $quiet {
+        set both [expr {[dict exists $sides $net,bottom] && [dict exists $sides $net,top]}]
+        if {$both || ![dict exists $sides $net,top]} {
+            lassign [span [dict get $sides $net,bottom]] a b
+            set y [expr {[tcl::mathfunc::max {*}[dict get $sides $net,bottom,y]] + $lower_gap}]
+            set clear [expr {($quiet_keepout + 1) * $track_pitch}]
+            foreach other [dict keys $lower] {
+                lassign [dict get $lower $other] c d yo
+                if {$a < $d + $track_end_gap && $c < $b + $track_end_gap && abs($y - $yo) < $clear} {
+                    set y [expr {$yo + $clear}]
+                }
+            }
+            dict set lower $net [list $a $b $y]
+            dict set lower_y $band,$net $y
+            set lower_top [expr {max($lower_top, $y + $clear)}]
+        }
+        if {$both || ![dict exists $sides $net,bottom]} {
+            lassign [span [dict get [lindex $band_pins $band] $net]] a b
+            set slot [pack upper $a $b $quiet_keepout]
+            set upper_count [expr {max($upper_count, $slot + $quiet_keepout + 1)}]
+            dict set track_slot $band,$net $slot
+        }
+    }
+    foreach entry [lsort -real -index 1 $others] {
+        lassign $entry net a b
+        set slot [pack upper $a $b 0]
+        set upper_count [expr {max($upper_count, $slot + 1)}]
+        dict set track_slot $band,$net $slot
+    }
+    lappend band_slots [list $upper_count $lower_top]
+}
+
+# TOP CELL
+load fdnr4 -silent
+box values 0 0 0 0
 
 # STRAPS
 # NMOS row: via1 on a bulk ring, via2 on the pin, metal3 up to the track.
 # PMOS row: via1 to via4 stacked on the pin, metal5 down to the track.
 set track_x [dict create]
-proc note_x {net x} {
-    global track_x
-    dict lappend track_x $net $x
-}
-
+set track_y [dict create]
 set hw [expr {$strap_width / 2.0}]
 set via $via_size
 
@@ -729,35 +898,99 @@ proc pin_via {x y pin side} {
     return $xs
 }
 
-foreach strap $straps_n {
-    lassign $strap net x y pin side
-    set ty [dict get $track_y $net]
-    set x [pin_via $x $y $pin $side]
-    paint_box metal3 [expr {$x - $hw}] [expr {$y - 0.15}] [expr {$x + $hw}] [expr {$ty + 0.15}]
-    paint_at via3 $x $ty $via $via
-    note_x $net $x
+# Bands from y = 0 up: NMOS rows, channel, PMOS rows
+set y_base 0.0
+set well_nets {}
+for {set band 0} {$band < $band_count} {incr band} {
+    set row_n_top $y_base
+    set row_p_height 0
+    foreach entry [band_rows $band] {
+        lassign $entry inst row gap align
+        if {$align == "bottom"} {
+            set row_n_top [expr {max($row_n_top, $y_base + [row_height $row])}]
+        } else {
+            set row_p_height [expr {max($row_p_height, [row_height $row])}]
+        }
+    }
+    lassign [lindex $band_slots $band] upper_count lower_top
+    set channel_bottom [expr {max($row_n_top + $row_margin, $y_base + $lower_top)}]
+    set channel_top [expr {$channel_bottom + $row_margin + ($upper_count - 1) * $track_pitch}]
+    dict for {key slot} $track_slot {
+        if {[lindex [split $key ,] 0] != $band} continue
+        dict set track_y $key [snap [expr {$channel_top - $row_margin - $slot * $track_pitch}]]
+    }
+    dict for {key y} $lower_y {
+        if {[lindex [split $key ,] 0] != $band} continue
+        dict set track_y $key,lower [snap [expr {$y_base + $y}]]
+    }
+    set joined {}
+
+    foreach entry [band_rows $band] {
+        lassign $entry inst row gap align
+        set x0 [row_start $inst $row $gap]
+        if {$align == "bottom"} {
+            lassign [place_row $row $x0 $y_base bottom $gap] straps
+            foreach element $row {
+                if {[lindex $element 0] == "well"} {lappend well_nets [lindex $element 1]}
+            }
+            foreach strap $straps {
+                lassign $strap net x y pin side
+                set x [pin_via $x $y $pin $side]
+                if {[dict exists $track_y $band,$net,lower]} {
+                    set ty [dict get $track_y $band,$net,lower]
+                    dict lappend track_x $band,$net,lower $x
+                    if {[dict exists $track_y $band,$net] && [lsearch $joined $net] < 0} {
+                        # The first NMOS strap runs on up to the upper track
+                        lappend joined $net
+                        set ty [dict get $track_y $band,$net]
+                        paint_at via3 $x [dict get $track_y $band,$net,lower] $via $via
+                        dict lappend track_x $band,$net $x
+                    }
+                } else {
+                    set ty [dict get $track_y $band,$net]
+                    dict lappend track_x $band,$net $x
+                }
+                paint_box metal3 [expr {$x - $hw}] [expr {$y - 0.15}] [expr {$x + $hw}] [expr {$ty + 0.15}]
+                paint_at via3 $x $ty $via $via
+            }
+        } else {
+            lassign [place_row $row $x0 $channel_top bottom $gap] straps
+            foreach strap $straps {
+                lassign $strap net x y pin side
+                set ty [dict get $track_y $band,$net]
+                set x [pin_via $x $y $pin $side]
+                paint_at metal3 $x $y 0.2 0.8
+                paint_at metal4 $x $y 0.2 0.8
+                paint_at via3 $x $y $via $via
+                paint_at via4 $x $y $via $via
+                paint_box metal5 [expr {$x - $hw}] [expr {$ty - 0.15}] [expr {$x + $hw}] [expr {$y + 0.15}]
+                paint_at via4 $x $ty $via $via
+                dict lappend track_x $band,$net $x
+            }
+        }
+    }
+    set y_base [expr {$channel_top + $row_p_height + $band_gap}]
 }
-foreach strap $straps_p {
-    lassign $strap net x y pin side
-    set ty [dict get $track_y $net]
-    set x [pin_via $x $y $pin $side]
-    paint_at metal3 $x $y 0.2 0.8
-    paint_at metal4 $x $y 0.2 0.8
-    paint_at via3 $x $y $via $via
-    paint_at via4 $x $y $via $via
-    paint_box metal5 [expr {$x - $hw}] [expr {$ty - 0.15}] [expr {$x + $hw}] [expr {$y + 0.15}]
-    paint_at via4 $x $ty $via $via
-    note_x $net $x
+
+# Spines, with a via onto each band's track
+dict for {net x} $spine_x {
+    set ys {}
+    foreach band [dict get $spine_bands $net] {
+        set ty [dict get $track_y $band,$net]
+        lappend ys $ty
+        dict lappend track_x $band,$net $x
+        paint_at via4 $x $ty $via $via
+    }
+    paint_box metal5 [expr {$x - $track_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + $track_width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
 
 # MIM ARRAYS
-# C1 sits right of the rows and C2 left of them. The top plate is reached
-# from the TopMetal2 bar on the side facing the rows, the bottom plate
-# through a Metal5 stub into the nearest unit.
-set rows_left -1.0
-set rows_right [expr {max($xend_n, $xend_p) + 1.0}]
-
-proc mim_array {name top bottom w l units side} {
+# C1 sits left of cell 1 and C2 right of cell 2, each beside the band of its
+# lead resistor. The top plate is reached from the TopMetal2 bar on the side
+# facing the rows, the bottom plate through a Metal5 stub into the nearest
+# unit.
+proc mim_array {name top bottom w l units side band} {
     global track_y track_x rows_left rows_right mim_margin devcells
     set cell [mim_cell $w $l $units]
     set info [dict get $devcells $cell]
@@ -766,8 +999,8 @@ proc mim_array {name top bottom w l units side} {
     lassign [dict get $info sides] left right low high
     lassign [dict get $info plate] plate_left plate_right
     set span [expr {$bx2 - $bx1}]
-    set ty_top [dict get $track_y $top]
-    set ty_bottom [dict get $track_y $bottom]
+    set ty_top [dict get $track_y $band,$top]
+    set ty_bottom [dict get $track_y $band,$bottom]
 
     if {$side == "right"} {
         set land_top [expr {$rows_right + 3.0}]
@@ -782,8 +1015,6 @@ proc mim_array {name top bottom w l units side} {
         set cx [expr {$x0 - $bx1}]
         set bar_x [expr {$cx + $right}]
     }
-    dict lappend track_x $top $land_top
-    dict lappend track_x $bottom $land_bottom
 
     set cy [expr {-$by1}]
     box position [snap [expr {$cx + $fx1}]]um [snap [expr {$cy + $fy1}]]um
@@ -812,45 +1043,62 @@ proc mim_array {name top bottom w l units side} {
     paint_at via4 $land_bottom $ty_bottom 0.2 0.2
 }
 
-foreach {name top bottom w l units} $capacitors side {right left} {
-    mim_array $name $top $bottom $w $l $units $side
+foreach {name top bottom w l units} $capacitors side {left right} {
+    mim_array $name $top $bottom $w $l $units $side [dict get $mim_band $name]
+}
+dict for {key xs} $extra_x {
+    dict lappend track_x $key {*}$xs
 }
 
 # TRACKS
 set hw_track [expr {$track_width / 2.0}]
-foreach net $nets {
-    set ty [dict get $track_y $net]
-    set xs [dict get $track_x $net]
+dict for {key xs} $track_x {
+    set ty [dict get $track_y $key]
     set xa [tcl::mathfunc::min {*}$xs]
     set xb [tcl::mathfunc::max {*}$xs]
     paint_box metal4 [expr {$xa - 0.15}] [expr {$ty - $hw_track}] [expr {$xb + 0.15}] [expr {$ty + $hw_track}]
-    dict set track_x $net [list $xa $xb]
+    dict set track_x $key [list $xa $xb]
 }
 
 # LABELS
-# Ports on their tracks at the left end, in the subcircuit's order; the
+# Ports at the left end of their lowest track, in the subcircuit's order; the
 # fdnr's own inner nets are labelled for probes.
+proc label_net {net} {
+    global track_x track_y band_count
+    for {set band 0} {$band < $band_count} {incr band} {
+        set key $band,$net
+        if {![dict exists $track_y $key]} {set key $band,$net,lower}
+        if {![dict exists $track_y $key]} continue
+        set ty [dict get $track_y $key]
+        set xa [lindex [dict get $track_x $key] 0]
+        box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
+        label $net c metal4
+        return
+    }
+    error "no track for $net"
+}
 set index 1
 foreach port $ports {
-    set ty [dict get $track_y $port]
-    set xa [lindex [dict get $track_x $port] 0]
-    box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
-    label $port c metal4
+    label_net $port
     port make $index
     incr index
 }
 foreach net [lsort -unique [list y1 z1 w1 z2 t1 t2 {*}$well_nets]] {
     if {[lsearch $ports $net] >= 0} continue
-    set ty [dict get $track_y $net]
-    set xa [lindex [dict get $track_x $net] 0]
-    box values [snap [expr {$xa - 0.1}]]um [snap [expr {$ty - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$ty + 0.1}]]um
-    label $net c metal4
+    label_net $net
 }
 
 # OUTPUT
 select top cell
 puts "fdnr4 bounding box (um): [box values]"
-puts [format "fdnr4 rows (um): NMOS to %.2f, PMOS to %.2f" $xend_n $xend_p]
+puts [format "fdnr4 rows (um): %.2f to %.2f, %d bands to y = %.2f" $block_left $block_right $band_count $y_base]
+foreach net $quiet_nets {
+    dict for {key span} $track_x {
+        lassign [split $key ,] band name
+        if {$name != $net} continue
+        puts [format "fdnr4 track %s band %d: %.2f to %.2f um" $key $band {*}$span]
+    }
+}
 foreach well $wells {
     puts [format "fdnr4 well %s box %.3f x %.3f um, hole %.3f x %.3f um" {*}$well]
 }

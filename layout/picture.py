@@ -36,5 +36,7 @@ while not layers.at_end():
     view.set_layer_properties(layers, node)
     layers.next()
 
+# Height from the cell's aspect, for a 1600 pixel wide picture
+box = view.active_cellview().layout().top_cell().dbbox()
 view.zoom_fit()
-view.save_image(png, 1600, 260)
+view.save_image(png, 1600, round(1600 * box.height() / box.width()) + 20)

@@ -432,11 +432,53 @@ schematic without mismatch unless stated.
 
 ## fdnr4 layout
 
-The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators: NMOS and the two rhigh leads in the lower
-row, PMOS in the upper row, one Metal4 track per net between them, Metal3 straps up from the NMOS and Metal5 straps
-down from the PMOS. Each MOS has its own guard ring, except in the eight isolated p-wells described at the end of
-this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um) on either side. At 182.32 um a side, 6 x 6 units
-would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
+The cell is drawn by layout/fdnr4.tcl from the kit's Magic generators as two CC-CFA blocks side by side, with C1
+left of cell 1 and C2 right of cell 2. Each cell is folded into four bands. A band holds an NMOS row, a channel of
+Metal4 tracks and a PMOS row, with Metal3 straps up from the NMOS and Metal5 straps down from the PMOS. Cell 1's rows
+end at the centre line and cell 2's start there, so the stages that share y1 and w1 face each other across it: cell
+1's input followers and cell 2's W buffer in band 1, cell 1's W buffer and cell 2's X pair in band 2. Each Z node
+lies in one band with its mirror output, its W followers and its lead resistor. The bias devices, the Z mirrors and
+the cascode bias fill bands 0 and 3. The Z mirror halves and the M3/M4 and Mw3/Mw4 follower pairs stay in
+common-centroid order between dummies, with the half on the shorter high-impedance net in the middle (M3 and Mw4 of
+cell 1, M4 and Mw3 of cell 2), and every NMOS follower stack lies between dummies in its own isolated p-well.
+
+A net used in more than one band climbs a Metal5 spine beside the rows, left of cell 1 for cell 1's nets and the
+rails, right of cell 2 for cell 2's. Each band's tracks are packed into slots by the left-edge rule, so nets that do
+not overlap share a slot. The four high-impedance nets (y1, z1, z2, w1) are routed first. Where such a net has pins
+in both rows it gets two tracks, one 1.5 um below the PMOS row and one over the NMOS row 1 um above its highest pin
+there (the NMOS rows hold no Metal4), joined by one of its NMOS straps. Both tracks keep two free slots on either
+side over their length. The PMOS rows stand on their bottom edge, so a short device's straps are not lengthened by
+the tallest one in the row. Each MOS has its own guard ring, except in the eight isolated p-wells described at the
+end of this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
+be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
+
+The cell measures 868.1 x 196.55 um (0.171 mm2, against 0.327 mm2 for the single row it replaces). The MIM arrays
+set its height, and the four bands end at 161 um. Rc is 10.1 um in both leads.
+
+The wiring of the high-impedance nets is measured by `make wire-cap`. layout/wire_cap.py keeps Metal2 to Metal5,
+their vias and the top cell's labels, and Magic extracts that alone (C only, no threshold). The figure is the sum of
+every capacitor on the net, to the substrate and to other nets' wiring. Metal1 is left out with the devices, because
+it holds the generated devices' contact columns and guard rings and the well taps. The wells' own junctions are
+modelled by the isolbox and are in neither figure. The 97, 54, 66 and 39 fF quoted before for y1, z1, z2 and w1 could not be
+reproduced, so the single row is measured again the same way.
+
+| Net | Single row, Metal2 up | Banded, Metal2 up | Banded, Metal1 up | Aim |
+|---|---|---|---|---|
+| y1 | 346 fF | 41.7 fF | 72.0 fF | 30 fF |
+| z1 | 131 fF | 26.3 fF | 35.3 fF | 30 fF |
+| z2 | 166 fF | 26.1 fF | 36.2 fF | 30 fF |
+| w1 | 218 fF | 71.0 fF | 143 fF | 30 fF |
+
+z1 and z2 meet the aim, and y1 and w1 miss it (see the last notes below). The residual loop lag after Rc now sits
+inside its window at both ends. It is read by `signoff sim signoff/venladder.toml fdnr_mismatch --corner ss_3v0_m40
+--samples 0` after `make pex`, which runs ss at 3.0 V, -40 and 85 C. D and Req are against the design scaled to the
+corner's rhigh and MIM.
+
+| Layout and Rc | Lag at -40 C | Lag at 85 C | D at -40 / 85 C | Req at -40 / 85 C |
+|---|---|---|---|---|
+| Single row, 10.66 um | -47.5 ns | +3.9 ns | +2.04 / +1.83 % | +0.30 / +0.33 % |
+| Banded, 10.0 um | -27.6 ns | -6.4 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
+| Banded, 10.1 um | -38.8 ns | -14.9 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -447,14 +489,13 @@ would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried)
 - **A bottom gate contact alone moved the guard ring** inside the HV gate-to-tap spacing (pSD.j1). Fix: both gate
   contacts are kept, and the strap takes the one facing the channel.
 - **One 39 um MIM unit needs slotted TopMetal1** (Slt.c, 30 um). Fix: 6 x 6 units of 26.2 um.
-- **The drawn fdnr4 lags far more than its schematic.** On the extraction the residual loop lag after Rc reads
-  +139 ns at -40 C and +155 ns at 85 C (ss, 3.0 V) against -30.9 and -17.4 ns on the schematic, and D sits 2 to 8 %
-  above design. Cause: every net runs on a track the full length of the row, so the Z and W nodes carry 40 to 100 fF.
-  Fix, in part: Rc from 6.27 to 8.6 um of rhigh in both leads. A trial at 9.6 um read -141 and -55 ns, so one um
-  moves the lag by -84 ns at -40 C and -63 ns at 85 C: rhigh's tempco makes the lead fall faster hot than the
-  wiring's lag does, and no length puts both ends inside -50 to 0 ns. 8.6 um centres them at -57.5 and +7.8 ns
-  (`signoff sim ... fdnr_mismatch --corner ss_3v0_m40`, extracted). The row fdnr4_loop_lag stays open; shorter
-  tracks for z1, z2, w1 and y1, which shrink the lag that Rc has to cancel, are the fix left.
+- **The drawn fdnr4 lags far more than its schematic.** On the first single-row extraction the residual loop lag
+  after Rc read +139 ns at -40 C and +155 ns at 85 C (ss, 3.0 V) against -30.9 and -17.4 ns on the schematic, and D
+  sat 2 to 8 % above design. Cause: every net ran on a track the full length of the row, so the Z and W nodes
+  carried 40 to 100 fF. Rc from 6.27 to 8.6 um, and later 10.66 um on the isolated-well cells, brought the lag down,
+  but rhigh's tempco makes the lead fall faster hot than the wiring's lag does, and no length put both ends inside
+  -50 to 0 ns (-47.5 and +3.9 ns at 10.66 um). Fix: the banded layout, whose short high-impedance nets leave less lag
+  for Rc to cancel.
 - **Magic flags the kit's own MIM array** with 72 MIM.e errors on the TopMetal1 connectors that its generator draws
   between top plates (a bare 6 x 6 array from cap_cmim_draw shows the same 72; the KLayout deck passes it). Fix:
   the array is drawn with tconnect 0, and the top plates are joined on TopMetal2, one via on each plate.
@@ -464,9 +505,25 @@ would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried)
 - **rhigh failed Rhi.b.** Magic writes rhigh with pSD only, and with the generator's guard ring that pSD merges with
   the ring's, so an nSD copy cannot equal it. Fix: the resistors have no ring of their own (the NMOS rings beside
   them tie the substrate), and layout/finish_gds.py copies the resistor's pSD to nSD and EXTBlock.
-- **Wire loads are larger than estimated.** The extraction gives y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF and a 19 fF
-  (estimates 15 to 40 fF), because every net runs on a track along the whole 1.3 mm row. Not fixed: the arm bench
-  reads D 2.2 % above design at tt (4.0 % at ss), inside the trim span.
+- **Wire loads are larger than estimated.** The single row's extraction gave y1 97 fF, z2 66 fF, z1 54 fF, w1 39 fF
+  and a 19 fF (estimates 15 to 40 fF), because every net ran on a track along the whole 1.3 mm row. Fix: the banded
+  layout (table above).
+- **The first banded cut still loaded w1 with 78 fF and y1 with 56 fF** (Metal2 up). Cause: each high-impedance net
+  had one track next to the PMOS row, so its NMOS straps (the well taps and the dummies tied to the well) crossed the
+  whole channel, and the PMOS rows hung from their top edge, which lengthened the straps of every device shorter
+  than the row. Fix: a second track over the NMOS row for these nets, PMOS rows on their bottom edge and 1.5 um from
+  the rows to the nearest track, which gave the figures in the table. Three free slots beside a quiet track instead
+  of two pushed its neighbours' straps further out and raised w1 by 4 fF, so two are kept.
+- **Rc of 10.66 um overshot on the banded layout.** The first cut read -95.4 ns at -40 C and -55.5 ns at 85 C,
+  because most of the wiring lag that Rc had been set against was gone. Fix: 10.0 um read -27.6 and -6.4 ns, and
+  10.1 um centres the two ends at -38.8 and -14.9 ns. 0.1 um moves the lag by -11.3 ns cold and -8.5 ns hot.
+- **y1 and w1 stay above 30 fF.** Each joins two follower groups of 18 PMOS in common-centroid order, one in each
+  cell, and each group is 150 um long. w1 is the bulk of Mw4 in cell 1 and of M4 in cell 2, whose 16 fingers sit in
+  the middle halves of the two groups, so its upper track runs 215 um across the centre line, and its 24 Metal5
+  straps run beside those of the stack nodes of the same devices (sw4 and s4, about 10 fF each). y1 spans 245 um for
+  the same reason. Moving cell 2's Mw4 to the middle of its group took 2.6 fF off y1 and added 2.3 fF to z2, so Mw4
+  stays at the ends. Not fixed: the aim needs shorter groups, for instance the same-bulk fingers of each pair in one
+  shared NWell instead of one ring each.
 
 ### Isolated p-wells
 
@@ -475,8 +532,7 @@ below. Its four fingers and a dummy at each end are generated devices without a 
 apart for the Metal2 pads of their straps (M2.b). A p+ tap at each end is joined on Metal1 to the dummy's outer
 column, and the dummies are tied to the well net. The NWell ring (1.05 um, n+ tap to vdd), the nBuLay inset and the
 p+ substrate ring at vss are the trial's. cccfa's isolbox takes the drawn box: w is 32.09 um plus both taps, and l
-is 3.34 um plus the finger's width. The wells do not set the cell's length, which the PMOS row does (NMOS row
-1097 um, PMOS row 1239 um).
+is 3.34 um plus the finger's width. The banded layout draws them as the single row did.
 
 | Stack | Well net | Box w x l (um) | Hole (um2) | isolbox at 1.5 V reverse, tt |
 |---|---|---|---|---|
@@ -489,26 +545,27 @@ is 3.34 um plus the finger's width. The wells do not set the cell's length, whic
 | Mw1, cell 2 | xcell2_n1w | 33.13 x 3.84 | 54.0 | 54.4 fF |
 | Mw2, cell 2 | y1 | 33.13 x 3.84 | 54.0 | 54.4 fF |
 
-The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox) are below, against
-the same measure of signoff's extraction of the previous layout (94485cc). The 97, 54, 66 and 39 fF quoted above
-for y1, z1, z2 and w1 are not what this measure gives on that layout. Most of the rise comes from the wider PMOS of
-the new schematic: w1, for one, couples about 47 fF each to xcell2_n1 and xcell1_n1w, the gates of the M4 and Mw4
-whose NWell is w1 (figures of the 69ba4bd schematic).
+The capacitances of the nets in the extraction (every capacitor on the net, without the isolbox, the devices' Metal1
+included) are below, against the same measure of signoff's extraction of the layout before the wells (94485cc) and
+of the single row with the wells (69ba4bd schematic). The single row's rise over 94485cc came mostly from the wider
+PMOS of the new schematic: w1, for one, couples about 47 fF each to xcell2_n1 and xcell1_n1w, the gates of the M4
+and Mw4 whose NWell is w1, and it still does in the banded layout. The 97, 54, 66 and 39 fF once quoted for y1, z1,
+z2 and w1 are not what this measure gives on 94485cc.
 
-| Net | 94485cc | Now | Junctions added |
-|---|---|---|---|
-| y1 | 253 fF | 405 fF | 54 fF |
-| z1 | 128 fF | 180 fF | |
-| z2 | 154 fF | 194 fF | |
-| w1 | 152 fF | 324 fF | 171 fF |
-| a | 79 fF | 175 fF | 63 fF |
-| xcell1_n1, xcell1_n1w | | 116, 125 fF | 63, 90 fF |
-| xcell2_n1, xcell2_n1w | | 143, 103 fF | 81, 54 fF |
+| Net | 94485cc | Single row | Banded | Junctions added |
+|---|---|---|---|---|
+| y1 | 253 fF | 405 fF | 102 fF | 54 fF |
+| z1 | 128 fF | 180 fF | 75 fF | |
+| z2 | 154 fF | 194 fF | 54 fF | |
+| w1 | 152 fF | 324 fF | 179 fF | 171 fF |
+| a | 79 fF | 175 fF | 92 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 87, 96 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 79, 78 fF | 81, 54 fF |
 
-The cell measures 1663.3 x 196.55 um (0.327 mm2, against 0.228 mm2 before), with the schematic of v4-cell 06d0e81.
-The arm rows on the extraction read D +2.21, +2.02 and +2.94 % and Req +0.58, +0.50 and +1.37 % at tt, ss and ff
-(`signoff sim signoff/fdnr.toml arm`, run of efdc520), against -0.04 and -0.14 % on the schematic at tt. Magic's
-DRC and the kit's KLayout deck pass, as do `make layout-rules`, netgen's match by hand and the box check.
+The arm rows on the banded extraction read D +1.84, +1.70 and +2.51 % and Req -0.09, -0.38 and +0.72 % at tt, ss
+and ff (`signoff run signoff/fdnr.toml`), against +2.21, +2.02 and +2.94 % and +0.58, +0.50 and +1.37 % on the
+single row (run of efdc520) and -0.04 and -0.14 % on the schematic at tt. Magic's DRC and the kit's KLayout deck
+pass, as do `make layout-rules`, netgen's match by hand and the box check (isowell_mismatches = 0).
 
 - **The KLayout deck found four pSD.k errors** on the well taps of cell 2's W buffer. Cause: a tap as tall as its
   0.5 um fingers and 0.3 um wide holds 0.15 um2 of pSD, against 0.25 um2. Fix: a tap is widened to 0.26 um2 over
