@@ -81,8 +81,8 @@ set cccfa_nets {
 # Lead resistors (rhigh: plus minus bulk, w, l) and MIM arrays (top, bottom,
 # schematic w and l, units a side)
 set resistors {
-    xrc1 z1 t1 vss 2 10.1
-    xrc2 z2 t2 vss 2 10.1
+    xrc1 z1 t1 vss 2 10.0
+    xrc2 z2 t2 vss 2 10.0
 }
 set capacitors {
     xc1 t1 vss 182.32 182.32 7
@@ -120,7 +120,7 @@ set floorplan {
         {n {[mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid] mcna mcnb mcnc mcnd}
          p {[mpia] mpia mpoa mpob mpib [mpib] mcns mcpa mcpb}}
         {n {{[mw2a] mw2a mw2b [mw2b]} {[mw1a] mw1a mw1b [mw1b]} xrc2 mnc mnci mw1sa mw1sb}
-         p {[mw4a] mw4a mw3a mw3b mw4b [mw4b] mpc mpci}}
+         p {[mw3a] mw3a mw4a mw4b mw3b [mw3b] mpc mpci}}
         {n {{[m2a] m2a m2b [m2b]} {[m1a] m1a m1b [m1b]} m1sa m1sb}
          p {[m3a] m3a m4a m4b m3b [m3b] m3sa m3sb}}
         {n {mcps mbna mbnb mbp1a mbp1b mwbna mwbnb mwbp1a mwbp1b}
@@ -132,6 +132,7 @@ set floorplan {
 set grid 0.005
 set gap_n 1.2          ;# guard ring to guard ring in the NMOS row
 set gap_p 2.4          ;# between PMOS wells, which sit on different nets
+set gap_p_shared 0.0   ;# between PMOS on one bulk net, whose wells merge
 set track_pitch 0.8
 set track_width 0.3
 set strap_width 0.2
@@ -221,12 +222,13 @@ proc label_point {info text} {
     error "no label $text"
 }
 
-# Centre of the leftmost rectangle of a layer (the left side of a guard ring)
-proc leftmost {info layer} {
+# Centre of the leftmost rectangle of a layer (the left side of a guard ring),
+# or with side 1 of the rightmost
+proc leftmost {info layer {side -1}} {
     set best ""
     foreach rect [dict get $info rects] {
         if {[lindex $rect 0] != $layer} continue
-        if {$best == "" || [lindex $rect 1] < [lindex $best 1]} {set best $rect}
+        if {$best == "" || $side * ([lindex $rect 3] - [lindex $best 3]) > 0} {set best $rect}
     }
     return [list [expr {([lindex $best 1] + [lindex $best 3]) / 2.0}] \
                  [expr {([lindex $best 2] + [lindex $best 4]) / 2.0}]]
@@ -277,6 +279,7 @@ proc device_cell {kind w l {guard 1}} {
     set pins [list D [list $dx $dy $out_d] G [list $gx $gy 0] S [list $sx $sy [expr {-$out_d}]]]
     if {$guard} {
         lappend pins B [list {*}[leftmost $info $tap] 0]
+        dict set info ring_right [leftmost $info $tap 1]
     }
     dict set info pins $pins
     dict set info diffusion [extent [dict get $info rects] $diff]
@@ -619,17 +622,36 @@ proc place_well {net items x0 y0} {
     return $straps
 }
 
+# Gap after a row's element. PMOS side by side on one bulk net abut, so
+# that their wells merge.
+proc gap_after {row index gap} {
+    global gap_p gap_p_shared
+    if {$gap != $gap_p || $index + 1 >= [llength $row]} {return $gap}
+    set bulks {}
+    foreach element [lrange $row $index [expr {$index + 1}]] {
+        if {[lindex $element 0] == "well" || ![dict exists [lindex $element 2] B]} {return $gap}
+        lappend bulks [dict get [lindex $element 2] B]
+    }
+    if {[lindex $bulks 0] == [lindex $bulks 1]} {return $gap_p_shared}
+    return $gap
+}
+
 # Places a row with its bottom (NMOS) or top (PMOS) edge on y_edge and
-# returns its straps: {net x y_pin}
+# returns its straps: {net x y_pin}. In a run of PMOS on one well only the
+# first ring is strapped, and each ring is joined on Metal1 to the next.
 proc place_row {row x0 y_edge align gap} {
-    global devcells
+    global devcells gap_p_shared
     set straps {}
     set x $x0
+    set index -1
+    set shared 0
     foreach device $row {
+        incr index
         if {[lindex $device 0] == "well"} {
             if {$align != "bottom"} {error "isolated p-wells are drawn in the NMOS row only"}
             lappend straps {*}[place_well [lindex $device 1] [lindex $device 2] $x $y_edge]
             set x [expr {$x + [lindex [element_size $device] 0] + $gap}]
+            set shared 0
             continue
         }
         lassign $device inst cell pins
@@ -647,9 +669,21 @@ proc place_row {row x0 y_edge align gap} {
         identify $inst
         foreach {pin net} $pins {
             lassign [dict get [dict get $info pins] $pin] px py side
+            if {$pin == "B" && $shared} {
+                # At the lower ring's middle, clear of both rings' corners
+                set by [expr {min([lindex $previous 1], $cy + $py)}]
+                paint_box metal1 [lindex $previous 0] [expr {$by - 0.15}] [expr {$cx + $px}] [expr {$by + 0.15}]
+                continue
+            }
             lappend straps [list $net [snap [expr {$cx + $px}]] [snap [expr {$cy + $py}]] $pin $side]
         }
-        set x [expr {$x + ($bx2 - $bx1) + $gap}]
+        set next_gap [gap_after $row $index $gap]
+        set shared [expr {$next_gap == $gap_p_shared && $next_gap != $gap}]
+        if {[dict exists $info ring_right]} {
+            lassign [dict get $info ring_right] rx ry
+            set previous [list [expr {$cx + $rx}] [expr {$cy + $ry}]]
+        }
+        set x [expr {$x + ($bx2 - $bx1) + $next_gap}]
     }
     return [list $straps [expr {$x - $gap}]]
 }
@@ -657,8 +691,8 @@ proc place_row {row x0 y_edge align gap} {
 # BANDS
 proc row_length {row gap} {
     set length 0
-    foreach element $row {
-        set length [expr {$length + [lindex [element_size $element] 0] + $gap}]
+    for {set index 0} {$index < [llength $row]} {incr index} {
+        set length [expr {$length + [lindex [element_size [lindex $row $index]] 0] + [gap_after $row $index $gap]}]
     }
     return [expr {$length - $gap}]
 }

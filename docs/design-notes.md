@@ -439,8 +439,8 @@ end at the centre line and cell 2's start there, so the stages that share y1 and
 1's input followers and cell 2's W buffer in band 1, cell 1's W buffer and cell 2's X pair in band 2. Each Z node
 lies in one band with its mirror output, its W followers and its lead resistor. The bias devices, the Z mirrors and
 the cascode bias fill bands 0 and 3. The Z mirror halves and the M3/M4 and Mw3/Mw4 follower pairs stay in
-common-centroid order between dummies, with the half on the shorter high-impedance net in the middle (M3 and Mw4 of
-cell 1, M4 and Mw3 of cell 2), and every NMOS follower stack lies between dummies in its own isolated p-well.
+common-centroid order between dummies, with the half on y1 or w1 in the middle (M3 and Mw4 of cell 1, M4 and Mw4 of
+cell 2), and every NMOS follower stack lies between dummies in its own isolated p-well.
 
 A net used in more than one band climbs a Metal5 spine beside the rows, left of cell 1 for cell 1's nets and the
 rails, right of cell 2 for cell 2's. Each band's tracks are packed into slots by the left-edge rule, so nets that do
@@ -449,11 +449,12 @@ in both rows it gets two tracks, one 1.5 um below the PMOS row and one over the 
 there (the NMOS rows hold no Metal4), joined by one of its NMOS straps. Both tracks keep two free slots on either
 side over their length. The PMOS rows stand on their bottom edge, so a short device's straps are not lengthened by
 the tallest one in the row. Each MOS has its own guard ring, except in the eight isolated p-wells described at the
-end of this section. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
+end of this section. PMOS side by side on one bulk net abut, so that their NWells merge, and their rings are joined
+on Metal1, with one strap for the whole run. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
 be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
 
-The cell measures 868.1 x 196.55 um (0.171 mm2, against 0.327 mm2 for the single row it replaces). The MIM arrays
-set its height, and the four bands end at 161 um. Rc is 10.1 um in both leads.
+The cell measures 849.9 x 196.55 um (0.167 mm2, against 0.327 mm2 for the single row it replaces). The MIM arrays
+set its height, and the four bands end at 156 um. Rc is 10.0 um in both leads.
 
 The wiring of the high-impedance nets is measured by `make wire-cap`. layout/wire_cap.py keeps Metal2 to Metal5,
 their vias and the top cell's labels, and Magic extracts that alone (C only, no threshold). The figure is the sum of
@@ -464,12 +465,12 @@ reproduced, so the single row is measured again the same way.
 
 | Net | Single row, Metal2 up | Banded, Metal2 up | Banded, Metal1 up | Aim |
 |---|---|---|---|---|
-| y1 | 346 fF | 41.7 fF | 72.0 fF | 30 fF |
-| z1 | 131 fF | 26.3 fF | 35.3 fF | 30 fF |
-| z2 | 166 fF | 26.1 fF | 36.2 fF | 30 fF |
-| w1 | 218 fF | 71.0 fF | 143 fF | 30 fF |
+| y1 | 346 fF | 28.9 fF | 59.3 fF | 30 fF |
+| z1 | 131 fF | 22.6 fF | 31.7 fF | 30 fF |
+| z2 | 166 fF | 25.0 fF | 35.1 fF | 30 fF |
+| w1 | 218 fF | 40.2 fF | 111 fF | 30 fF |
 
-z1 and z2 meet the aim, and y1 and w1 miss it (see the last notes below). The residual loop lag after Rc now sits
+y1, z1 and z2 meet the aim, and w1 misses it (see the last note below). The residual loop lag after Rc now sits
 inside its window at both ends. It is read by `signoff sim signoff/venladder.toml fdnr_mismatch --corner ss_3v0_m40
 --samples 0` after `make pex`, which runs ss at 3.0 V, -40 and 85 C. D and Req are against the design scaled to the
 corner's rhigh and MIM.
@@ -477,8 +478,10 @@ corner's rhigh and MIM.
 | Layout and Rc | Lag at -40 C | Lag at 85 C | D at -40 / 85 C | Req at -40 / 85 C |
 |---|---|---|---|---|
 | Single row, 10.66 um | -47.5 ns | +3.9 ns | +2.04 / +1.83 % | +0.30 / +0.33 % |
-| Banded, 10.0 um | -27.6 ns | -6.4 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
-| Banded, 10.1 um | -38.8 ns | -14.9 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
+| Banded, a well for each PMOS, 10.0 um | -27.6 ns | -6.4 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
+| Banded, a well for each PMOS, 10.1 um | -38.8 ns | -14.9 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
+| Banded, shared PMOS wells, 10.1 um | -49.2 ns | -23.1 ns | +1.73 / +1.51 % | -0.47 / -0.14 % |
+| Banded, shared PMOS wells, 10.0 um | -37.9 ns | -14.6 ns | +1.73 / +1.51 % | -0.47 / -0.13 % |
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -512,18 +515,25 @@ corner's rhigh and MIM.
   had one track next to the PMOS row, so its NMOS straps (the well taps and the dummies tied to the well) crossed the
   whole channel, and the PMOS rows hung from their top edge, which lengthened the straps of every device shorter
   than the row. Fix: a second track over the NMOS row for these nets, PMOS rows on their bottom edge and 1.5 um from
-  the rows to the nearest track, which gave the figures in the table. Three free slots beside a quiet track instead
-  of two pushed its neighbours' straps further out and raised w1 by 4 fF, so two are kept.
+  the rows to the nearest track, which brought w1 to 71 fF and y1 to 42 fF. Three free slots beside a quiet track
+  instead of two pushed its neighbours' straps further out and raised w1 by 4 fF, so two are kept.
 - **Rc of 10.66 um overshot on the banded layout.** The first cut read -95.4 ns at -40 C and -55.5 ns at 85 C,
   because most of the wiring lag that Rc had been set against was gone. Fix: 10.0 um read -27.6 and -6.4 ns, and
-  10.1 um centres the two ends at -38.8 and -14.9 ns. 0.1 um moves the lag by -11.3 ns cold and -8.5 ns hot.
-- **y1 and w1 stay above 30 fF.** Each joins two follower groups of 18 PMOS in common-centroid order, one in each
-  cell, and each group is 150 um long. w1 is the bulk of Mw4 in cell 1 and of M4 in cell 2, whose 16 fingers sit in
-  the middle halves of the two groups, so its upper track runs 215 um across the centre line, and its 24 Metal5
-  straps run beside those of the stack nodes of the same devices (sw4 and s4, about 10 fF each). y1 spans 245 um for
-  the same reason. Moving cell 2's Mw4 to the middle of its group took 2.6 fF off y1 and added 2.3 fF to z2, so Mw4
-  stays at the ends. Not fixed: the aim needs shorter groups, for instance the same-bulk fingers of each pair in one
-  shared NWell instead of one ring each.
+  10.1 um centred the two ends at -38.8 and -14.9 ns. 0.1 um moves the lag by -11.3 ns cold and -8.5 ns hot.
+- **The follower groups still loaded y1 with 42 fF and w1 with 71 fF.** Each joins two groups of 18 PMOS, one in
+  each cell, which were 150 um long with every finger in its own well, and each finger's ring had its own strap:
+  24 Metal5 straps on w1, beside the straps of the stack nodes of the same devices (sw4 and s4, about 10 fF each).
+  Fix: PMOS on one bulk net abut with merged NWells and rings joined on Metal1, one strap a run, which shortened the
+  groups to 117 um. Cell 2's Mw4 went back to the middle of its group, where its two halves form one run. y1 fell to
+  28.9 fF and w1 to 40.2 fF, and the lag moved to -49.2 and -23.1 ns, so Rc went back to 10.0 um.
+- **Abutting wells 0.6 um apart failed NW.b** 132 times, since Magic's NWell spacing (0.62 um) takes no account of
+  the net. Fix: the wells of one run touch.
+- **A ring bridge failed M1.a** once, where a bridge at the middle of a tall ring met a short ring near its top
+  corner and left a 0.08 um notch. Fix: each bridge runs at the middle of the lower of its two rings.
+- **w1 stays above 30 fF.** Its upper track runs 167 um across the centre line between the middles of the two
+  groups and its lower one 67 um over the two wells, and with free slots on both sides their fringe to the substrate
+  alone is 15.5 fF. Not fixed: the aim needs the groups shorter still, for instance multi-finger devices with shared
+  diffusion in place of one generated device a finger.
 
 ### Isolated p-wells
 
@@ -554,15 +564,15 @@ z2 and w1 are not what this measure gives on 94485cc.
 
 | Net | 94485cc | Single row | Banded | Junctions added |
 |---|---|---|---|---|
-| y1 | 253 fF | 405 fF | 102 fF | 54 fF |
-| z1 | 128 fF | 180 fF | 75 fF | |
-| z2 | 154 fF | 194 fF | 54 fF | |
-| w1 | 152 fF | 324 fF | 179 fF | 171 fF |
-| a | 79 fF | 175 fF | 92 fF | 63 fF |
-| xcell1_n1, xcell1_n1w | | 116, 125 fF | 87, 96 fF | 63, 90 fF |
-| xcell2_n1, xcell2_n1w | | 143, 103 fF | 79, 78 fF | 81, 54 fF |
+| y1 | 253 fF | 405 fF | 89 fF | 54 fF |
+| z1 | 128 fF | 180 fF | 72 fF | |
+| z2 | 154 fF | 194 fF | 53 fF | |
+| w1 | 152 fF | 324 fF | 147 fF | 171 fF |
+| a | 79 fF | 175 fF | 76 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 79, 91 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 77, 61 fF | 81, 54 fF |
 
-The arm rows on the banded extraction read D +1.84, +1.70 and +2.51 % and Req -0.09, -0.38 and +0.72 % at tt, ss
+The arm rows on the banded extraction read D +1.87, +1.73 and +2.55 % and Req -0.13, -0.47 and +0.72 % at tt, ss
 and ff (`signoff run signoff/fdnr.toml`), against +2.21, +2.02 and +2.94 % and +0.58, +0.50 and +1.37 % on the
 single row (run of efdc520) and -0.04 and -0.14 % on the schematic at tt. Magic's DRC and the kit's KLayout deck
 pass, as do `make layout-rules`, netgen's match by hand and the box check (isowell_mismatches = 0).
