@@ -11,9 +11,9 @@ xcell2 vcm w1 z2 y1 ib2 ibw2 vdd vss cccfa k=1.8 kw=0.5 lz=16
 * INTEGRATING CAPACITORS WITH LEAD RESISTORS
 * D = C1 C2 (Rx2 + Rw1)
 * C1 and C2 carry the measured gain product, so D sits on its design value at tt.
-* Rc is set on the extraction of the banded layout. At 10.0 um the residual lag is -37.9 and -14.6 ns at ss,
-* 3.0 V, -40 and 85 C (-49.2 and -23.1 ns at 10.1 um), so one um more moves it by about -113 ns cold and -85 ns hot:
-* rhigh's tempco makes Rc C fall faster hot than the lag does.
+* Rc is set on the extraction of the banded layout. At 10.0 um the residual lag is -39.5 and -14.6 ns at ss,
+* 3.0 V, -40 and 85 C. One um more moves it by about -113 ns cold and -85 ns hot, as rhigh's tempco makes Rc C
+* fall faster hot than the lag does.
 * Z1 branch
 xrc1 z1 t1 vss rhigh w=2u l=10.0u b=0
 xc1 t1 vss cap_cmim w=182.32u l=182.32u

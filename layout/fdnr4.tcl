@@ -120,9 +120,9 @@ set floorplan {
         {n {[mnia] mnia mnoa mnob mnib mnic mnoc mnod mnid [mnid] mcna mcnb mcnc mcnd}
          p {[mpia] mpia mpoa mpob mpib [mpib] mcns mcpa mcpb}}
         {n {{[mw2a] mw2a mw2b [mw2b]} {[mw1a] mw1a mw1b [mw1b]} xrc2 mnc mnci mw1sa mw1sb}
-         p {[mw3a] mw3a mw4a mw4b mw3b [mw3b] mpc mpci}}
+         p {[mw3a] mw3a mw4b mw4a mw3b [mw3b] mpc mpci}}
         {n {{[m2a] m2a m2b [m2b]} {[m1a] m1a m1b [m1b]} m1sa m1sb}
-         p {[m3a] m3a m4a m4b m3b [m3b] m3sa m3sb}}
+         p {[m3a] m3a m4b m4a m3b [m3b] m3sa m3sb}}
         {n {mcps mbna mbnb mbp1a mbp1b mwbna mwbnb mwbp1a mwbp1b}
          p {mbpa mbpb mwbpa mwbpb mw3sa mw3sb}}
     }
@@ -638,8 +638,9 @@ proc gap_after {row index gap} {
 
 # Places a row with its bottom (NMOS) or top (PMOS) edge on y_edge and
 # returns its straps: {net x y_pin}. In a run of PMOS on one well only the
-# first ring is strapped, and each ring is joined on Metal1 to the next.
-proc place_row {row x0 y_edge align gap} {
+# ring at the end nearer the centre line is strapped (the last with
+# centre_right), and each ring is joined on Metal1 to the next.
+proc place_row {row x0 y_edge align gap {centre_right 0}} {
     global devcells gap_p_shared
     set straps {}
     set x $x0
@@ -667,18 +668,19 @@ proc place_row {row x0 y_edge align gap} {
         box position [snap [expr {$cx + $fx1}]]um [snap [expr {$cy + $fy1}]]um
         getcell $cell
         identify $inst
+        set next_gap [gap_after $row $index $gap]
+        set joins_next [expr {$next_gap == $gap_p_shared && $next_gap != $gap}]
         foreach {pin net} $pins {
             lassign [dict get [dict get $info pins] $pin] px py side
             if {$pin == "B" && $shared} {
                 # At the lower ring's middle, clear of both rings' corners
                 set by [expr {min([lindex $previous 1], $cy + $py)}]
                 paint_box metal1 [lindex $previous 0] [expr {$by - 0.15}] [expr {$cx + $px}] [expr {$by + 0.15}]
-                continue
             }
+            if {$pin == "B" && ($centre_right ? $joins_next : $shared)} continue
             lappend straps [list $net [snap [expr {$cx + $px}]] [snap [expr {$cy + $py}]] $pin $side]
         }
-        set next_gap [gap_after $row $index $gap]
-        set shared [expr {$next_gap == $gap_p_shared && $next_gap != $gap}]
+        set shared $joins_next
         if {[dict exists $info ring_right]} {
             lassign [dict get $info ring_right] rx ry
             set previous [list [expr {$cx + $rx}] [expr {$cy + $ry}]]
@@ -738,7 +740,7 @@ for {set band 0} {$band < $band_count} {incr band} {
     foreach entry [band_rows $band] {
         lassign $entry inst row gap align
         set x0 [row_start $inst $row $gap]
-        lassign [place_row $row $x0 0 $align $gap] straps xend
+        lassign [place_row $row $x0 0 $align $gap [expr {$inst == "xcell1"}]] straps xend
         set block_left [expr {min($block_left, $x0)}]
         set block_right [expr {max($block_right, $xend)}]
         foreach strap $straps {
@@ -963,7 +965,7 @@ for {set band 0} {$band < $band_count} {incr band} {
         lassign $entry inst row gap align
         set x0 [row_start $inst $row $gap]
         if {$align == "bottom"} {
-            lassign [place_row $row $x0 $y_base bottom $gap] straps
+            lassign [place_row $row $x0 $y_base bottom $gap [expr {$inst == "xcell1"}]] straps
             foreach element $row {
                 if {[lindex $element 0] == "well"} {lappend well_nets [lindex $element 1]}
             }
@@ -988,7 +990,7 @@ for {set band 0} {$band < $band_count} {incr band} {
                 paint_at via3 $x $ty $via $via
             }
         } else {
-            lassign [place_row $row $x0 $channel_top bottom $gap] straps
+            lassign [place_row $row $x0 $channel_top bottom $gap [expr {$inst == "xcell1"}]] straps
             foreach strap $straps {
                 lassign $strap net x y pin side
                 set ty [dict get $track_y $band,$net]

@@ -74,7 +74,7 @@ The project adds rows of its own, from the same run:
 | arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.88 / 2.73 % | not met (fdnr4) |
 | gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | +0.22 / +0.21 % | met |
 | residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -12.0 / -11.0 ns | met |
-| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -37.9 / -14.6 ns | met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -39.5 / -14.6 ns | met |
 | Req over the port window, fdnr2 / fdnr4 | 2 % | 0.49 / 0.41 % | met |
 | D over the port window, fdnr2 / fdnr4 | 2 % | 0.59 / 0.58 % | met |
 | port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 53.7 / 53.2 mV | met |

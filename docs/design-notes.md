@@ -450,11 +450,12 @@ there (the NMOS rows hold no Metal4), joined by one of its NMOS straps. Both tra
 side over their length. The PMOS rows stand on their bottom edge, so a short device's straps are not lengthened by
 the tallest one in the row. Each MOS has its own guard ring, except in the eight isolated p-wells described at the
 end of this section. PMOS side by side on one bulk net abut, so that their NWells merge, and their rings are joined
-on Metal1, with one strap for the whole run. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
+on Metal1, with one strap for the whole run on the ring nearer the centre line. In cell 2 the series half of M4 and
+Mw4 whose source is w1 or y1 lies on the centre side of its pair. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
 be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
 
 The cell measures 849.9 x 196.55 um (0.167 mm2, against 0.327 mm2 for the single row it replaces). The MIM arrays
-set its height, and the four bands end at 156 um. Rc is 10.0 um in both leads.
+set its height, and the four bands end at 155 um. Rc is 10.0 um in both leads.
 
 The wiring of the high-impedance nets is measured by `make wire-cap`. layout/wire_cap.py keeps Metal2 to Metal5,
 their vias and the top cell's labels, and Magic extracts that alone (C only, no threshold). The figure is the sum of
@@ -465,10 +466,10 @@ reproduced, so the single row is measured again the same way.
 
 | Net | Single row, Metal2 up | Banded, Metal2 up | Banded, Metal1 up | Aim |
 |---|---|---|---|---|
-| y1 | 346 fF | 28.9 fF | 59.3 fF | 30 fF |
-| z1 | 131 fF | 22.6 fF | 31.7 fF | 30 fF |
-| z2 | 166 fF | 25.0 fF | 35.1 fF | 30 fF |
-| w1 | 218 fF | 40.2 fF | 111 fF | 30 fF |
+| y1 | 346 fF | 27.1 fF | 57.5 fF | 30 fF |
+| z1 | 131 fF | 22.8 fF | 31.8 fF | 30 fF |
+| z2 | 166 fF | 25.4 fF | 35.5 fF | 30 fF |
+| w1 | 218 fF | 35.2 fF | 106 fF | 30 fF |
 
 y1, z1 and z2 meet the aim, and w1 misses it (see the last note below). The residual loop lag after Rc now sits
 inside its window at both ends. It is read by `signoff sim signoff/venladder.toml fdnr_mismatch --corner ss_3v0_m40
@@ -482,6 +483,7 @@ corner's rhigh and MIM.
 | Banded, a well for each PMOS, 10.1 um | -38.8 ns | -14.9 ns | +1.70 / +1.48 % | -0.38 / -0.09 % |
 | Banded, shared PMOS wells, 10.1 um | -49.2 ns | -23.1 ns | +1.73 / +1.51 % | -0.47 / -0.14 % |
 | Banded, shared PMOS wells, 10.0 um | -37.9 ns | -14.6 ns | +1.73 / +1.51 % | -0.47 / -0.13 % |
+| Banded, straps nearer the centre, 10.0 um | -39.5 ns | -14.6 ns | +1.70 / +1.48 % | -0.48 / -0.14 % |
 
 - **Narrow devices failed M1.d and M2.d.** The generator's contact columns on devices under about 0.8 um wide hold
   less metal than the minimum area, and a Metal2 pad along the column came within 0.2 um of the gate contact's
@@ -526,14 +528,20 @@ corner's rhigh and MIM.
   Fix: PMOS on one bulk net abut with merged NWells and rings joined on Metal1, one strap a run, which shortened the
   groups to 117 um. Cell 2's Mw4 went back to the middle of its group, where its two halves form one run. y1 fell to
   28.9 fF and w1 to 40.2 fF, and the lag moved to -49.2 and -23.1 ns, so Rc went back to 10.0 um.
+- **w1's upper track still ran 167 um.** A run was strapped on its first ring, which in cell 1 is the one farther
+  from the centre line, and in cell 2 the halves whose source is w1 or y1 (M4b, Mw4b) lay on the far side of their
+  pairs. Fix: the ring nearer the centre is strapped, and cell 2's halves are swapped (still common-centroid). The
+  track now runs 115 um, w1 fell to 35.2 fF and y1 to 27.1 fF, and the lag at 10.0 um reads -39.5 and -14.6 ns. One
+  free slot beside a quiet track instead of two raised w1 to 42.1 fF.
 - **Abutting wells 0.6 um apart failed NW.b** 132 times, since Magic's NWell spacing (0.62 um) takes no account of
   the net. Fix: the wells of one run touch.
 - **A ring bridge failed M1.a** once, where a bridge at the middle of a tall ring met a short ring near its top
   corner and left a 0.08 um notch. Fix: each bridge runs at the middle of the lower of its two rings.
-- **w1 stays above 30 fF.** Its upper track runs 167 um across the centre line between the middles of the two
-  groups and its lower one 67 um over the two wells, and with free slots on both sides their fringe to the substrate
-  alone is 15.5 fF. Not fixed: the aim needs the groups shorter still, for instance multi-finger devices with shared
-  diffusion in place of one generated device a finger.
+- **w1 stays above 30 fF.** Its upper track runs 115 um across the centre line and its lower one 67 um over the two
+  wells (the dummies at both ends of each well are tied to it), and with free slots on both sides 14.4 fF of the
+  35.2 fF goes to the substrate. The rest is its eight source straps beside the stack nodes' straps (about 4 fF to
+  each of sw4 and s4) and the well straps. Not fixed: the aim needs the groups shorter still, for instance
+  multi-finger devices with shared diffusion in place of one generated device a finger.
 
 ### Isolated p-wells
 
@@ -564,15 +572,15 @@ z2 and w1 are not what this measure gives on 94485cc.
 
 | Net | 94485cc | Single row | Banded | Junctions added |
 |---|---|---|---|---|
-| y1 | 253 fF | 405 fF | 89 fF | 54 fF |
+| y1 | 253 fF | 405 fF | 87 fF | 54 fF |
 | z1 | 128 fF | 180 fF | 72 fF | |
 | z2 | 154 fF | 194 fF | 53 fF | |
-| w1 | 152 fF | 324 fF | 147 fF | 171 fF |
-| a | 79 fF | 175 fF | 76 fF | 63 fF |
-| xcell1_n1, xcell1_n1w | | 116, 125 fF | 79, 91 fF | 63, 90 fF |
-| xcell2_n1, xcell2_n1w | | 143, 103 fF | 77, 61 fF | 81, 54 fF |
+| w1 | 152 fF | 324 fF | 141 fF | 171 fF |
+| a | 79 fF | 175 fF | 68 fF | 63 fF |
+| xcell1_n1, xcell1_n1w | | 116, 125 fF | 75, 93 fF | 63, 90 fF |
+| xcell2_n1, xcell2_n1w | | 143, 103 fF | 74, 57 fF | 81, 54 fF |
 
-The arm rows on the banded extraction read D +1.87, +1.73 and +2.55 % and Req -0.13, -0.47 and +0.72 % at tt, ss
+The arm rows on the banded extraction read D +1.84, +1.70 and +2.51 % and Req -0.14, -0.48 and +0.71 % at tt, ss
 and ff (`signoff run signoff/fdnr.toml`), against +2.21, +2.02 and +2.94 % and +0.58, +0.50 and +1.37 % on the
 single row (run of efdc520) and -0.04 and -0.14 % on the schematic at tt. Magic's DRC and the kit's KLayout deck
 pass, as do `make layout-rules`, netgen's match by hand and the box check (isowell_mismatches = 0).
