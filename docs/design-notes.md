@@ -451,8 +451,9 @@ side over their length. The PMOS rows stand on their bottom edge, so a short dev
 the tallest one in the row. Each MOS has its own guard ring, except in the eight isolated p-wells described at the
 end of this section. PMOS side by side on one bulk net abut, so that their NWells merge, and their rings are joined
 on Metal1, with one strap for the whole run on the ring nearer the centre line. In cell 2 the series half of M4 and
-Mw4 whose source is w1 or y1 lies on the centre side of its pair. C1 and C2 are 7 x 7 arrays of equal units (26.05 um). At 182.32 um a side, 6 x 6 units would
-be 30.4 um wide, past the 30 um at which TopMetal1 needs slots (not tried).
+Mw4 whose source is w1 or y1 lies on the centre side of its pair. C1 and C2 are 7 x 7 arrays of equal units
+(26.05 um). At 182.32 um a side, 6 x 6 units would be 30.4 um wide, past the 30 um at which TopMetal1 needs slots
+(not tried).
 
 The cell measures 849.9 x 196.55 um (0.167 mm2, against 0.327 mm2 for the single row it replaces). The MIM arrays
 set its height, and the four bands end at 155 um. Rc is 10.0 um in both leads.
@@ -461,8 +462,8 @@ The wiring of the high-impedance nets is measured by `make wire-cap`. layout/wir
 their vias and the top cell's labels, and Magic extracts that alone (C only, no threshold). The figure is the sum of
 every capacitor on the net, to the substrate and to other nets' wiring. Metal1 is left out with the devices, because
 it holds the generated devices' contact columns and guard rings and the well taps. The wells' own junctions are
-modelled by the isolbox and are in neither figure. The 97, 54, 66 and 39 fF quoted before for y1, z1, z2 and w1 could not be
-reproduced, so the single row is measured again the same way.
+modelled by the isolbox and are in neither figure. The 97, 54, 66 and 39 fF quoted before for y1, z1, z2 and w1
+could not be reproduced, so the single row is measured again the same way.
 
 | Net | Single row, Metal2 up | Banded, Metal2 up | Banded, Metal1 up | Aim |
 |---|---|---|---|---|
@@ -474,7 +475,7 @@ reproduced, so the single row is measured again the same way.
 y1, z1 and z2 meet the aim, and w1 misses it (see the last note below). The residual loop lag after Rc now sits
 inside its window at both ends. It is read by `signoff sim signoff/venladder.toml fdnr_mismatch --corner ss_3v0_m40
 --samples 0` after `make pex`, which runs ss at 3.0 V, -40 and 85 C. D and Req are against the design scaled to the
-corner's rhigh and MIM.
+corner's rhigh and MIM. The last row is the cell as it stands, and the rows above it are the steps of the notes below.
 
 | Layout and Rc | Lag at -40 C | Lag at 85 C | D at -40 / 85 C | Req at -40 / 85 C |
 |---|---|---|---|---|
