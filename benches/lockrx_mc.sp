@@ -1,6 +1,6 @@
-venladder lockrx_mc: the common Rx that the lock hands to every cell, one mismatch sample a run
-* The lockrx deck without its supply-ramp records, which the mismatch samples do not need (they took about
-* 5 minutes of each sample's run).
+venladder lockrx_mc: a slave's Rx against the lock's law and the common Rx that the lock hands to every cell
+* The lockrx deck without its supply-ramp records, which the tracking row and the mismatch samples do not need
+* (they took about 5 minutes of each run).
 .include ../cells/cccfa.spice
 .include ../cells/rxlock.spice
 .include ../cells/idac5.spice

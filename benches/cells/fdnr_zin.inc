@@ -10,16 +10,21 @@ let rxtarget = 100e3*rhigh_ratio
 set rhigh_ratio = $&rhigh_ratio
 set rxtarget = $&rxtarget
 set scale = 1
-set slope = 1.5
+* Rx falls about as IB^-0.55 in strong inversion; the measured slope replaces that guess once the scale has
+* moved, and the loop stops once Rx is within 1e-5 of its target.
+set slope = 0.55
 set lastscale = 1
 set lastrx = 1
-repeat 8
+repeat 12
   ac lin 1 1k 1k
   let rxnow = real(mag(v(xm)))
+  if abs(rxnow/$rxtarget - 1) < 1e-5
+    break
+  end
   let step = abs(ln($scale/$lastscale))
   if step > 1e-3
     let slopenow = -ln(rxnow/$lastrx)/ln($scale/$lastscale)
-    if slopenow > 0.7
+    if slopenow > 0.3
       if slopenow < 2.5
         set slope = $&slopenow
       end
@@ -30,6 +35,9 @@ repeat 8
   let newscale = $scale*(rxnow/$rxtarget)^(1/$slope)
   set scale = $&newscale
   alter vctl dc = $scale
+end
+if abs(rxnow/$rxtarget - 1) > 1e-4
+  echo "Error: the lock emulation ended at $&rxnow Ohm, not at its target of $rxtarget Ohm"
 end
 
 * PORT LEVELS

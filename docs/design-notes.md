@@ -88,10 +88,19 @@ Each entry is a failure met while designing venladder, with its cause and the fi
 - **CI took 64 minutes.** Three benches held most of it: the lockrx bench ran its three 600 us supply ramps on every
   one of 20 mismatch samples (about 340 s a sample), the offset bench ran a 2 ms transient after its op on each of
   100 samples (51 s a sample), and the nodesets' ops took up to 648 s. Fix: the mismatch row reads the lockrx deck
-  without its ramps (lockrx_mc, about 45 s a sample), the offset is read at the op (18 s a sample; on two samples it read 72.24 and 7.21 mV on
-  code 11, where the transient had read 72.60 and 7.30 mV on code 10), the nodesets come from the start-up record (130 to 160 s), and the
-  lock's rows, which hold the longest single runs, come first among the project's rows, since signoff starts the
-  benches in row order. The clean-clone run of cab10df took 42 minutes (spec 31 minutes, faults 7).
+  without its ramps (lockrx_mc, about 45 s a sample), the offset is read at the op (18 s a sample; on two samples it
+  read 72.24 and 7.21 mV on code 11, where the transient had read 72.60 and 7.30 mV on code 10), the nodesets come
+  from the start-up record (130 to 160 s), and the lock's rows, which hold the longest single runs, come first among
+  the project's rows, since signoff starts the benches in row order. The clean-clone run of cab10df took 42 minutes
+  (spec 31 minutes, faults 7). The faults stage then ran the lockrx deck's ramps at every corner for the lock's
+  fault, so the tracking row now reads the same op from lockrx_mc, and the gate-margin row keeps the ramps in CI.
+- **The arm and cell benches measured the FDNRs 0.7 % off their Rx target.** The lock emulation in fdnr_zin.inc,
+  fdnr_arm.sp and the cccfa bench scales IB until the master's Rx reaches 100 kOhm times rhigh's ratio, but its
+  slope guard took only measured slopes of 0.7 to 2.5, while the cell's Rx falls as IB^-0.55. The loop kept its
+  starting slope of 1.5, under-corrected, and after its eight passes stood at 100.27 kOhm against 100.95 kOhm on
+  fdnr_mismatch sample 1 at tt of the clean-clone run of 64d75bb. Fix: the loop starts from 0.55, takes slopes from
+  0.3, stops once Rx is within 1e-5 of its target, and a run that ends more than 1e-4 away is voided. On the banded
+  fdnr4 the loop lag at ss then reads -4.4 / -8.7 ns (fdnr2) and -32.6 / -12.6 ns (fdnr4) at -40 / 85 C.
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
