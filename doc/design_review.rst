@@ -340,10 +340,11 @@ those commits of the history.
    * - L6
      - the edge moves 2.8 % from 3.0 to 3.6 V on one code at ss, -40 C; +3.52 % at the ss_3v6_m40 crossing
      - major
-     - not built: the supply row comes with a cell whose D is flat over the port window or a vcm that does not follow
-       the supply
-     - none yet
-     - none yet
+     - the supply row is built (edge_supply, every corner, one ngspice run a supply from nodesets at both supply
+       ends) and missed: without body effect the move fell to about a third. The port window's share (vcm = 0.45
+       vdd moves the ports 0.27 V) is the likely rest and was not separated; the cell or vcm fix is not made
+     - row edge_supply (supply_edge bench)
+     - +0.65 / +0.84 / +0.53 % at tt / ss / ff against +-0.5 % (64d75bb working tree, single-row fdnr4)
    * - L7
      - the common Rx spread of the lock is 1.18 % against 1.0 %
      - major
@@ -375,11 +376,15 @@ those commits of the history.
    * - R9
      - isolated wells add 36 to 46 fF a net and slow n1 and n1w; 30 fF of wiring cannot hold w1
      - major
-     - the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2,
-       schematic) and 10.66 um (fdnr4, extraction). signoff's LVS refuses the isolbox (signoff/pending, a tool row);
-       netgen run from the Makefile and the box check stand in
-     - rows fdnr2_loop_lag and fdnr4_loop_lag (fdnr_mismatch, ss, -40 and 85 C); make lvs (6cbec06)
-     - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted (cbee146); drawn wells 54 to 90 fF (6cbec06)
+     - the isolbox is in the cell's schematic at the drawn box's size; Rc 10.1 um (fdnr2, schematic) and 10.0 um
+       (fdnr4, on the extraction of the banded layout: two CC-CFA blocks beside their capacitors, the Z nodes and
+       their leads in one band). signoff's LVS refuses the isolbox (signoff/pending, a tool row); netgen run from the
+       Makefile and the box check stand in
+     - rows fdnr2_loop_lag and fdnr4_loop_lag (fdnr_mismatch, ss, -40 and 85 C); make lvs; make wire-cap
+     - fdnr2 -12.0 / -11.0 ns, fdnr4 -47.5 / +3.9 ns extracted (cbee146); drawn wells 54 to 90 fF (6cbec06). On the
+       banded fdnr4 (0.167 mm2 against 0.327 mm2, Rc 10.0 um) and the converging lock emulation: fdnr2 -4.4 /
+       -8.7 ns, fdnr4 -32.6 / -12.6 ns; wiring of y1, z1, z2, w1 27.1, 22.8, 25.4 and 35.2 fF, so w1 still misses
+       30 fF (849b71b)
    * - R10
      - a trim target of +0.6 to +1.0 % costs 0.75 to 1.24 dB at 16 kHz at ss
      - major

@@ -94,13 +94,16 @@ Each entry is a failure met while designing venladder, with its cause and the fi
   the project's rows, since signoff starts the benches in row order. The clean-clone run of cab10df took 42 minutes
   (spec 31 minutes, faults 7). The faults stage then ran the lockrx deck's ramps at every corner for the lock's
   fault, so the tracking row now reads the same op from lockrx_mc, and the gate-margin row keeps the ramps in CI.
+  The clean-clone run of 849b71b took 31.5 minutes (spec 27 minutes, faults 1).
 - **The arm and cell benches measured the FDNRs 0.7 % off their Rx target.** The lock emulation in fdnr_zin.inc,
   fdnr_arm.sp and the cccfa bench scales IB until the master's Rx reaches 100 kOhm times rhigh's ratio, but its
   slope guard took only measured slopes of 0.7 to 2.5, while the cell's Rx falls as IB^-0.55. The loop kept its
   starting slope of 1.5, under-corrected, and after its eight passes stood at 100.27 kOhm against 100.95 kOhm on
   fdnr_mismatch sample 1 at tt of the clean-clone run of 64d75bb. Fix: the loop starts from 0.55, takes slopes from
   0.3, stops once Rx is within 1e-5 of its target, and a run that ends more than 1e-4 away is voided. On the banded
-  fdnr4 the loop lag at ss then reads -4.4 / -8.7 ns (fdnr2) and -32.6 / -12.6 ns (fdnr4) at -40 / 85 C.
+  fdnr4 the loop lag at ss then reads -4.4 / -8.7 ns (fdnr2) and -32.6 / -12.6 ns (fdnr4) at -40 / 85 C. The gain-
+  drift rows, which compare D cold and hot, moved from +0.22 and +0.21 % to +0.70 %, past their 0.6 %, because the
+  old loop's shortfall differed between the two ends; they stand in signoff/pending.
 - **The trim search read +6.8 % at tt on code 15 and +9.2 % at ff on code 7.** From the nodesets of the committed
   code Newton fails on other codes at tt and ff (even on the next code, 11 at tt and 16 at ff; at ss code 2 and 15
   converge from code 3's), so those ops came from signoff's 1 ms transient fallback, which does not settle the
