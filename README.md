@@ -27,41 +27,41 @@ SystemVerilog model (model/venladder.sv) in Icarus Verilog against them.
 ## Results
 
 Figures of the whole transistor-level filter on the plan-v4 cells (isolated-well followers, masters from the
-slave's unit devices) and the committed trim codes (11, 3 and 17), from the clean-clone `.ci/run` of 64d75bb: EXIT 0
-in 49 minutes on 8 cores that other jobs shared (the run of cab10df, alone on the machine, took 42), 180 tests
-passed, fdnr SIGNOFF OPEN (its LVS, a tool row), venladder SIGNOFF OPEN with 35 of 43 rows met and 2 of 2 faults
-caught. Every bench starts its operating point from the nodesets of `make nodeset`. Every cell is its schematic
-except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27, ss_3v0_m40 and ff_3v6_85 unless
-the row names one corner; the datasheet (docs/datasheet.md) still gives the plan-v3 cells' run of 34d4ad7 and is not
-regenerated yet.
+slave's unit devices), the banded fdnr4 and the committed trim codes (11, 3 and 17), from the clean-clone `.ci/run`
+of 849b71b, which read every figure below in 31.5 minutes on 8 cores; that run ended EXIT 2 only because the
+gain-drift rows, now read on a converging lock emulation, were not yet in signoff/pending. The run of c813091, which
+adds them, is named below the tables. Every bench starts its operating point from the nodesets of `make nodeset`.
+Every cell is its schematic except fdnr4, which is extracted from its drawn layout (C only). Worst of tt_3v3_27,
+ss_3v0_m40 and ff_3v6_85 unless the row names one corner.
 
 | row | limit | worst figure | status | bench |
 |---|---|---|---|---|
 | passband edge at tt | 19.4 to 20.6 kHz | 19.99 kHz | met | ac |
-| edge against the corner-scaled ladder | +-3 % | -0.17 % (ss) | met | ac |
-| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 1.25 dB (ss); 0.322 at tt, 0.325 at ff | not met | ac |
-| attenuation at the zeros | 35 dB | 54.7 dB (ff, lower zero) | met | ac |
+| edge against the corner-scaled ladder | +-3 % | -0.08 % (ff) | met | ac |
+| magnitude against the ladder, DC to 16 kHz | 0.5 dB | 1.36 dB (ss); 0.322 at tt, 0.325 at ff | not met | ac |
+| attenuation at the zeros | 35 dB | 55.5 dB (ff, lower zero) | met | ac |
 | yield within 1 dB, one code, -40 and 85 C | 0.95 | 0.97 at -40 C, 1.00 at 85 C (100 samples each) | met | yield |
 | THD, 200 mVpp, 2 kHz, 3.0 V | -45 dBc | -77.2 dBc (ss); -90.8 at tt, -101.2 at ff | met | thd |
 | supply current at tt | 200 uA | 100.3 uA | met | supply |
 | 2 kHz gain against the ladder, tt | +-0.5 dB | -0.315 dB | met | tran |
 | 2 kHz gain against the ladder, every corner | +-0.5 dB | -0.325 dB (ff) | met | tran |
 | loop phase margin (lock and vcm) | 45 deg | 45.9 deg (ss) | met | stab |
-| step response against the ladder, in % of its output step | 5 % | 6.37 % (ff); 4.19 at tt, 4.28 at ss | not met | step |
+| step response against the ladder, in % of its output step | 5 % | 6.17 % (ff); 4.09 at tt, 4.37 at ss | not met | step |
 | start-up | 10 ms | 7.29 ms (ss) | met | startup |
-| output offset at out, 3 sigma (stretch) | 15 mV | -159 / +155 mV (100 samples, tt) | not met | offset |
+| output offset at out, 3 sigma (stretch) | 15 mV | -164 / +178 mV (100 samples, tt) | not met | offset |
 | output noise (stretch) | 150 uVrms | 588 uVrms (ff) | not met | noise |
-| model edge against the transistors (model: model/venladder.sv) | +-2 % | +2.04 % (ff); +1.20 at tt, +1.41 at ss | not met | model |
+| model edge against the transistors (model: model/venladder.sv) | +-2 % | +2.05 % (ff); +1.29 at tt, +1.48 at ss | not met | model |
 
 The project adds rows of its own, from the same run:
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| trim window, edge against the ladder on the committed code | -0.2 to +0.2 % | -0.17 % (ss); -0.018 at tt, -0.002 at ff | met |
+| trim window, edge against the ladder on the committed code | -0.2 to +0.2 % | -0.080 % (ff); -0.005 at tt, +0.008 at ss | met |
+| edge move from 3.0 to 3.6 V on the committed code | +-0.5 % | +0.97 % (ss); +0.64 at tt, +0.53 at ff | not met |
 | start-up at 3.0 V, ff, 85 C | 10 ms | 2.70 ms | met |
 | ADC acquisition from 0 V / from vdd | 200 ns | 166.5 / 52.8 ns | met |
-| CC-CFA Rx over the port window, 3.0 V | 5 % | 1.23 % (ff, 85 C) | met |
-| CC-CFA beta drop and Rx fall up to 1.3 times code 0's IB (ss, bcs rhigh, 3.0 V, 85 C) | 1 % / 0.25 | 0.56 % / 0.58 | met |
+| CC-CFA Rx over the port window, 3.0 V | 5 % | 1.25 % (ff, 85 C) | met |
+| CC-CFA beta drop and Rx fall up to 1.3 times code 0's IB (ss, bcs rhigh, 3.0 V, 85 C) | 1 % / 0.25 | 0.57 % / 0.58 | met |
 | lock amplifier mismatch | 0.4 % sigma | 0.195 % | met |
 | common Rx of the lock under mismatch | 1.0 % sigma | 0.574 % | met |
 | lock tracking, slave against R_lock | -5 to 0 % | -3.82 to -1.05 % | met |
@@ -69,19 +69,24 @@ The project adds rows of its own, from the same run:
 | slave against the law, -40 to 85 C (ss, 3.0 V, code 16) | +-0.3 % | -0.63 % | not met |
 | chord factor, -40 to 85 C (ss, 3.0 V, codes 0, 16, 31) | +-0.15 % | +0.73 % (code 0) | not met |
 | lock and vcm phase margin on 20 mismatch samples (ss, -40 C) | 45 deg | 45.5 deg | met |
-| edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | +0.67 % | not met |
-| arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.32 / 1.30 % | met |
-| arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.88 / 2.73 % | not met (fdnr4) |
-| gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | +0.22 / +0.21 % | met |
-| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -12.0 / -11.0 ns | met |
-| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -39.5 / -14.6 ns | met |
+| edge drift on one code, -40 to 85 C (ss, 3.0 V) | +-0.3 % | +0.42 % | not met |
+| arm D mismatch, fdnr2 / fdnr4 | 1.5 % sigma | 1.33 / 1.02 % | met |
+| arm Req mismatch, fdnr2 / fdnr4 | 2.5 % sigma | 1.89 / 2.20 % | met |
+| gain product drift, -40 to 85 C (ss, 3.0 V), fdnr2 / fdnr4 | +-0.6 % | +0.70 / +0.70 % | not met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr2 | -50 to 0 ns | -4.4 / -8.7 ns | met |
+| residual loop lag (ss, 3.0 V, -40 and 85 C), fdnr4 extracted | -50 to 0 ns | -32.6 / -12.6 ns | met |
 | Req over the port window, fdnr2 / fdnr4 | 2 % | 0.49 / 0.41 % | met |
 | D over the port window, fdnr2 / fdnr4 | 2 % | 0.59 / 0.58 % | met |
-| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 53.4 / 53.0 mV | met |
+| port offset, fdnr2 / fdnr4 | 62.5 mV sigma | 58.0 / 57.6 mV | met |
 
-fdnr4 is now drawn as two banded CC-CFA blocks beside their capacitors (0.167 mm2, against 0.327 mm2 for the single
-row), with Rc 10.0 um. Its loop lag row above comes from `signoff sim signoff/venladder.toml fdnr_mismatch --corner
-ss_3v0_m40 --samples 0` on that layout. The other rows were read on the single row and have not been run again.
+The clean-clone `.ci/run` of c813091 read the same figures and ended EXIT 0 in 38 minutes on 8 cores that other
+jobs shared: 181 tests passed, fdnr SIGNOFF OPEN (its LVS, a tool row), venladder SIGNOFF OPEN with 35 of 44 rows
+met and 2 of 2 faults caught. docs/datasheet.md is generated from that run's folder (`python3 docs/datasheet.py`
+after the blocks deck of `make datasheet`).
+
+fdnr4 is drawn as two banded CC-CFA blocks beside their capacitors (0.167 mm2, against 0.327 mm2 for the single
+row), with Rc 10.0 um. The wiring on its high-impedance nets y1, z1, z2 and w1 is 27.1, 22.8, 25.4 and 35.2 fF
+(`make wire-cap`, Metal2 to Metal5 alone), so w1 is still above the 30 fF that the plan gives it.
 
 The drawn fdnr4 (signoff/fdnr.toml) is judged on DRC, extraction, the arm's D and Req on its extraction and its
 layout fault. signoff's LVS refuses the isolbox of its isolated p-wells and stands open in signoff/pending, and netgen
@@ -93,14 +98,15 @@ the layout, fdnr4's Z2 mirror swapped (the netgen match of `make lvs-own`, signo
 segment dropped from the lock's +I_test stack (lock_tracking) and fdnr2's C2 drawn at fdnr4's size (trim_window).
 
 `make trim` chose the committed codes: of the codes inside the window it keeps the one closest to the ladder's
-response from DC to 16 kHz, so at ss it keeps code 3 (-0.17 %, 1.25 dB) over code 2 (+0.13 %, 1.67 dB), on which
-the yield row read 94 of 100 at -40 C. `make lock-codes` (docs/lock-codes.md, on d1b4913) balances all 32 codes at
-every corner from the operating point and from a supply ramp.
+response from DC to 16 kHz. On the single-row fdnr4 it kept ss code 3 (-0.17 %, 1.25 dB) over code 2 (+0.13 %,
+1.67 dB), on which the yield row read 94 of 100 at -40 C; on the banded fdnr4 it keeps the same codes. `make
+lock-codes` (docs/lock-codes.md, on d1b4913) balances all 32 codes at every corner from the operating point and from
+a supply ramp. `make mc` on c813091 drew docs/mc_histogram.png: 97 and 100 of 100 samples within 1 dB at -40 and
+85 C.
 
-On the plan-v3 cells (before cbee146) `make model-check`, `make mc` (docs/mc_histogram.png, 93 and 81 of 100
-samples within 1 dB at -40 and 85 C), `make model-curve` (docs/model-records.md) and `make crossings` were run, and
-their records still describe those cells. They were not run again on the plan-v4 cells. The crossings' misses are
-in the design notes, section Crossings.
+On the plan-v3 cells (before cbee146) `make model-check`, `make model-curve` (docs/model-records.md) and `make
+crossings` were run, and their records still describe those cells. They were not run again on the plan-v4 cells.
+The crossings' misses are in the design notes, section Crossings.
 
 ## Set up and run
 
