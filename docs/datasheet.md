@@ -10,15 +10,15 @@ Cs = CL = 39.79 pF, and two grounded lossy FDNRs of two CC-CFAs each. The DC gai
 filter node, and the output follower adds a designed DC shift of about 0.7 V. The IP runs from one 3.0 to 3.6 V rail
 on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim and rhigh, over -40 to 85 C.
 
-Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
+Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
 
-![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
+![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
 
-Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
+![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
 
-Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Pins
 
@@ -29,7 +29,7 @@ Passband detail: each corner on its own ladder's edge, relative to the ladder's 
 | out | output | filter node + 0.57 to 0.80 V | the ADC's 2 pF sampling capacitor and 0.1 pF of wire |
 | iref | input | 5 uA into the pin, 4.5 to 5.5 uA over the corners | the microcontroller's reference current, 10 MOhm // 1 pF source |
 | code4..code0 | input | 0 or vdd | trim code, code4 the MSB, set once per part |
-| vcm | output | 0.450 to 0.451 vdd | reference for the ADC driver; 11.6 to 12.6 kOhm at 1 kHz; load at most 10 pF and no DC current, the load at which the stab bench shows the vcm loop's margin |
+| vcm | output | 0.450 to 0.451 vdd | reference for the ADC driver; 11.6 to 12.7 kOhm at 1 kHz; load at most 10 pF and no DC current, the load at which the stab bench shows the vcm loop's margin |
 
 The levels of out, vcm and their impedance come from the blocks deck (benches/blocks.sp, through benches/datasheet.toml) that `make datasheet` runs at each corner on the committed code, schematic, with fdnr4 extracted from its drawn layout.
 
@@ -37,11 +37,11 @@ The levels of out, vcm and their impedance come from the blocks deck (benches/bl
 
 | corner | vdd (V) | out (V) | filter node (V) | vcm (V) | vcm impedance at 1 kHz (kOhm) |
 |---|---|---|---|---|---|
-| tt_3v3_27 | 3.30 | 2.171 | 1.487 | 1.487 | 12.2 |
-| ss_3v0_m40 | 3.00 | 2.151 | 1.350 | 1.351 | 11.6 |
-| ff_3v6_85 | 3.60 | 2.191 | 1.623 | 1.623 | 12.6 |
+| tt_3v3_27 | 3.30 | 2.170 | 1.486 | 1.487 | 12.2 |
+| ss_3v0_m40 | 3.00 | 2.150 | 1.350 | 1.351 | 11.6 |
+| ff_3v6_85 | 3.60 | 2.190 | 1.622 | 1.623 | 12.7 |
 
-Over the three corners the DC level of out spreads by 40 mV (2.151 to 2.191 V), mostly because vcm and in follow 0.45 vdd. Mismatch adds the offset of the offset row below. Run: the blocks deck (benches/blocks.sp, through benches/datasheet.toml) that `make datasheet` runs at each corner on the committed code, schematic, with fdnr4 extracted from its drawn layout.
+Over the three corners the DC level of out spreads by 40 mV (2.150 to 2.190 V), mostly because vcm and in follow 0.45 vdd. Mismatch adds the offset of the offset row below. Run: the blocks deck (benches/blocks.sp, through benches/datasheet.toml) that `make datasheet` runs at each corner on the committed code, schematic, with fdnr4 extracted from its drawn layout.
 
 The ADC's sampling capacitor may be connected to out while it is still precharged to 0 V or to vdd. The output must
 be back within 0.5 mV of its level within 200 ns, so the ADC's acquisition time must be at least 200 ns. The output was back within 158 to 167 ns from 0 V and 46 to 53 ns from vdd over the three corners (outbuf bench, whole run).
@@ -52,81 +52,101 @@ The reference current iref is 5 uA into the pin. The corners take it at 0.9, 1.0
 
 The X resistance of every CC-CFA is locked to the rhigh unit of the series resistors, so Rx / R holds over
 temperature and supply. The 5-bit code sets the lock ratio I_dac / I_test in steps of 0.5 % over +-7.75 %. The code
-is chosen once per part, at its own supply and temperature, so that the passband edge lies 0.6 to 1.0 % above the
-RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc. At ff_3v6_85 the
-lock's operating point holds codes 0 to 26 only: on codes 27 to 31 it sits on a second balance (Open items,
-lock_second_balance), and every bench voids such a run.
+is chosen once per part, at its own supply and temperature, so that the passband edge lies within 0.2 % of the
+RC-scaled ladder's. `make trim` searches it at the three design corners and writes trim/codes.inc: of the codes
+inside that window it keeps the one whose response lies closest to the ladder's from DC to 16 kHz. The lock holds
+one balance on every code at every corner (docs/lock-codes.md).
 
 | corner | iref (uA) | code | edge against the ladder in the trim search | in this run |
 |---|---|---|---|---|
-| tt_3v3_27 | 5.0 | 10 | +0.671 % | +0.671 % |
-| ss_3v0_m40 | 4.5 | 3 | +0.739 % | +0.739 % |
-| ff_3v6_85 | 5.5 | 15 | +0.685 % | +0.685 % |
+| tt_3v3_27 | 5.0 | 11 | -0.005 % | -0.005 % |
+| ss_3v0_m40 | 4.5 | 3 | +0.008 % | +0.008 % |
+| ff_3v6_85 | 5.5 | 17 | -0.080 % | -0.080 % |
 
-The codes are from `make trim` on the schematic, with fdnr4 extracted from its drawn layout, and they lie between 3 and 15 of the range 0 to 31. The last column is the ac bench's edge on the same code in the whole run.
+The codes are from `make trim` on the schematic, with fdnr4 extracted from its drawn layout, and they lie between 3 and 17 of the range 0 to 31. The last column is the ac bench's edge on the same code in the whole run.
+
+### Passband edge at each corner
+
+The trim puts the edge on the ladder scaled by the corner's own rhigh and cap_cmim, not on 20 kHz. rhigh's process
+spread and its temperature coefficient, with the MIM capacitors' spread, move the absolute edge from about 12.5 kHz
+on the slow process at -40 C to about 33.8 kHz on the fast process at 85 C. The ADC's sample rate must be chosen for
+the highest edge that the part can have, because the filter does not hold 20 kHz by itself.
+
+| corner | rhigh against typical | cap_cmim against typical | ladder edge (kHz) | filter edge (kHz) |
+|---|---|---|---|---|
+| tt_3v3_27 | 1.000 | 1.000 | 19.99 | 19.99 |
+| ss_3v0_m40 | 1.454 | 1.100 | 12.48 | 12.48 |
+| ff_3v6_85 | 0.656 | 0.900 | 33.84 | 33.81 |
+
+Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 0.8 of the corner-scaled ladder's edge (16 kHz at the typical corner).
+Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 16 kHz at every corner, which lies past the ladder's edge at ss.
 
 ### Specification
 
 | row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status | view |
 |---|---|---|---|---|---|---|---|
-| `edge_typ` | passband edge, 20 kHz +-3 %: highest frequency below the lower zero within 1 dB of the DC gain | 19.4 to 20.6 kHz | 20.13 [+0.472] |  |  | met | schematic, fdnr4 extracted |
-| `edge_vs_ladder` | passband edge against the corner-scaled reference ladder | +-3 % | 0.6714 [+2.33] | 0.7391 [+2.26] | 0.6845 [+2.32] | met | schematic, fdnr4 extracted |
-| `passband_dev` | largest magnitude difference from the corner-scaled ladder, DC to 16 kHz | at most 0.5 dB | 0.3125 [+0.187] | 2.32 [-1.82] | 0.316 [+0.184] | missed, pending | schematic, fdnr4 extracted |
-| `zero_low_atten` | attenuation below DC gain at the corner-scaled lower transmission zero | at least 35 dB | 65.13 [+30.1] | 57.23 [+22.2] | 58.75 [+23.7] | met | schematic, fdnr4 extracted |
-| `zero_high_atten` | attenuation below DC gain at the corner-scaled upper transmission zero | at least 35 dB | 76.94 [+41.9] | 69.18 [+34.2] | 74.18 [+39.2] | met | schematic, fdnr4 extracted |
-| `yield_cold_hot` | share of mismatch samples within 1 dB of the corner-scaled ladder from DC to its passband edge | at least 0.95 |  | 0.93 (-40 C, mean of 100 samples); 0.81 (85 C, mean of 100 samples) [-0.14] |  | missed, pending | schematic, fdnr4 extracted |
-| `thd` | THD at the output for 200 mVpp at 2 kHz at the input | at most -45 dBc | -67.13 [+22.1] | -66.44 [+21.4] | -71.87 [+26.9] | met | schematic, fdnr4 extracted |
-| `supply_current` | current into vdd, idle, from a transient after start-up | at most 200 uA | 125.9 [+74.1] |  |  | met | schematic, fdnr4 extracted |
-| `offset` | output DC offset from mismatch, 3 sigma, before any offset trim (stretch) | at most 15 mV | -225.1 / 213.7 [-199] | no value | no value | missed (stretch) | schematic, fdnr4 extracted |
-| `noise` | output noise integrated from 1 Hz to 20 kHz, estimated from .noise (stretch) | at most 150 uVrms | 694.2 [-544] | 561.4 [-411] | 871.3 [-721] | missed (stretch) | schematic, fdnr4 extracted |
-| `model_edge` | passband edge of the SystemVerilog model against the transistors at the same corner | +-2 % | 0.7102 [+1.29] | 0.8469 [+1.15] | 0.7291 [+1.27] | met | model against the schematic with fdnr4 extracted |
-| `main_typ` | 2 kHz gain from a transient of the whole filter against the ladder's | +-0.5 dB | -0.3076 [+0.192] |  |  | met | schematic, fdnr4 extracted |
-| `main_corners` | 2 kHz gain from a transient of the whole filter against the ladder's, every corner | +-0.5 dB | -0.3076 [+0.192] | -0.2944 [+0.206] | -0.3159 [+0.184] | met | schematic, fdnr4 extracted |
-| `loop_stability` | smallest phase margin of the IP's feedback amplifiers: the Rx lock loop and any other loop the design adds | at least 45 deg | 68.74 [+23.7] | 63.72 [+18.7] | 73.75 [+28.7] | met | schematic, fdnr4 extracted |
-| `step_stability` | largest difference of the step response from the ladder's over 2 ms, in % of the ladder's own output step (its final value less its initial value) | at most 5 % | 3.893 [+1.11] | 5.39 [-0.39] | 4.245 [+0.755] | missed, pending | schematic, fdnr4 extracted |
-| `startup` | from a 10 us supply ramp until out stays within 5 mV of its final DC | at most 10 ms | 4.21 [+5.79] | 6.732 [+3.27] | 2.512 [+7.49] | met | schematic, fdnr4 extracted |
+| `edge_typ` | passband edge, 20 kHz +-3 %: highest frequency below the lower zero within 1 dB of the DC gain | 19.4 to 20.6 kHz | 19.99 [+0.593] |  |  | met | schematic, fdnr4 extracted |
+| `edge_vs_ladder` | passband edge against the corner-scaled reference ladder | +-3 % | -0.004678 [+3] | 0.008229 [+2.99] | -0.07975 [+2.92] | met | schematic, fdnr4 extracted |
+| `passband_dev` | largest magnitude difference from the corner-scaled ladder, DC to 16 kHz | at most 0.5 dB | 0.322 [+0.178] | 1.359 [-0.859] | 0.3254 [+0.175] | missed, pending | schematic, fdnr4 extracted |
+| `zero_low_atten` | attenuation below DC gain at the corner-scaled lower transmission zero | at least 35 dB | 65.77 [+30.8] | 62.98 [+28] | 55.54 [+20.5] | met | schematic, fdnr4 extracted |
+| `zero_high_atten` | attenuation below DC gain at the corner-scaled upper transmission zero | at least 35 dB | 76.69 [+41.7] | 73.72 [+38.7] | 66.4 [+31.4] | met | schematic, fdnr4 extracted |
+| `yield_cold_hot` | share of mismatch samples within 1 dB of the corner-scaled ladder from DC to its passband edge | at least 0.95 |  | 0.97 (-40 C, mean of 100 samples); 1 (85 C, mean of 100 samples) [+0.02] |  | met | schematic, fdnr4 extracted |
+| `thd` | THD at the output for 200 mVpp at 2 kHz at the input | at most -45 dBc | -90.78 [+45.8] | -77.22 [+32.2] | -101.2 [+56.2] | met | schematic, fdnr4 extracted |
+| `supply_current` | current into vdd, idle, from a transient after start-up | at most 200 uA | 100.3 [+99.7] |  |  | met | schematic, fdnr4 extracted |
+| `offset` | output DC offset from mismatch, 3 sigma, before any offset trim (stretch) | at most 15 mV | -164.1 / 178.1 [-163] | no value | no value | missed (stretch) | schematic, fdnr4 extracted |
+| `noise` | output noise integrated from 1 Hz to 20 kHz, estimated from .noise (stretch) | at most 150 uVrms | 492.1 [-342] | 414 [-264] | 588.2 [-438] | missed (stretch) | schematic, fdnr4 extracted |
+| `model_edge` | passband edge of the SystemVerilog model against the transistors at the same corner | +-2 % | 1.291 [+0.709] | 1.484 [+0.516] | 2.045 [-0.0451] | missed, pending | model against the schematic with fdnr4 extracted |
+| `main_typ` | 2 kHz gain from a transient of the whole filter against the ladder's | +-0.5 dB | -0.315 [+0.185] |  |  | met | schematic, fdnr4 extracted |
+| `main_corners` | 2 kHz gain from a transient of the whole filter against the ladder's, every corner | +-0.5 dB | -0.315 [+0.185] | -0.3021 [+0.198] | -0.3253 [+0.175] | met | schematic, fdnr4 extracted |
+| `loop_stability` | smallest phase margin of the IP's feedback amplifiers: the Rx lock loop and any other loop the design adds | at least 45 deg | 50.37 [+5.37] | 45.87 [+0.871] | 56.82 [+11.8] | met | schematic, fdnr4 extracted |
+| `step_stability` | largest difference of the step response from the ladder's over 2 ms, in % of the ladder's own output step (its final value less its initial value) | at most 5 % | 4.093 [+0.907] | 4.367 [+0.633] | 6.173 [-1.17] | missed, pending | schematic, fdnr4 extracted |
+| `startup` | from a 10 us supply ramp until out stays within 5 mV of its final DC | at most 10 ms | 4.628 [+5.37] | 7.292 [+2.71] | 2.772 [+7.23] | met | schematic, fdnr4 extracted |
 
 ### Project rows
 
 | row | about | limit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | status | view |
 |---|---|---|---|---|---|---|---|
-| `trim_window` | passband edge on the committed trim code against the corner-scaled ladder, inside the trim window | 0.6 to 1 % | 0.6714 [+0.0714] | 0.7391 [+0.139] | 0.6845 [+0.0845] | met | schematic, fdnr4 extracted |
-| `cell_window` | change of the CC-CFA's Rx at the ends of the +-0.4 V port window, 3.0 V, -40 and 85 C | at most 5 % | 5.062 (-40 C); 14.23 (85 C) [-9.23] | 6.456 (-40 C); 10.93 (85 C) [-5.93] | 3.942 (-40 C); 25.57 (85 C) [-20.6] | missed, pending | schematic |
-| `lock_mismatch` | sigma of the Rx lock error over mismatch samples, typical corner | at most 0.4 % | 0.09278 [+0.307] | no value | no value | met | schematic, fdnr4 extracted |
+| `lock_tracking` | small-signal Rx of a k = 1 slave on a tracking unit against R_lock (ibt + I_dac)/(2 ibt), no mismatch | -5 to 0 % | -2.48 [+2.48] | -1.048 [+1.05] | -3.821 [+1.18] | met | schematic |
+| `lock_gate_margin` | distance of the lock amplifier's output vgl from either rail | at least 0.2 V | 0.9055 [+0.705] | 0.9234 [+0.723] | 0.9592 [+0.759] | met | schematic |
+| `lock_track_drift` | change of a k = 1 slave's Rx against the lock's law from -40 to 85 C, ss, 3.0 V, code 16 | +-0.3 % |  | -0.6325 [-0.332] |  | missed, pending | schematic |
+| `lock_chord_drift` | largest change of the lock's chord factor from -40 to 85 C on codes 0, 16 and 31, ss, 3.0 V | +-0.15 % |  | 0.7339 [-0.584] |  | missed, pending | schematic |
+| `lock_common_mismatch` | sigma of the common Rx that the lock sets, over mismatch samples, typical corner | at most 1 % | 0.5735 [+0.426] | no value | no value | met | schematic |
+| `trim_window` | passband edge on the committed trim code against the corner-scaled ladder, inside the trim window | +-0.2 % | -0.004678 [+0.195] | 0.008229 [+0.192] | -0.07975 [+0.12] | met | schematic, fdnr4 extracted |
+| `edge_supply` | edge against the corner-scaled ladder at 3.6 V less the same at 3.0 V, committed code, no mismatch | +-0.5 % | 0.6444 [-0.144] | 0.9738 [-0.474] | 0.5305 [-0.0305] | missed, pending | schematic |
+| `cell_window` | change of the CC-CFA's Rx at the ends of the +-0.4 V port window, 3.0 V, -40 and 85 C | at most 5 % | 0.7752 (-40 C); 0.7857 (85 C) [+4.21] | 0.7625 (-40 C); 0.7338 (85 C) [+4.24] | 0.8034 (-40 C); 1.252 (85 C) [+3.75] | met | schematic |
+| `cell_knee_beta` | largest drop of the CC-CFA's beta from the lock's point up to 1.3 times the IB of code 0 at ss, bcs rhigh, 3.0 V, 85 C | at most 1 % |  | 0.566 [+0.434] |  | met | schematic |
+| `cell_knee_rx` | fall of the CC-CFA's Rx against IB (negated log slope, 0.5 in strong inversion) at the top of the same sweep | at least 0.25 |  | 0.5783 [+0.328] |  | met | schematic |
+| `lock_mismatch` | sigma of the Rx lock error over mismatch samples, typical corner | at most 0.4 % | 0.1946 [+0.205] | no value | no value | met | schematic, fdnr4 extracted |
 | `acquisition_low` | out back within 0.5 mV after a 2 pF sampling capacitor at 0 V is connected | at most 200 ns | 161.8 [+38.2] | 166.5 [+33.5] | 157.8 [+42.2] | met | schematic |
 | `acquisition_high` | out back within 0.5 mV after a 2 pF sampling capacitor at vdd is connected | at most 200 ns | 50.16 [+150] | 46.23 [+154] | 52.81 [+147] | met | schematic |
-| `startup_fast_3v0` | from a 10 us supply ramp until out stays within 5 mV of its final DC, ff, 3.0 V, 85 C | at most 10 ms |  |  | 2.457 [+7.54] | met | schematic, fdnr4 extracted |
-| `edge_drift` | passband edge against the corner-scaled ladder at 85 C less the same at -40 C, slow corner's code | +-0.3 % |  | -2.31 [-2.01] |  | missed, pending | schematic, fdnr4 extracted |
-| `fdnr2_d_mismatch` | sigma of fdnr2's D over mismatch samples | at most 1.5 % | 1.096 [+0.404] |  |  | met | schematic |
-| `fdnr4_d_mismatch` | sigma of fdnr4's D over mismatch samples | at most 1.5 % | 1.268 [+0.232] |  |  | met | schematic, fdnr4 extracted |
-| `fdnr2_req_mismatch` | sigma of fdnr2's Req over mismatch samples | at most 2.5 % | 1.674 [+0.826] |  |  | met | schematic |
-| `fdnr4_req_mismatch` | sigma of fdnr4's Req over mismatch samples | at most 2.5 % | 2.221 [+0.279] |  |  | met | schematic, fdnr4 extracted |
-| `fdnr2_gain_drift` | change of fdnr2's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.654 [-3.05] |  | missed, pending | schematic |
-| `fdnr4_gain_drift` | change of fdnr4's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | -3.662 [-3.06] |  | missed, pending | schematic, fdnr4 extracted |
-| `fdnr2_loop_lag` | lag of fdnr2's D term after Rc | -50 to 0 ns |  | -35.59 (-40 C); -14.2 (85 C) [+14.2] |  | met | schematic |
-| `fdnr4_loop_lag` | lag of fdnr4's D term after Rc | -50 to 0 ns |  | -57.45 (-40 C); 7.848 (85 C) [-7.85] |  | missed, pending | schematic, fdnr4 extracted |
-| `fdnr2_window_req` | change of fdnr2's Req with its port at vcm +- 0.25 V | at most 2 % | 3.493 (-40 C); 5.001 (85 C) [-3] | 4.25 (-40 C); 3.628 (85 C) [-2.25] | 2.812 (-40 C); 12.21 (85 C) [-10.2] | missed, pending | schematic |
-| `fdnr2_window_d` | change of fdnr2's D with its port at vcm +- 0.25 V | at most 2 % | 4.777 (-40 C); 38 (85 C) [-36] | 8.149 (-40 C); 27.93 (85 C) [-25.9] | 4.165 (-40 C); 80.48 (85 C) [-78.5] | missed, pending | schematic |
-| `fdnr4_window_req` | change of fdnr4's Req with its port at vcm +- 0.25 V | at most 2 % | 3.516 (-40 C); 5.035 (85 C) [-3.04] | 4.304 (-40 C); 3.596 (85 C) [-2.3] | 2.809 (-40 C); 12.16 (85 C) [-10.2] | missed, pending | schematic, fdnr4 extracted |
-| `fdnr4_window_d` | change of fdnr4's D with its port at vcm +- 0.25 V | at most 2 % | 3.848 (-40 C); 31.78 (85 C) [-29.8] | 5.999 (-40 C); 23.97 (85 C) [-22] | 3.477 (-40 C); 68.9 (85 C) [-66.9] | missed, pending | schematic, fdnr4 extracted |
-| `fdnr2_port_offset` | sigma of fdnr2's port DC offset in the whole filter (node na), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.35 [-11.9] |  |  | missed, pending | schematic, fdnr4 extracted |
-| `fdnr4_port_offset` | sigma of fdnr4's port DC offset in the whole filter (node nb), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 74.06 [-11.6] |  |  | missed, pending | schematic, fdnr4 extracted |
-| `lock_tracking` | small-signal Rx of a k = 1 slave on a tracking unit against R_lock (ibt + I_dac)/(2 ibt), no mismatch | -5 to 0 % | -2.809 [+2.19] | -2.331 [+2.33] | -1.839 [+1.84] | met | schematic |
-| `lock_gate_margin` | distance of the lock amplifier's output vgl from either rail | at least 0.2 V | 0.9901 [+0.79] | 1.014 [+0.814] | 1.05 [+0.85] | met | schematic |
-| `lock_common_mismatch` | sigma of the common Rx that the lock sets, over mismatch samples, typical corner | at most 1 % | 1.184 [-0.184] | no value | no value | missed, pending | schematic |
-| `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 63.04; 63.58; 64.01; 63.72; 63.18; 63.37; 63.47; 63.6; 64.08; 64.15; 63.32; 64.24; 64.16; 63.4; 64.39; 63.32; 63.52; 64.2; 63.61; 63.72 [+18] |  | met | schematic, fdnr4 extracted |
+| `startup_fast_3v0` | from a 10 us supply ramp until out stays within 5 mV of its final DC, ff, 3.0 V, 85 C | at most 10 ms |  |  | 2.695 [+7.3] | met | schematic, fdnr4 extracted |
+| `edge_drift` | passband edge against the corner-scaled ladder at 85 C less the same at -40 C, slow corner's code | +-0.3 % |  | 0.4191 [-0.119] |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_d_mismatch` | sigma of fdnr2's D over mismatch samples | at most 1.5 % | 1.332 [+0.168] |  |  | met | schematic |
+| `fdnr4_d_mismatch` | sigma of fdnr4's D over mismatch samples | at most 1.5 % | 1.02 [+0.48] |  |  | met | schematic, fdnr4 extracted |
+| `fdnr2_req_mismatch` | sigma of fdnr2's Req over mismatch samples | at most 2.5 % | 1.892 [+0.608] |  |  | met | schematic |
+| `fdnr4_req_mismatch` | sigma of fdnr4's Req over mismatch samples | at most 2.5 % | 2.202 [+0.298] |  |  | met | schematic, fdnr4 extracted |
+| `fdnr2_gain_drift` | change of fdnr2's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | 0.6997 [-0.0997] |  | missed, pending | schematic |
+| `fdnr4_gain_drift` | change of fdnr4's gain product from -40 to 85 C, ss, 3.0 V | +-0.6 % |  | 0.6968 [-0.0968] |  | missed, pending | schematic, fdnr4 extracted |
+| `fdnr2_loop_lag` | lag of fdnr2's D term after Rc | -50 to 0 ns |  | -4.38 (-40 C); -8.748 (85 C) [+4.38] |  | met | schematic |
+| `fdnr4_loop_lag` | lag of fdnr4's D term after Rc | -50 to 0 ns |  | -32.62 (-40 C); -12.63 (85 C) [+12.6] |  | met | schematic, fdnr4 extracted |
+| `fdnr2_window_req` | change of fdnr2's Req with its port at vcm +- 0.25 V | at most 2 % | 0.4794 (-40 C); 0.2591 (85 C) [+1.52] | 0.4868 (-40 C); 0.2663 (85 C) [+1.51] | 0.4742 (-40 C); 0.2461 (85 C) [+1.53] | met | schematic |
+| `fdnr2_window_d` | change of fdnr2's D with its port at vcm +- 0.25 V | at most 2 % | 0.3789 (-40 C); 0.1971 (85 C) [+1.62] | 0.5903 (-40 C); 0.2166 (85 C) [+1.41] | 0.3119 (-40 C); 0.2147 (85 C) [+1.69] | met | schematic |
+| `fdnr4_window_req` | change of fdnr4's Req with its port at vcm +- 0.25 V | at most 2 % | 0.4027 (-40 C); 0.211 (85 C) [+1.6] | 0.404 (-40 C); 0.2158 (85 C) [+1.6] | 0.4064 (-40 C); 0.2001 (85 C) [+1.59] | met | schematic, fdnr4 extracted |
+| `fdnr4_window_d` | change of fdnr4's D with its port at vcm +- 0.25 V | at most 2 % | 0.3674 (-40 C); 0.1845 (85 C) [+1.63] | 0.5769 (-40 C); 0.2071 (85 C) [+1.42] | 0.295 (-40 C); 0.1861 (85 C) [+1.71] | met | schematic, fdnr4 extracted |
+| `fdnr2_port_offset` | sigma of fdnr2's port DC offset in the whole filter (node na), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 58.04 [+4.46] |  |  | met | schematic, fdnr4 extracted |
+| `fdnr4_port_offset` | sigma of fdnr4's port DC offset in the whole filter (node nb), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 57.57 [+4.93] |  |  | met | schematic, fdnr4 extracted |
+| `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 45.91; 45.69; 46.08; 46.24; 46.18; 46.21; 45.81; 46.1; 45.64; 45.89; 45.9; 46.06; 46.26; 45.83; 45.45; 46.04; 45.49; 45.96; 45.54; 46.3 [+0.451] |  | met | schematic, fdnr4 extracted |
 
-![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
+![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
 
-Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; step bench, schematic, with fdnr4 extracted from its drawn layout.
+Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; step bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
+![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
 
-Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; thd bench, schematic, with fdnr4 extracted from its drawn layout.
+Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; thd bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ![Largest deviation of each mismatch sample from the corner-scaled ladder, DC to its edge, on the slow corner's code at 3.0 V, -40 and 85 C. Run: `make mc` (`signoff sim signoff/venladder.toml yield --samples 100`, fixed seeds, into build/mc); yield bench, schematic, with fdnr4 extracted from its drawn layout. The whole run draws the same seeds for the yield row.](mc_histogram.png)
 
@@ -134,15 +154,15 @@ Largest deviation of each mismatch sample from the corner-scaled ladder, DC to i
 
 ## Noise
 
-The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 10:44 UTC, read on commit 34d4ad7; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
+The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 56b4948; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
 
 | rank | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
-| 1 | xdut.xf2.xcell1.xmpia, 255.9 uVrms | xdut.xf2.xcell1.xmpia, 208.9 uVrms | xdut.xf2.xcell1.xmpia, 327.3 uVrms |
-| 2 | xdut.xf2.xcell1.xmpoa, 255.9 uVrms | xdut.xf2.xcell1.xmpoa, 208.9 uVrms | xdut.xf2.xcell1.xmpoa, 327.3 uVrms |
-| 3 | xdut.xf4.x63, 191.5 uVrms | xdut.xf4.x171, 152.8 uVrms | xdut.xf4.x63, 247.4 uVrms |
-| 4 | xdut.xf4.x171, 191.5 uVrms | xdut.xf4.x63, 152.8 uVrms | xdut.xf4.x171, 247.4 uVrms |
-| 5 | xdut.xf2.xcell1.xmpob, 180.7 uVrms | xdut.xf2.xcell1.xmnia, 147.2 uVrms | xdut.xf2.xcell1.xmpob, 241.0 uVrms |
+| 1 | xdut.xf2.xcell1.xmpia, 180.9 uVrms | xdut.xf2.xcell1.xmpia, 153.1 uVrms | xdut.xf2.xcell1.xmpia, 219.2 uVrms |
+| 2 | xdut.xf2.xcell1.xmpoa, 180.9 uVrms | xdut.xf2.xcell1.xmpoa, 153.1 uVrms | xdut.xf2.xcell1.xmpoa, 219.2 uVrms |
+| 3 | xdut.xf4.x99, 137.7 uVrms | xdut.xf4.x99, 116.5 uVrms | xdut.xf4.x99, 167.1 uVrms |
+| 4 | xdut.xf4.x314, 137.7 uVrms | xdut.xf4.x314, 116.5 uVrms | xdut.xf4.x314, 167.1 uVrms |
+| 5 | xdut.xf2.xcell1.xmpob, 130.3 uVrms | xdut.xf2.xcell1.xmpob, 107.2 uVrms | xdut.xf2.xcell1.xmpob, 162.3 uVrms |
 
 ## Supply current of each block
 
@@ -151,12 +171,12 @@ Current that each block draws from vdd at the operating point. Run: the blocks d
 | block | tt_3v3_27 (uA) | ss_3v0_m40 (uA) | ff_3v6_85 (uA) |
 |---|---|---|---|
 | vcm reference and follower | 7.25 | 6.33 | 8.26 |
-| bias, every bias current that it sources included | 19.92 | 15.07 | 31.12 |
-| Rx lock and trim DAC | 12.73 | 8.70 | 22.75 |
-| fdnr2 | 26.01 | 15.89 | 51.48 |
-| fdnr4 | 19.11 | 11.79 | 37.42 |
+| bias, every bias current that it sources included | 15.00 | 10.70 | 23.99 |
+| Rx lock and trim DAC | 8.80 | 5.40 | 16.38 |
+| fdnr2 | 16.22 | 8.56 | 34.02 |
+| fdnr4 | 12.10 | 6.54 | 24.95 |
 | output buffer | 40.88 | 36.68 | 45.33 |
-| total | 125.91 | 94.46 | 196.36 |
+| total | 100.27 | 74.20 | 152.92 |
 
 ## Model
 
@@ -164,9 +184,9 @@ The model bench compares the passband edge of the SystemVerilog model with the t
 
 | corner | model edge (kHz) | transistor edge (kHz) | difference (%) |
 |---|---|---|---|
-| tt_3v3_27 | 20.271 | 20.128 | +0.710 |
-| ss_3v0_m40 | 12.677 | 12.571 | +0.847 |
-| ff_3v6_85 | 34.316 | 34.068 | +0.729 |
+| tt_3v3_27 | 20.251 | 19.993 | +1.291 |
+| ss_3v0_m40 | 12.665 | 12.480 | +1.484 |
+| ff_3v6_85 | 34.501 | 33.809 | +2.045 |
 
 The model's edge over all 32 codes at each corner, three codes of it against the transistors, and its response at both ends of the code range and both temperature ends are in docs/model-records.md (`make model-curve`, with the run that made them).
 
@@ -176,38 +196,31 @@ The model's edge over all 32 codes at each corner, three codes of it against the
 - The MOS loop needs more headroom than the 1.2 V devices give (two gate-source drops and two saturation voltages in each branch), so every transistor is a 3.3 V device and the IP runs from 3.0 to 3.6 V.
 - Rx is locked to rhigh. Twin master cells carry +I_test and -I_test, and the lock amplifier sets their IB until their X difference equals the drop of I_src + I_dac across a lock resistor of R1 segments. I_test and I_dac are taken from the tracking line that the lock itself drives, so the ratio, not an absolute current, sets Rx, and every slave cell follows the masters' IB.
 - The DAC trims the lock's ratio I_dac / I_test rather than scaling iref. Under the lock Rx no longer depends on iref, which feeds only the fixed group (vcm, output buffer, lock amplifier), so the ratio is what moves Rx, in equal steps of 0.5 %.
-- The NMOS body effect makes the Y-to-X and Z-to-W gains about 0.81 (cccfa cell bench, `make cells`, schematic), so C1 and C2 are sized for the measured gain product rather than from D = C1 C2 Rx2 alone.
+- The NMOS followers sit in isolated p-wells tied to their own sources, so body effect leaves the Y-to-X and Z-to-W gains (about 0.99). C1 and C2 are still sized for the measured gain product rather than from D = C1 C2 Rx2 alone.
 - The W buffer is a second translinear class-AB follower, so W sits at Z's level.
-- Each integrating capacitor has an rhigh lead resistor that cancels the FDNR loop's lag: 7.66 um (about 5.2 kOhm) in fdnr2's schematic, and 8.6 um (about 5.9 kOhm) in the drawn fdnr4, whose wiring adds lag.
+- Each integrating capacitor has an rhigh lead resistor that cancels the FDNR loop's lag: 10.1 um of rhigh in fdnr2's schematic, and 10.66 um in the drawn fdnr4, set on its extraction.
 
 ## Layout
 
-![fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC, LVS and its extraction rows in signoff/fdnr.toml. The other cells are not drawn yet.](fdnr_layout.png)
+![fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in signoff/fdnr.toml, and netgen's match run from the Makefile (`make lvs`); signoff's own LVS refuses the isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.](fdnr_layout.png)
 
-fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC, LVS and its extraction rows in signoff/fdnr.toml. The other cells are not drawn yet.
+fdnr4 as drawn by layout/fdnr4.tcl (`make fdnr-layout`), the picture by layout/picture.py (`make fdnr-picture`); view: layout. It passes DRC and its extraction rows in signoff/fdnr.toml, and netgen's match run from the Makefile (`make lvs`); signoff's own LVS refuses the isolated wells' isolbox (signoff/pending). The other cells are not drawn yet.
 
 ## Open items
 
 What stays open, one line for each entry of signoff/pending, in the file's own words (their figures are from the runs that each line names).
 
-- `yield_cold_hot` (specification row): 0.93 of 100 samples within 1 dB at -40 C and 0.81 at 85 C (limit 0.95 at each), `make test` run of c2d2040. Three attempts recorded: 0.11/0.11 (plan-v2 lock), 0.98/0.67 (plan-v3 lock and stacked cells), 0.93/0.81 (fdnr4's Rc for the extracted lag, codes searched again; the same in the clean-clone `.ci/run` of b3ead16). Every failing sample fails on the edge: at -40 C 7 sit 1.6 to 2.8 % above the ladder, at 85 C 19 sit 1.9 to 4.6 % below it (edge mean +0.63 and -1.47 %, sigma 0.95 and 0.84 %). Causes left: the edge drift on one code (edge_drift, the NMOS followers' body effect) and the edge spread from mismatch (lock_common_mismatch, the port offsets)
-- `passband_dev` (specification row): 2.32 dB at ss_3v0_m40 from DC to 16 kHz as the row reads (limit 0.5 dB; 0.313 dB at tt, 0.316 dB at ff), ac bench, `signoff sim` on 23efcd6 (schematic, fdnr4 extracted). At ss the ladder's edge is 12.5 kHz, so 16 kHz lies on its skirt at 1.28 times the edge, where 1 % of edge error costs about 1.24 dB, and the committed code puts the edge +0.74 % above the ladder. The trim target on the ladder itself is the fix left
-- `step_stability` (specification row): 5.39 % of the ladder's own 50 mV output step at ss_3v0_m40 (limit 5 %; 3.89 % at tt, 4.24 % at ff), step bench, `signoff sim` on 23efcd6 (schematic, fdnr4 extracted); the figure had been divided by the 100 mV input step. The largest difference comes 0.11 ms after the step, with the filter's output below the ladder's; its cause was not separated
-- `cell_window` (project row): 25.6 % at vcm + 0.4 V at ff, 3.0 V, 85 C on the stacked cells (limit 5 %); every other point is over 5 % too but ff at -40 C (3.9 %): 5.1 / 14.2 % at tt and 6.5 / 10.9 % at ss, -40 / 85 C, `make test` run of c2d2040: the followers' PMOS sources leave saturation at the top of the window hot
-- `edge_drift` (project row): -2.31 % between -40 and 85 C at ss, 3.0 V on the slow corner's code (limit +-0.3 %), `make test` run of c2d2040. The gain product's body-effect drift alone is -3.65 % of D
-- `fdnr2_gain_drift` (project row): -3.65 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), `make test` run of c2d2040: gmb/gm of the NMOS followers rises with temperature; an NMOS with its bulk on its source (isolated p-well) is the fix left
-- `fdnr4_gain_drift` (project row): -3.66 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), fdnr4 extracted, `make test` run of c2d2040; same cause as fdnr2
-- `fdnr4_loop_lag` (project row): -57.5 ns at -40 C and +7.8 ns at 85 C, ss, 3.0 V, on the extracted fdnr4 with Rc 8.6 um (limit -50 to 0 ns), `make test` run of c2d2040. The drawn cell's wiring (y1 97 fF, z2 66 fF, z1 54 fF) adds about 170 ns of lag, and rhigh's tempco makes the lead's Rc C fall faster hot than that lag: one um of Rc moves the lag by -84 ns at -40 C and -63 ns at 85 C, so no length fits both ends; shorter tracks for the high-impedance nets are the fix left
-- `fdnr2_window_req` (project row): Req moves 12.2 % over vcm +-0.25 V at ff, 85 C, 3.0 V, and 2.8 % or more at every corner and temperature end (limit 2 %), `make test` run of c2d2040: the followers' current sources leave saturation at the window's ends
-- `fdnr4_window_req` (project row): Req moves 12.2 % over vcm +-0.25 V at ff, 85 C, 3.0 V, and 2.8 % or more everywhere (limit 2 %), fdnr4 extracted, `make test` run of c2d2040; same cause
-- `fdnr2_window_d` (project row): D moves 80.5 % over vcm +-0.25 V at ff, 85 C, 3.0 V, 4.2 % at best (limit 2 %), `make test` run of c2d2040: M4 leaves saturation at the low end and M3's source current at the high end; the port servo is not built
-- `fdnr4_window_d` (project row): D moves 68.9 % over vcm +-0.25 V at ff, 85 C, 3.0 V, 3.5 % at best (limit 2 %), fdnr4 extracted, `make test` run of c2d2040; same cause
-- `fdnr2_port_offset` (project row): sigma 74.4 mV of node na over 100 samples at tt (limit 62.5 mV, a quarter of the +-0.25 V window), `make test` run of c2d2040: both ports move together, so the Z1 imbalances of both arms and the bleeder path add; the cell bench's 40 mV holds one arm alone
-- `fdnr4_port_offset` (project row): sigma 74.1 mV of node nb over the same 100 samples (limit 62.5 mV), `make test` run of c2d2040; same cause
-- `lock_common_mismatch` (project row): sigma 1.18 % over 20 samples at tt (limit 1.0 %), `make test` run of c2d2040: the masters' X-Y offset difference dominates; the amplifier part is 0.114 %
-- `noise_stretch` (project item): stretch row, printed only: 561 to 871 uVrms over the corners, 694 uVrms at tt (limit 150 uVrms), `make signoff` run of 127e057; the largest contributors at tt are two Z1 mirror devices of fdnr2's first cell (255.9 uVrms each, mostly flicker), two devices of fdnr4 (191.5 uVrms each), then fdnr2's (180.7 uVrms)
-- `offset_stretch` (project item): stretch row, printed only: the 3-sigma bounds read -225 and +212 mV (mean -6.2 mV, sigma 72.9 mV of the output node) over 100 samples at tt (limit 15 mV), `make test` run of c2d2040; the Z1 mirror imbalance into the 10 MOhm bleeder path
-- `lock_second_balance` (project item): codes 27 to 31 at ff_3v6_85: the lock's op sits on a second balance, lock error -29 %, gate 2.25 V, unit Rx 49.0 kOhm against 69.5 kOhm on code 26 (model bench's lock deck in `make model-curve`, and the whole filter's ac on code 28), so the trim range there holds codes 0 to 26; the start-up transient on those codes was not run, and every filter bench voids a run more than 1 % off balance
-- `port_servo` (project item): a DC servo on the FDNR ports is not built; if it is, it compares each port with a replica bleeder divider from in to vcm, never with vcm, so the DC response stays
-- `isowell:lvs:isowell` (project item): tool: signoff 1.6c sends a schematic that holds the kit's isolbox to the kit's KLayout deck and then refuses it ("in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit"), for xiso written as an X line or a D line and with diodes.lib among the cell's schematic files; with the isolbox left out, Magic and netgen match the two NMOS (2 devices and 5 ports). Standing in, `make isowell-trial`: netgen by hand on the schematic without the isolbox (sizes compared), layout/isowell_check.py matching the drawn box (w, l, ring, nBuLay, tap nets) with the schematic's isolbox and adding it to Magic's netlist, and signoff's pex match of that netlist with the whole schematic (run of 00b3cc2)
-- `plan_v4_cell` (project item): the CC-CFA with its NMOS followers in isolated p-wells and their isolbox (plan v4, V1, V4), the lock masters from its unit devices (V2, V3), the lock's single balance on every code (V5) and fdnr4 drawn with eight isolated wells are designed but not in the design: they stand in commit 6cbec06, merged into the history with the design left as it was. On their own benches (schematic; fdnr4 extracted where named): gain drift +0.22 / +0.21 % (fdnr4 extracted), cell_window 0.74 to 1.23 %, the four window rows 0.59 % at most, knee beta 0.56 % and Rx fall 0.58 up to 1.54 uA at ss, 85 C, fdnr2 lag -12 / -11 ns, fdnr4 lag -47.5 / +3.9 ns extracted, and on 3f2ed69, whose start-up pull-down 6cbec06 set back to the PMOS on vgl without a run since, lock_tracking -1.05 to -3.82 %, codes 0, 31 and the committed code locked from a ramp at every corner, chord drift +0.73 % and tracking drift -0.63 % at ss (limits 0.15 and 0.3 %). Left: the whole filter's Newton op fails at tt and ff from its nodesets (the slow corner converges), so the trim search and the sign-off benches there hang on the transient fallback; the trim codes were not searched again on the new cell
+- `passband_dev` (specification row): 1.36 dB at ss_3v0_m40 from DC to 16 kHz (limit 0.5 dB; 0.322 dB at tt, 0.325 dB at ff), ac bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted), on ss code 3 with the edge +0.01 % from the ladder (1.25 dB on the single-row fdnr4, clean-clone run of cab10df). At ss 16 kHz lies at 1.28 times the edge, and from 1.1 to 1.27 times the edge the filter sits about +1.5 dB above the ladder (-0.65 dB at 0.96 times the edge): the pole pair next to the edge has a lower Q than the ladder's at -40 C, while at tt and ff it has a higher one (+0.4 and +2.3 dB at 0.96 times the edge), where 16 kHz lies inside the passband. The FDNRs' lead sets it: fdnr4 on its schematic read 1.90 dB, and the banded layout, with less wiring lag than the single row, reads more than the single row did. By the slope between those runs, fdnr4's lead alone cannot bring the row to 0.5 dB inside the lag row's window. ss code 4 (-0.28 %, outside the trim window) reads 0.94 dB
+- `step_stability` (specification row): 6.17 % of the ladder's own 50 mV output step at ff_3v6_85 (limit 5 %; 4.09 % at tt, 4.37 % at ss), step bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted), on the committed codes 11, 3 and 17. At ff the pole pair next to the edge has a higher Q than the ladder's (+2.3 dB at 0.96 times the edge in the ac record), so the step rings more than the ladder's; the cause of that Q (the FDNRs' residual lag at ff, 85 C) was not measured, as the lag rows run at ss only
+- `edge_drift` (project row): +0.42 % between -40 and 85 C at ss, 3.0 V on the slow corner's code 3 (limit +-0.3 %), drift bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted) (+0.67 % on the single-row fdnr4, run of cab10df). Over the same span the arms' gain products move +0.70 % (fdnr2_gain_drift, fdnr4_gain_drift) and the lock's chord factor +0.73 % on code 0 and +0.69 % on code 16 (lock_chord_drift), which a k = 1 slave follows (lock_track_drift, -0.63 %). The share of each cause in the edge's move was not computed
+- `fdnr2_gain_drift` (project row): +0.700 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), fdnr_drift bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted). The same bench read +0.22 / +0.21 % while its lock emulation stopped short of the target Rx by a different amount cold and hot (design notes, Benches); converged to within 1e-5, it reads the product's true move. The followers' and mirrors' shares were not separated. Not fixed
+- `fdnr4_gain_drift` (project row): +0.697 % from -40 to 85 C at ss, 3.0 V (limit +-0.6 %), fdnr_drift bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted). The same bench read +0.22 / +0.21 % while its lock emulation stopped short of the target Rx by a different amount cold and hot (design notes, Benches); converged to within 1e-5, it reads the product's true move. The followers' and mirrors' shares were not separated. Not fixed
+- `lock_track_drift` (project row): -0.63 % from -40 to 85 C at ss, 3.0 V on code 16 (limit +-0.3 %): a k = 1 slave reads -1.05 % against the lock's law cold and -1.68 % hot, lockrx_temp bench, the clean-clone `.ci/run` of cab10df (schematic, fdnr4 extracted). The chord factor of the masters' +-I_test (lock_chord_drift) moves +0.69 % on that code, and the slave follows it with the opposite sign, so the chord's temperature dependence is the cause; the slave on its tracking unit against a slave on the masters' own IB moves the remaining +0.06 %. Not fixed: a smaller I_test flattens the chord but raises the lock's offset-referred spread (lock_common_mismatch)
+- `lock_chord_drift` (project row): +0.73 % from -40 to 85 C at ss, 3.0 V on code 0 (limit +-0.15 %; +0.69 % on code 16, +0.66 % on code 31), lockrx_temp bench, the clean-clone `.ci/run` of cab10df (schematic, fdnr4 extracted). The masters' large-signal Rx over +-I_test = IB against a k = 1 slave's small-signal Rx at the same IB: the curvature of Rx against IB grows hot. Not fixed
+- `model_edge` (specification row): +2.05 % at ff_3v6_85 (limit +-2 %; +1.29 % at tt, +1.48 % at ss), the model's edge against the transistors on the committed codes, model bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted). The model takes the arms' D and Req from one arm deck at a master Rx of 100 kOhm times rhigh's ratio (1.8 to 3.8 % away from the code's own unit Rx) and scales them as D/Rx and Req/Rx; the error is +1.3 to +2.1 % at every corner whatever that distance, so the arms' lag and the Q of the pole pair next to the edge, which sets the -1 dB point, are the likelier cause. Not separated
+- `edge_supply` (project row): +0.97 % at ss_3v0_m40 from 3.0 to 3.6 V on the committed code (limit +-0.5 %; +0.64 % at tt, +0.53 % at ff), supply_edge bench, the clean-clone `.ci/run` of 849b71b (schematic, banded fdnr4 extracted) (+0.84 / +0.65 / +0.53 % on the single-row fdnr4, `signoff sim` on the working tree of 64d75bb). Without body effect the move fell from 2.8 % on the plan-v3 cells at ss, -40 C. vcm = 0.45 vdd moves the ports by 0.27 V between the two supplies, and D moves up to 0.59 % over a 0.25 V port window (fdnr2_window_d), so the port window is the likely remainder; a vcm that does not follow the supply, or a cell whose D is flat over the window, is the fix left. Not separated
+- `noise_stretch` (project item): stretch row, printed only: 414 to 588 uVrms over the corners (limit 150 uVrms), noise bench, the clean-clone `.ci/run` of cab10df (schematic, fdnr4 extracted). The largest contributors at tt are two Z1 mirror devices of fdnr2's first cell, then two of fdnr4's
+- `offset_stretch` (project item): stretch row, printed only: read at the pin out, buffer included, against a mismatch-free buffer on the ideal level, the 3-sigma bounds are -159.1 and +155.1 mV over 100 samples at tt (limit 15 mV), offset bench, the clean-clone `.ci/run` of cab10df (schematic, fdnr4 extracted). The Z1 mirror imbalance flows into the 10 MOhm bleeder path
+- `port_servo` (project item): a DC servo on the FDNR ports is not built. The port offset rows are met (53.4 and 53.0 mV sigma, the clean-clone `.ci/run` of cab10df (schematic, fdnr4 extracted)). If a servo is built, it compares each port with a replica bleeder divider from in to vcm, never with vcm, so the DC response stays
+- `isowell:lvs:isowell` (project item): tool: signoff 1.6c sends a schematic that holds the kit's isolbox to the kit's KLayout deck and then refuses it ("in the schematic, xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit"), for xiso written as an X line or a D line and with diodes.lib among the cell's schematic files; with the isolbox left out, Magic and netgen match the two NMOS (2 devices and 5 ports). Standing in, `make isowell-trial`: netgen run from the Makefile on the schematic without the isolbox (sizes compared), layout/isowell_check.py matching the drawn box (w, l, ring, nBuLay, tap nets) with the schematic's isolbox and adding it to Magic's netlist, and signoff's pex match of that netlist with the whole schematic (run of 00b3cc2)
+- `fdnr:lvs:fdnr4` (project item): tool: signoff 1.6c sends a schematic that holds the kit's isolbox to the kit's KLayout deck and then refuses it ("in the schematic, xcell1/xiso1 uses isolbox, which is neither a defined subcircuit nor a device of the kit", and the same for the other seven wells), as it did on the isolated p-well trial (layout/isowell.toml, for xiso written as an X line or a D line and with diodes.lib among the schematic files). Standing in, `make lvs` (lvs-own): netgen run from the Makefile on Magic's flat extraction against the flattened schematic without the isolbox (sizes compared, shorted dummies dropped), and layout/isowell_check.py matching every drawn well (w, l, ring, nBuLay, tap nets) with the schematic's isolbox; `make pex` adds the eight isolbox to Magic's netlist, which signoff's pex check matches with the whole schematic (run of efdc520, layout of the v4-cell schematic at 06d0e81)
