@@ -10,15 +10,15 @@ Cs = CL = 39.79 pF, and two grounded lossy FDNRs of two CC-CFAs each. The DC gai
 filter node, and the output follower adds a designed DC shift of about 0.7 V. The IP runs from one 3.0 to 3.6 V rail
 on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim and rhigh, over -40 to 85 C.
 
-Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
+Unless a caption or a line names another run, every figure here comes from the whole sign-off run in build/signoff/venladder (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8). Every bench there holds the whole transistor-level filter on the committed trim codes, schematic, with fdnr4 extracted from its drawn layout (C only).
 
-![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
+![Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; ac bench, schematic, with fdnr4 extracted from its drawn layout.](response_corners.png)
 
-Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Response at the three corners against the corner-scaled ladder (dashed), and their difference up to 1.2 times the ladder's edge. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
+![Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; ac bench, schematic, with fdnr4 extracted from its drawn layout.](passband.png)
 
-Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Passband detail: each corner on its own ladder's edge, relative to the ladder's DC gain, with the 1 dB line. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Pins
 
@@ -78,11 +78,11 @@ the highest edge that the part can have, because the filter does not hold 20 kHz
 | ss_3v0_m40 | 1.454 | 1.100 | 12.48 | 12.48 |
 | ff_3v6_85 | 0.656 | 0.900 | 33.84 | 33.81 |
 
-Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; ac bench, schematic, with fdnr4 extracted from its drawn layout.
+Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; ac bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 16 kHz at every corner, which lies past the ladder's edge at ss.
+Every row of the specification and of the project at every corner, from the whole run (`signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8). A cell holds the row's value at that corner (every point where the row sweeps temperature, both bounds for a 3-sigma row) and, in brackets, the margin of the worst one to the nearest limit, in the row's unit and negative where the limit is missed. A blank cell is a corner that the row is not set for. The status is signoff's, and 'pending' marks a row that stands in signoff/pending. The passband row compares DC to 16 kHz at every corner, which lies past the ladder's edge at ss.
 
 ### Specification
 
@@ -140,13 +140,13 @@ Every row of the specification and of the project at every corner, from the whol
 | `fdnr4_port_offset` | sigma of fdnr4's port DC offset in the whole filter (node nb), from the offset stretch row's samples; a quarter of the window | at most 62.5 mV | 57.57 [+4.93] |  |  | met | schematic, fdnr4 extracted |
 | `loop_stability_mismatch` | smallest phase margin of the lock and vcm loops over 20 mismatch samples | at least 45 deg |  | 45.91; 45.69; 46.08; 46.24; 46.18; 46.21; 45.81; 46.1; 45.64; 45.89; 45.9; 46.06; 46.26; 45.83; 45.45; 46.04; 45.49; 45.96; 45.54; 46.3 [+0.451] |  | met | schematic, fdnr4 extracted |
 
-![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
+![Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; step bench, schematic, with fdnr4 extracted from its drawn layout.](step_response.png)
 
-Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; step bench, schematic, with fdnr4 extracted from its drawn layout.
+Change of out after a 100 mV input step 6 ms into the run, against the corner-scaled ladder (dashed). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; step bench, schematic, with fdnr4 extracted from its drawn layout.
 
-![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
+![Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; thd bench, schematic, with fdnr4 extracted from its drawn layout.](thd_spectrum.png)
 
-Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; thd bench, schematic, with fdnr4 extracted from its drawn layout.
+Harmonics of out for 200 mVpp at 2 kHz at 3.0 V, from the last two periods of the transient. Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; thd bench, schematic, with fdnr4 extracted from its drawn layout.
 
 ![Largest deviation of each mismatch sample from the corner-scaled ladder, DC to its edge, on the slow corner's code at 3.0 V, -40 and 85 C. Run: `make mc` (`signoff sim signoff/venladder.toml yield --samples 100`, fixed seeds, into build/mc); yield bench, schematic, with fdnr4 extracted from its drawn layout. The whole run draws the same seeds for the yield row.](mc_histogram.png)
 
@@ -154,7 +154,7 @@ Largest deviation of each mismatch sample from the corner-scaled ladder, DC to i
 
 ## Noise
 
-The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit 6d1a230 with uncommitted changes; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
+The five largest contributors to the output noise from 1 Hz to 20 kHz (noise bench, figures noise_top1 to noise_top5 and the device paths of its log). Run: `signoff run signoff/venladder.toml`, OPEN, finished 2026-12-25 20:28 UTC, read on commit e2317a8; schematic, with fdnr4 extracted from its drawn layout, so a device of fdnr4 carries its extracted name.
 
 | rank | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
