@@ -86,7 +86,7 @@ after the blocks deck of `make datasheet`).
 
 fdnr4 is drawn as two banded CC-CFA blocks beside their capacitors (0.167 mm2, against 0.327 mm2 for the single
 row), with Rc 10.0 um. The wiring on its high-impedance nets y1, z1, z2 and w1 is 27.1, 22.8, 25.4 and 35.2 fF
-(`make wire-cap`, Metal2 to Metal5 alone), so w1 is still above the 30 fF that the plan gives it.
+(`make wire-cap`, Metal2 to Metal5 alone), so w1 is still above its 30 fF wiring budget.
 
 The drawn fdnr4 (signoff/fdnr.toml) is judged on DRC, extraction, the arm's D and Req on its extraction and its
 layout fault. signoff's LVS refuses the isolbox of its isolated p-wells and stands open in signoff/pending, and netgen
