@@ -13,18 +13,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas.wrdata import MeasError  # noqa: E402
-from trim import committed_code, deck, edge_error, ngspice  # noqa: E402
+from trim import AC, committed_code, deck, edge_error, ngspice  # noqa: E402
 
 SUPPLIES = (3.0, 3.6)
-
-AC = """op
-.include {root}/benches/common/lock.inc
-ac lin 1 100k 100k
-.include {root}/benches/common/scale.inc
-ac dec 100 1 200k
-wrdata {name} v(out) v(lout)
-"""
-
 
 def edge_at(folder, code, supply):
     """Edge error in % against the corner-scaled ladder at one supply."""

@@ -60,7 +60,7 @@ AC = """op
 ac lin 1 100k 100k
 .include {root}/benches/common/scale.inc
 ac dec 100 1 200k
-wrdata ac_{code} v(out) v(lout)
+wrdata {name} v(out) v(lout)
 """
 
 
@@ -113,7 +113,8 @@ def code_nodesets(folder, code, committed):
 def simulate(folder, code, committed):
     """The ac record of the whole filter on one code, from its own ngspice run in folder."""
     include = f".include {code_nodesets(folder, code, committed)}\n"
-    ngspice(folder, f"trim_{code}", deck(f"trim search at {os.environ['SIGNOFF_CORNER']}", code, include, AC))
+    ngspice(folder, f"trim_{code}", deck(f"trim search at {os.environ['SIGNOFF_CORNER']}", code, include, AC,
+                                         name=f"ac_{code}"))
     return folder / f"ac_{code}"
 
 
